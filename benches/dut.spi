@@ -1,0 +1,58 @@
+* weyref bench fixture
+
+* trim and test codes, default 1000000, 0111 and 000
+.param tc_code=64 bias_code=7 test_code=0
+vtc_code tc_code 0 {tc_code}
+vbias_code bias_code 0 {bias_code}
+vtest_code test_code 0 {test_code}
+
+* supply through 1 Ohm, the deck sets vsup
+rsup vsup vdd 1
+
+xdut vdd 0 vref ibias test tc6 tc5 tc4 tc3 tc2 tc1 tc0 bt3 bt2 bt1 bt0 ts2 ts1 ts0 weyref
+
+* static pins at the rail levels through 1 kOhm, so they follow a supply ramp
+* each bit is taken from its code node, which a DC sweep or alter can step
+btc6 tc6_rail 0 v = v(vdd) * (floor((v(tc_code) + 0.25) / 64) - 2 * floor((v(tc_code) + 0.25) / 128))
+rtc6 tc6_rail tc6 1e3
+btc5 tc5_rail 0 v = v(vdd) * (floor((v(tc_code) + 0.25) / 32) - 2 * floor((v(tc_code) + 0.25) / 64))
+rtc5 tc5_rail tc5 1e3
+btc4 tc4_rail 0 v = v(vdd) * (floor((v(tc_code) + 0.25) / 16) - 2 * floor((v(tc_code) + 0.25) / 32))
+rtc4 tc4_rail tc4 1e3
+btc3 tc3_rail 0 v = v(vdd) * (floor((v(tc_code) + 0.25) / 8) - 2 * floor((v(tc_code) + 0.25) / 16))
+rtc3 tc3_rail tc3 1e3
+btc2 tc2_rail 0 v = v(vdd) * (floor((v(tc_code) + 0.25) / 4) - 2 * floor((v(tc_code) + 0.25) / 8))
+rtc2 tc2_rail tc2 1e3
+btc1 tc1_rail 0 v = v(vdd) * (floor((v(tc_code) + 0.25) / 2) - 2 * floor((v(tc_code) + 0.25) / 4))
+rtc1 tc1_rail tc1 1e3
+btc0 tc0_rail 0 v = v(vdd) * (floor((v(tc_code) + 0.25) / 1) - 2 * floor((v(tc_code) + 0.25) / 2))
+rtc0 tc0_rail tc0 1e3
+bbt3 bt3_rail 0 v = v(vdd) * (floor((v(bias_code) + 0.25) / 8) - 2 * floor((v(bias_code) + 0.25) / 16))
+rbt3 bt3_rail bt3 1e3
+bbt2 bt2_rail 0 v = v(vdd) * (floor((v(bias_code) + 0.25) / 4) - 2 * floor((v(bias_code) + 0.25) / 8))
+rbt2 bt2_rail bt2 1e3
+bbt1 bt1_rail 0 v = v(vdd) * (floor((v(bias_code) + 0.25) / 2) - 2 * floor((v(bias_code) + 0.25) / 4))
+rbt1 bt1_rail bt1 1e3
+bbt0 bt0_rail 0 v = v(vdd) * (floor((v(bias_code) + 0.25) / 1) - 2 * floor((v(bias_code) + 0.25) / 2))
+rbt0 bt0_rail bt0 1e3
+bts2 ts2_rail 0 v = v(vdd) * (floor((v(test_code) + 0.25) / 4) - 2 * floor((v(test_code) + 0.25) / 8))
+rts2 ts2_rail ts2 1e3
+bts1 ts1_rail 0 v = v(vdd) * (floor((v(test_code) + 0.25) / 2) - 2 * floor((v(test_code) + 0.25) / 4))
+rts1 ts1_rail ts1 1e3
+bts0 ts0_rail 0 v = v(vdd) * (floor((v(test_code) + 0.25) / 1) - 2 * floor((v(test_code) + 0.25) / 2))
+rts0 ts0_rail ts0 1e3
+
+* 2 pF NMOS gate on VREF, 225 um2 of gate oxide
+xvrefload 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+* next stage of IBIAS, a grounded NMOS diode behind an ammeter
+vibias ibias ibias_meter 0
+xibiasload ibias_meter ibias_meter 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* meter on TEST
+rmeter test 0 10e9
+
+* operating point hints; the kit's behavioural res_xhigh_po can otherwise
+* land a DC solve on a false point with hundreds of microamperes
+.nodeset v(xdut.gp)={vdd-0.4} v(xdut.gpc)={vdd-0.8} v(xdut.gc)={vdd-0.42}
+.nodeset v(xdut.ng)=0.43 v(xdut.x)=0.58 v(xdut.vbe)=0.58 v(vref)=0.51

@@ -1,0 +1,151 @@
+"""Figures of the weyref benches from their wrdata records."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from weyref.measure import (  # noqa: E402
+    MeasureError,
+    drift_fraction,
+    error_pct,
+    double_injection_gain,
+    loop_margins,
+    read_wrdata,
+    read_wrdata_complex,
+    settled_value,
+    tc_trim_figures,
+    value_at,
+)
+
+# Conducting window of the whole reference
+VREF_WINDOW = (0.3, 0.7)
+IDD_WINDOW = (50e-9, 600e-9)
+SETTLED_DRIFT = 1e-3
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def check_conducting(label, vref, idd):
+    if not VREF_WINDOW[0] <= vref <= VREF_WINDOW[1]:
+        raise MeasureError(f"{label}: VREF {vref:.4f} V is outside the conducting window")
+    if not IDD_WINDOW[0] <= idd <= IDD_WINDOW[1]:
+        raise MeasureError(f"{label}: supply current {idd * 1e9:.1f} nA is outside the conducting window")
+
+
+def settled_run(label, table, t_end, drift_window=10e-3):
+    """Settled VREF and supply current of a ramp run, checked for drift and conduction."""
+    time, vref, idd = table[:, 0], table[:, 1], -table[:, 3]
+    vref_settled = settled_value(time, vref, t_end, 1e-3)
+    idd_settled = settled_value(time, idd, t_end, 1e-3)
+    drift = drift_fraction(time, vref, t_end, drift_window)
+    print(f"{label}: settled VREF {vref_settled:.6f} V, supply {idd_settled * 1e9:.2f} nA, drift {drift * 100:.4f} % over the last {drift_window * 1e3:g} ms")
+    if drift >= SETTLED_DRIFT:
+        raise MeasureError(f"{label}: VREF still moves {drift * 100:.3f} % in the last {drift_window * 1e3:g} ms")
+    check_conducting(label, vref_settled, idd_settled)
+    return vref_settled
+
+
+def startup():
+    folder = run_dir()
+
+    # settle the 10 ms ramp, the reference for both errors
+    slow = read_wrdata(folder / "startup_10ms.txt", 4)
+    vref = settled_run("10 ms ramp", slow, 40e-3)
+    time = slow[:, 0]
+    ibias = settled_value(time, slow[:, 2], 40e-3, 1e-3)
+    injector = settled_value(time, slow[:, 4], 40e-3, 1e-3)
+    if ibias <= 0:
+        raise MeasureError(f"IBIAS flows the wrong way ({ibias:.3e} A)")
+
+    # check the fast ramp against the slow one's settled value
+    fast = read_wrdata(folder / "startup_10us.txt", 3)
+    settled_run("10 us ramp", fast, 30.01e-3)
+
+    print(f"vref_v = {vref:.6f}")
+    print(f"ibias_na = {ibias * 1e9:.4f}")
+    print(f"error_10ms_pct = {error_pct(value_at(time, slow[:, 1], 20e-3), vref):.5f}")
+    print(f"error_10us_pct = {error_pct(value_at(fast[:, 0], fast[:, 1], 10.01e-3), vref):.5f}")
+    print(f"startup_off_pa = {abs(injector) * 1e12:.4f}")
+
+
+def supply():
+    table = read_wrdata(run_dir() / "supply.txt", 3)
+    settled_run("ramp", table, 12e-3, drift_window=2e-3)
+    idd = settled_value(table[:, 0], -table[:, 3], 12e-3, 1e-3)
+    print(f"idd_na = {idd * 1e9:.3f}")
+
+
+def ripple():
+    folder = run_dir()
+
+    # take the DC point at the mean supply
+    dc = read_wrdata(folder / "ripple_dc.txt", 3)
+    if dc.shape[0] != 1:
+        raise MeasureError(f"ripple_dc.txt holds {dc.shape[0]} rows, expected one operating point")
+    vref_dc, mpc_dc, copy_dc = dc[0, 1], dc[0, 2], dc[0, 3]
+
+    # average the last 100 us of 500 us
+    table = read_wrdata(folder / "ripple.txt", 3)
+    time = table[:, 0]
+    if len(time) < 25000:
+        raise MeasureError(f"only {len(time)} time points, the maximum step was not kept")
+    print(f"ripple: {len(time)} time points")
+    vref = settled_value(time, table[:, 1], 500e-6, 100e-6)
+    mpc = settled_value(time, table[:, 2], 500e-6, 100e-6)
+    copy = settled_value(time, table[:, 3], 500e-6, 100e-6)
+    ratio_shift = (copy / mpc) / (copy_dc / mpc_dc) - 1
+    print(f"shift_mv = {abs(vref - vref_dc) * 1e3:.4f}")
+    print(f"ic_ratio_shift_pct = {abs(ratio_shift) * 100:.4f}")
+
+
+def tc_trim():
+    table = read_wrdata(run_dir() / "tc_trim.txt", 1)
+    codes = table[:, 0]
+    if codes.size != 128 or not (codes == range(128)).all():
+        raise MeasureError("the code sweep did not cover 0 to 127 in steps of one")
+    figures = tc_trim_figures(table[:, 1])
+    print(f"mean step {figures['step_mean_mv']:.4f} mV, monotonic {figures['monotonic']}")
+    for name in ("step_max_mv", "span_down_mv", "span_up_mv", "carry_step_mv"):
+        print(f"{name} = {figures[name]:.4f}")
+
+
+def loop():
+    folder = run_dir()
+    frequency, voltage = read_wrdata_complex(folder / "loop_voltage.txt", 2)
+    frequency_current, current = read_wrdata_complex(folder / "loop_current.txt", 1)
+    if not (frequency == frequency_current).all():
+        raise MeasureError("the two injection runs have different frequencies")
+    gain = double_injection_gain(voltage[:, 0], voltage[:, 1], current[:, 0])
+    phase_margin, gain_margin = loop_margins(frequency, gain)
+    print(f"loop gain at {frequency[0]:g} Hz: {20 * __import__('math').log10(abs(gain[0])):.1f} dB")
+    print(f"phase_margin_deg = {phase_margin:.3f}")
+    if gain_margin != float("inf"):
+        print(f"gain_margin_db = {gain_margin:.3f}")
+    else:
+        print("gain margin: the phase never reaches -180 deg inside the sweep")
+
+
+BENCHES = {"startup": startup, "supply": supply, "ripple": ripple, "tc_trim": tc_trim, "loop": loop}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: post.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]]()
+    except MeasureError as error:
+        print(f"error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,85 @@
+"""Type out the TC trim netlist."""
+
+PMOS_LVT = "sky130_fd_pr__pfet_01v8_lvt"
+PMOS = "sky130_fd_pr__pfet_01v8"
+NMOS = "sky130_fd_pr__nfet_01v8"
+NMOS_LVT = "sky130_fd_pr__nfet_01v8_lvt"
+
+UNIT_W, UNIT_L = 2, 20
+FOLD_W = 10
+FOLD_INPUTS = 4
+DIODE_UNITS = 61
+SWITCH_L = 0.5
+
+
+def geometry(w):
+    def fmt(x):
+        return ("%.4f" % x).rstrip("0").rstrip(".")
+    return "ad=%s as=%s pd=%s ps=%s" % (fmt(0.29 * w), fmt(0.29 * w), fmt(2 * (w + 0.29)), fmt(2 * (w + 0.29)))
+
+
+def netlist():
+    lines = []
+    add = lines.append
+    add("* weyref TC trim")
+    add("* typed out by spice/gen_tctrim.py")
+    add("")
+    add(".subckt weyref_tctrim VDD VSS GP GPC VREF TC6 TC5 TC4 TC3 TC2 TC1 TC0")
+    add("")
+    add("* unit copy of IP")
+    add("xmp s1 GP VDD VDD %s w=20 l=20 %s" % (PMOS_LVT, geometry(20)))
+    add("xmpc NF GPC s1 VDD %s w=20 l=2 %s" % (PMOS_LVT, geometry(20)))
+    add("")
+    add("* NMOS fold %d : 1 to IP/%d" % (FOLD_INPUTS, FOLD_INPUTS))
+    add("* lvt l=1 top devices hold every l=20 drain near 0.13 V, so the count ratio holds")
+    add("* IP/4 rather than IP/16 so that GT settles within a few ms after power-up")
+    for index in range(1, FOLD_INPUTS + 1):
+        add("xmnd%d f%d NF VSS VSS %s w=%g l=20 %s" % (index, index, NMOS, FOLD_W, geometry(FOLD_W)))
+        add("xmndc%d NF NF f%d VSS %s w=%g l=1 %s" % (index, index, NMOS_LVT, FOLD_W, geometry(FOLD_W)))
+    out = FOLD_INPUTS + 1
+    add("xmno f%d NF VSS VSS %s w=%g l=20 %s" % (out, NMOS, FOLD_W, geometry(FOLD_W)))
+    add("xmnoc GT NF f%d VSS %s w=%g l=1 %s" % (out, NMOS_LVT, FOLD_W, geometry(FOLD_W)))
+    add("")
+    add("* trim gate line, %d units so each unit carries IP/244, a 0.75 mV step on 9 MOhm" % DIODE_UNITS)
+    add("* pfet_01v8, not lvt: its 0.7 V diode drop keeps the diode's VSD near the array's")
+    for index in range(1, DIODE_UNITS + 1):
+        add("xmpd%d GT GT VDD VDD %s w=%g l=%g %s" % (index, PMOS, UNIT_W, UNIT_L, geometry(UNIT_W)))
+    add("")
+    add("* binary array, same unit as the GT diode")
+    for bit in range(6, -1, -1):
+        add("* bit %d" % bit)
+        for index in range(1, 2 ** bit + 1):
+            add("xmu%d_%d B%d GT VDD VDD %s w=%g l=%g %s" % (bit, index, bit, PMOS, UNIT_W, UNIT_L, geometry(UNIT_W)))
+    add("")
+    add("* unit switches into VREF")
+    add("* one nfet a unit, so that switch junction leakage scales with the bit weight")
+    for bit in range(6, -1, -1):
+        add("* bit %d" % bit)
+        for index in range(1, 2 ** bit + 1):
+            add("xms%d_%d B%d E%d VREF VSS %s w=0.42 l=%g %s" % (bit, index, bit, bit, NMOS, SWITCH_L, geometry(0.42)))
+    add("")
+    add("* switch drivers, two inverters so a high TC pin turns its bit on")
+    for bit in range(6, -1, -1):
+        add("xmia%d D%d TC%d VDD VDD %s w=0.42 l=1 %s" % (bit, bit, bit, PMOS, geometry(0.42)))
+        add("xnia%d D%d TC%d VSS VSS %s w=0.42 l=1 %s" % (bit, bit, bit, NMOS, geometry(0.42)))
+        add("xmib%d E%d D%d VDD VDD %s w=0.42 l=1 %s" % (bit, bit, bit, PMOS, geometry(0.42)))
+        add("xnib%d E%d D%d VSS VSS %s w=0.42 l=1 %s" % (bit, bit, bit, NMOS, geometry(0.42)))
+    add("")
+    add("* gate line bypass")
+    add("xcgt GT VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20")
+    add("xcnf NF VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20")
+    add("")
+    add("* wire loads")
+    nets = ["s1", "NF", "GT"] + ["f%d" % index for index in range(1, FOLD_INPUTS + 2)]
+    nets += ["B%d" % bit for bit in range(6, -1, -1)] + ["D%d" % bit for bit in range(6, -1, -1)] + ["E%d" % bit for bit in range(6, -1, -1)]
+    for net in nets:
+        add("cw_%s %s VSS 5f" % (net.lower(), net))
+    add("")
+    add(".ends weyref_tctrim")
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    with open("spice/weyref_tctrim.spice", "w") as file:
+        file.write(netlist())
+    print("wrote spice/weyref_tctrim.spice")

@@ -1,0 +1,1 @@
+"""Weyref nanowatt voltage and current reference."""
