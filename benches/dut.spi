@@ -56,3 +56,4 @@ rmeter test 0 10e9
 * land a DC solve on a false point with hundreds of microamperes
 .nodeset v(xdut.gp)={vdd-0.4} v(xdut.gpc)={vdd-0.8} v(xdut.gc)={vdd-0.42}
 .nodeset v(xdut.ng)=0.43 v(xdut.x)=0.58 v(xdut.vbe)=0.58 v(vref)=0.51
+.nodeset v(xdut.vsub)=0.0125 v(xdut.vptat)=0.063

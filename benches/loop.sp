@@ -19,7 +19,7 @@ rmeter test 0 10e9
 * series voltage and shunt current injection
 vinj xamp xcore dc 0 ac {vac}
 iinj 0 xamp dc 0 ac {iac}
-.nodeset v(gp)={vdd-0.4} v(gpc)={vdd-0.8} v(gc)={vdd-0.42} v(ng)=0.43 v(xcore)=0.58 v(vbe)=0.58 v(vref)=0.51
+.nodeset v(gp)={vdd-0.4} v(gpc)={vdd-0.8} v(gc)={vdd-0.42} v(ng)=0.43 v(xcore)=0.58 v(vbe)=0.58 v(vref)=0.51 v(vsub)=0.0125 v(vptat)=0.063
 
 .control
 save xcore xamp vref i(vsup) i(vinj)

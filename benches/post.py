@@ -7,6 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from weyref.measure import (  # noqa: E402
+    read_figures,
     MeasureError,
     drift_fraction,
     error_pct,
@@ -132,7 +133,42 @@ def loop():
         print("gain margin: the phase never reaches -180 deg inside the sweep")
 
 
-BENCHES = {"startup": startup, "supply": supply, "ripple": ripple, "tc_trim": tc_trim, "loop": loop}
+def testmode():
+    folder = run_dir()
+    codes = {}
+    for code in range(8):
+        table = read_wrdata(folder / f"testmode_code{code}", 7)
+        if table.shape[0] != 1:
+            raise MeasureError(f"code {code}: expected one operating point")
+        vref, test, ibias, tester, vbe, vsub, vptat = table[0, 1:]
+        codes[code] = dict(vref=vref, test=test, ibias=ibias, tester=tester, vbe=vbe, vsub=vsub, vptat=vptat)
+    off = codes[0]
+    if off["ibias"] <= 0:
+        raise MeasureError("IBIAS flows the wrong way with the test mode off")
+
+    # readings of the voltage taps through the 10 MOhm string units
+    for code, node in ((1, "vbe"), (2, "vsub"), (3, "vptat"), (4, "vref")):
+        print(f"read_error_{node}_mv = {abs(codes[code]['test'] - codes[code][node]) * 1e3:.4f}")
+
+    # IBIAS steered to TEST
+    print(f"ibias_read_error_pct = {error_pct(codes[5]['tester'], off['ibias']):.4f}")
+
+    # disturbance of the outputs by each code
+    vref_shift = max(abs(codes[code]["vref"] - off["vref"]) for code in range(1, 8))
+    ibias_shift = max(error_pct(codes[code]["ibias"], off["ibias"]) for code in range(1, 8) if code != 5)
+    print(f"vref_shift_mv = {vref_shift * 1e3:.4f}")
+    print(f"ibias_shift_pct = {ibias_shift:.4f}")
+
+    # recovery after selecting VPTAT onto a discharged pad
+    step = read_wrdata(folder / "testmode_step.txt", 2)
+    time, vref = step[:, 0], step[:, 1]
+    final = codes[3]["vref"]
+    print(f"vptat_select_excursion_mv = {abs(vref - final).max() * 1e3:.4f}")
+    print(f"vptat_select_error_5ms_mv = {abs(value_at(time, vref, 5e-3) - final) * 1e3:.4f}")
+    print(f"vptat_select_ripple_mv = {drift_fraction(time, vref, 6e-3, 1e-3) * abs(final) * 1e3:.4f}")
+
+
+BENCHES = {"testmode": testmode, "startup": startup, "supply": supply, "ripple": ripple, "tc_trim": tc_trim, "loop": loop}
 
 
 def main(argv):

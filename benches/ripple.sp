@@ -21,8 +21,8 @@ end
 wrdata ripple_dc.txt v(vref) @m.xdut.xcore.xmpc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xmpb.msky130_fd_pr__pfet_01v8_lvt[id]
 destroy all
 
-* ripple for 500 us, 20 ns maximum step
-tran 1n 500u 0 20n
+* ripple for 500 us, 35 ns maximum step for about 26,000 points
+tran 1n 500u 0 35n
 wrdata ripple.txt v(vref) @m.xdut.xcore.xmpc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xmpb.msky130_fd_pr__pfet_01v8_lvt[id]
 .endc
 .end

@@ -1,4 +1,5 @@
 * weyref bias trim
+* typed out by spice/gen_biastrim.py
 
 .subckt weyref_biastrim VDD VSS GP GPC GC IBO BT3 BT2 BT1 BT0
 

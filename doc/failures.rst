@@ -1,0 +1,73 @@
+Design failures
+===============
+
+Each entry gives the failing run, its cause and the fix that is in the design now.
+Figures are from ngspice on the schematic.
+
+Start-up stuck behind closed cascodes
+-------------------------------------
+
+``signoff sim signoff/weyref.toml startup --corner ss_cold``: VREF rose to 1.5 V
+and the supply current to 1.8 uA for 12 ms after the 10 ms ramp, so the error
+10 ms after the ramp was 199 %. The injector pulled the core's PMOS gate line GP
+low, but the cascode gate line GPC stayed near VDD because MN2 was still off, so
+the cascodes blocked every mirror branch and NG stayed at ground. The injector
+now pulls GPC low. That opens the cascodes and, through the MP2C diode, pulls GP
+down as well. The three corners then meet both start-up rows.
+
+TC trim gate line settling for 20 ms
+------------------------------------
+
+``startup --corner tt`` with the first TC trim: 4.8 % error 10 ms after the 10 ms
+ramp and 9.4 % after the 10 us ramp. The trim gate line GT was charged by IP/16,
+about 1.3 nA, into some 28 pF of array gate, so VREF settled only after about
+20 ms. The fold now gives IP/4 into 61 diode units of half the former gate area,
+which settles GT within a few ms, and both start-up rows read under 0.001 %.
+
+Supply rejection set by MN2's drain
+-----------------------------------
+
+``psrr --corner tt``: 36.1 dB at 10 Hz. VPTAT moved 3.3 mV per volt of VDD
+because MN2's drain sat on GPC and followed the supply, and drain-induced
+barrier lowering in MN2 changed the beta multiplier's current. An lvt NMOS
+cascode with its gate on NG now holds MN2's drain, and the same bench reads
+53.5 dB.
+
+TC trim span short after the cascode
+------------------------------------
+
+``tc_trim --corner tt``: after the MN2 cascode, IP fell and the span from
+code 64 up was 45.06 mV against the 45 mV limit. The trim diode now has 61
+units instead of 64, so that one unit carries IP/244, and the mean step is
+about 0.75 mV at typical.
+
+False DC operating points
+-------------------------
+
+``mismatch --corner tt`` (sample 7) and ``testmode --corner tt`` (code 010):
+``.op`` landed on points with 227 uA of supply current and VSUB at -2314 V.
+The kit's behavioural ``res_xhigh_po`` lets the DC solver settle on such points.
+The bench fixture now sets ``.nodeset`` hints on the core's nodes, and every
+deck that starts from ``.op`` still fails when the point lies outside the
+conducting window of VREF and supply current.
+
+TC trim units and switches
+--------------------------
+
+In the first cut of the TC trim at tt, lvt array units ran 10 % high against
+their diode because the diode's drain sat 1 V closer to the source than the
+array's. The units are ``pfet_01v8``, whose larger VSG brings the two drain
+voltages together. A single l=20 NMOS fold output ran 12 % high for the same
+reason, so each fold unit carries an lvt l=1 device on top. One switch a bit
+gave each bit a fixed junction leakage, which made the 63 to 64 step 0.809 mV
+at ff and 27 C. There is now one switch a unit, so the leakage scales with the
+bit weight.
+
+Bench faults
+------------
+
+``tc --corner tt`` first gave the same box TC at three codes, and a restored
+curve with no VBE curvature. The ngspice ``reset`` that applies a new resistor
+factor also drops an earlier ``alter`` and the deck's own temperature. The
+bench now sets the code with ``alterparam`` and the temperature with
+``option temp`` after each ``reset``.

@@ -1,0 +1,98 @@
+"""Start-up bench figures from synthetic records."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import post  # noqa: E402
+from weyref.measure import MeasureError  # noqa: E402
+
+
+def write_record(path, time, vectors):
+    columns = []
+    for vector in vectors:
+        columns += [time, vector]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def ramp_run(time, t_ramp, final, error_at=None):
+    """VREF that rises with the supply ramp and then holds final, with an optional error."""
+    vref = np.where(time < t_ramp, final * time / t_ramp, final)
+    if error_at is not None:
+        t_error, fraction = error_at
+        vref = np.where(np.abs(time - t_error) < 1e-9, final * (1 + fraction), vref)
+    return vref
+
+
+@pytest.fixture
+def records(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def make(slow_final=0.5, fast_final=0.5, fast_end=30.01e-3, slow_error=None, supply=200e-9):
+        slow_time = np.linspace(0, 40e-3, 4001)
+        fast_time = np.linspace(0, fast_end, 3002)
+        slow_vref = ramp_run(slow_time, 10e-3, slow_final, slow_error)
+        fast_vref = ramp_run(fast_time, 10e-6, fast_final)
+        flat = np.ones_like(slow_time)
+        write_record(tmp_path / "startup_10ms.txt", slow_time, [slow_vref, 20e-9 * flat, -supply * flat, 1e-13 * flat])
+        fast_flat = np.ones_like(fast_time)
+        write_record(tmp_path / "startup_10us.txt", fast_time, [fast_vref, 20e-9 * fast_flat, -supply * fast_flat])
+
+    return make
+
+
+def figures(capsys):
+    return post.read_figures(capsys.readouterr().out)
+
+
+def test_settled_start(records, capsys):
+    records()
+    post.startup()
+    result = figures(capsys)
+    assert result["vref_v"] == pytest.approx(0.5)
+    assert result["ibias_na"] == pytest.approx(20.0)
+    assert result["error_10ms_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert result["startup_off_pa"] == pytest.approx(0.1)
+
+
+def test_error_ten_ms_after_ramp(records, capsys):
+    # VREF 1 % low exactly 10 ms after the 10 ms ramp
+    records(slow_error=(20e-3, -0.01))
+    post.startup()
+    assert figures(capsys)["error_10ms_pct"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_false_state_after_fast_ramp(records):
+    # the 10 us run settles at 0.2 V: outside the conducting window, never 0 %
+    records(fast_final=0.2)
+    with pytest.raises(MeasureError):
+        post.startup()
+
+
+def test_fast_ramp_against_slow_settled_value(records, capsys):
+    # a fast run that settles 2 % off the slow run reads 2 %, not its own 0 %
+    records(fast_final=0.51)
+    post.startup()
+    assert figures(capsys)["error_10us_pct"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_cut_short_second_run(records):
+    records(fast_end=20e-3)
+    with pytest.raises(MeasureError):
+        post.startup()
+
+
+def test_zero_current_state(records):
+    records(supply=1e-9)
+    with pytest.raises(MeasureError):
+        post.startup()
+
+
+def test_missing_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        post.startup()
