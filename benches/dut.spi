@@ -57,3 +57,18 @@ rmeter test 0 10e9
 .nodeset v(xdut.gp)={vdd-0.4} v(xdut.gpc)={vdd-0.8} v(xdut.gc)={vdd-0.42}
 .nodeset v(xdut.ng)=0.43 v(xdut.x)=0.58 v(xdut.vbe)=0.58 v(vref)=0.51
 .nodeset v(xdut.vsub)=0.0125 v(xdut.vptat)=0.063
+
+* string nodes along their DC slope
+.nodeset v(xdut.xcore.c1)=0.5651 v(xdut.xcore.c2)=0.5501 v(xdut.xcore.c3)=0.5352 v(xdut.xcore.c4)=0.5203 v(xdut.xcore.c5)=0.5053 v(xdut.xcore.c6)=0.4904
+.nodeset v(xdut.xcore.c7)=0.4755 v(xdut.xcore.c8)=0.4605 v(xdut.xcore.c9)=0.4456 v(xdut.xcore.c10)=0.4307 v(xdut.xcore.c11)=0.4157 v(xdut.xcore.c12)=0.4008
+.nodeset v(xdut.xcore.c13)=0.3859 v(xdut.xcore.c14)=0.3709 v(xdut.xcore.c15)=0.3560 v(xdut.xcore.c16)=0.3411 v(xdut.xcore.c17)=0.3261 v(xdut.xcore.c18)=0.3112
+.nodeset v(xdut.xcore.c19)=0.2962 v(xdut.xcore.c20)=0.2813 v(xdut.xcore.c21)=0.2664 v(xdut.xcore.c22)=0.2514 v(xdut.xcore.c23)=0.2365 v(xdut.xcore.c24)=0.2216
+.nodeset v(xdut.xcore.c25)=0.2066 v(xdut.xcore.c26)=0.1917 v(xdut.xcore.c27)=0.1768 v(xdut.xcore.c28)=0.1618 v(xdut.xcore.c29)=0.1469 v(xdut.xcore.c30)=0.1320
+.nodeset v(xdut.xcore.c31)=0.1170 v(xdut.xcore.c32)=0.1021 v(xdut.xcore.c33)=0.0872 v(xdut.xcore.c34)=0.0722 v(xdut.xcore.c35)=0.0573 v(xdut.xcore.c36)=0.0424
+.nodeset v(xdut.xcore.c37)=0.0274 v(xdut.xcore.o1)=0.4817 v(xdut.xcore.o2)=0.4533 v(xdut.xcore.o3)=0.4250 v(xdut.xcore.o4)=0.3967 v(xdut.xcore.o5)=0.3683
+.nodeset v(xdut.xcore.o6)=0.3400 v(xdut.xcore.o7)=0.3117 v(xdut.xcore.o8)=0.2833 v(xdut.xcore.o9)=0.2550 v(xdut.xcore.o10)=0.2267 v(xdut.xcore.o11)=0.1983
+.nodeset v(xdut.xcore.o12)=0.1700 v(xdut.xcore.o13)=0.1417 v(xdut.xcore.o14)=0.1133 v(xdut.xcore.o15)=0.0850 v(xdut.xcore.o16)=0.0567 v(xdut.xcore.o17)=0.0283
+.nodeset v(xdut.xcore.p1)=0.0529 v(xdut.xcore.p2)=0.0428 v(xdut.xcore.p3)=0.0327 v(xdut.xcore.p4)=0.0226 v(xdut.xtestmux.vbe_1)=0.58 v(xdut.xtestmux.vbe_2)=0.58
+.nodeset v(xdut.xtestmux.vbe_3)=0.58 v(xdut.xtestmux.vbe_4)=0.58 v(xdut.xtestmux.vbe_s)=0.58 v(xdut.xtestmux.vsub_1)=0.0125 v(xdut.xtestmux.vsub_2)=0.0125 v(xdut.xtestmux.vsub_3)=0.0125
+.nodeset v(xdut.xtestmux.vsub_4)=0.0125 v(xdut.xtestmux.vsub_s)=0.0125 v(xdut.xtestmux.vptat_1)=0.063 v(xdut.xtestmux.vptat_2)=0.063 v(xdut.xtestmux.vptat_3)=0.063 v(xdut.xtestmux.vptat_4)=0.063
+.nodeset v(xdut.xtestmux.vptat_s)=0.063 v(xdut.xtestmux.vref_1)=0.51 v(xdut.xtestmux.vref_2)=0.51 v(xdut.xtestmux.vref_3)=0.51 v(xdut.xtestmux.vref_4)=0.51 v(xdut.xtestmux.vref_s)=0.51

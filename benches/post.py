@@ -103,7 +103,7 @@ def ripple():
     copy = settled_value(time, table[:, 3], 500e-6, 100e-6)
     ratio_shift = (copy / mpc) / (copy_dc / mpc_dc) - 1
     print(f"shift_mv = {abs(vref - vref_dc) * 1e3:.4f}")
-    print(f"ic_ratio_shift_pct = {abs(ratio_shift) * 100:.4f}")
+    print(f"ic_ratio_shift_pct = {abs(ratio_shift) * 100:.6f}")
 
 
 def tc_trim():

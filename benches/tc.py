@@ -63,11 +63,11 @@ class Simulator:
         self.header = header
         self.netlist = netlist
         self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.count = 0
+        self.hints = {}
 
     def run(self, name, body):
-        self.count += 1
         deck = self.folder / f"{name}.sp"
+        hints = " ".join(f"v({node})={value:.6g}" for node, value in self.hints.items())
         deck.write_text(
             f"* weyref tc bench, {name}\n"
             f".include {self.header}\n"
@@ -75,7 +75,8 @@ class Simulator:
             f".include {self.netlist}\n"
             f".include {ROOT}/spice/weyref.spice\n"
             f".include {ROOT}/benches/dut.spi\n"
-            f".options num_threads=1\n"
+            + (f".nodeset {hints}\n" if hints else "")
+            + f".options num_threads=1\n"
             f"vsup vsup 0 {self.vdd}\n"
             f".control\n{body}\n.endc\n.end\n"
         )
@@ -87,6 +88,19 @@ class Simulator:
         if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M):
             raise MeasureError(f"ngspice failed on {deck.name}; see {log}")
         return read_figures(result.stdout)
+
+    def take_hints(self):
+        """Node voltages of this corner at 27 C, as DC starting points for the later decks.
+
+        The fixture's starting points are typical values; at ss and 0 C they let the
+        solver land on a false point with the string at kilovolts.
+        """
+        nodes = ["xdut.gp", "xdut.gpc", "xdut.gc", "xdut.ng", "xdut.x", "xdut.vbe", "xdut.vsub", "xdut.vptat", "vref"]
+        body = "save all\nop\nlet idd = -i(vsup)\necho \"vref_hint = $&v(vref)\"\necho \"idd_hint = $&idd\"\n"
+        body += "\n".join(f"echo \"hint_{index} = $&v({node})\"" for index, node in enumerate(nodes))
+        figures = self.run("hints", body)
+        check_conducting(figures, "hint")
+        self.hints = {node: figures[f"hint_{index}"] for index, node in enumerate(nodes)}
 
     def restored_sweep(self, code):
         """VREF at every temperature, each point re-parsed with its resistor factor."""
@@ -192,7 +206,9 @@ def environment():
     restored = folder / "cells_restored.spice"
     restored.write_text(netlist)
     print(f"restored the coefficient on {count} res_xhigh_po segments")
-    return Simulator(folder, os.environ["SIGNOFF_HEADER"], restored)
+    simulator = Simulator(folder, os.environ["SIGNOFF_HEADER"], restored)
+    simulator.take_hints()
+    return simulator
 
 
 def find_target():

@@ -1,13 +1,11 @@
 """Type out the bias trim netlist."""
 
-def geo(w):
-    a = round(0.29 * w, 4)
-    p = round(2 * (w + 0.29), 4)
-    return f"ad={a:g} as={a:g} pd={p:g} ps={p:g}"
+from netlist_tools import NMOS as N
+from netlist_tools import PMOS as P
+from netlist_tools import PMOS_LVT as PL
+from netlist_tools import geometry as geo
+from netlist_tools import write
 
-PL = "sky130_fd_pr__pfet_01v8_lvt"
-P = "sky130_fd_pr__pfet_01v8"
-N = "sky130_fd_pr__nfet_01v8"
 UNIT = f"w=2 l=20 {geo(2)}"
 SWITCH = f"w=0.42 l=1 {geo(0.42)}"
 LOGIC = f"w=0.42 l=0.5 {geo(0.42)}"
@@ -25,23 +23,21 @@ o("* typed out by spice/gen_biastrim.py")
 o("")
 o(".subckt weyref_biastrim VDD VSS GP GPC GC IBO BT3 BT2 BT1 BT0")
 o("")
+def quarter_copy(tag, gate):
+    prev = "VDD"
+    for k in range(1, 5):
+        o(f"xmp{tag}{k} p{tag}{k} {gate} {prev} VDD {PL} w=20 l=20 {geo(20)}")
+        nets.append(f"p{tag}{k}")
+        prev = f"p{tag}{k}"
+    o(f"xmp{tag}c NB GPC p{tag}4 VDD {PL} w=20 l=2 {geo(20)}")
+    o("")
+
+
 o("* IP copy")
 o("* four core units in series for about IP/4")
-prev = "VDD"
-for k in range(1, 5):
-    o(f"xmpp{k} pp{k} GP {prev} VDD {PL} w=20 l=20 {geo(20)}")
-    nets.append(f"pp{k}")
-    prev = f"pp{k}"
-o(f"xmppc NB GPC pp4 VDD {PL} w=20 l=2 {geo(20)}")
-o("")
+quarter_copy("p", "GP")
 o("* IC copy")
-prev = "VDD"
-for k in range(1, 5):
-    o(f"xmpc{k} pc{k} GC {prev} VDD {PL} w=20 l=20 {geo(20)}")
-    nets.append(f"pc{k}")
-    prev = f"pc{k}"
-o(f"xmpcc NB GPC pc4 VDD {PL} w=20 l=2 {geo(20)}")
-o("")
+quarter_copy("c", "GC")
 o("* sum mirror, 2 : 1")
 o(f"xmnd1 NB NB VSS VSS {N} w=4 l=20 {geo(4)}")
 o(f"xmnd2 NB NB VSS VSS {N} w=4 l=20 {geo(4)}")
@@ -82,6 +78,4 @@ for net in nets:
     o(f"cw_{net.lower()} {net} VSS 5f")
 o("")
 o(".ends weyref_biastrim")
-with open("spice/weyref_biastrim.spice", "w") as file:
-    file.write("\n".join(out) + "\n")
-print("wrote spice/weyref_biastrim.spice")
+write("weyref_biastrim", out)

@@ -1,9 +1,6 @@
 """Type out the TC trim netlist."""
 
-PMOS_LVT = "sky130_fd_pr__pfet_01v8_lvt"
-PMOS = "sky130_fd_pr__pfet_01v8"
-NMOS = "sky130_fd_pr__nfet_01v8"
-NMOS_LVT = "sky130_fd_pr__nfet_01v8_lvt"
+from netlist_tools import NMOS, NMOS_LVT, PMOS, PMOS_LVT, geometry, write
 
 UNIT_W, UNIT_L = 2, 20
 FOLD_W = 10
@@ -12,10 +9,6 @@ DIODE_UNITS = 61
 SWITCH_L = 0.5
 
 
-def geometry(w):
-    def fmt(x):
-        return ("%.4f" % x).rstrip("0").rstrip(".")
-    return "ad=%s as=%s pd=%s ps=%s" % (fmt(0.29 * w), fmt(0.29 * w), fmt(2 * (w + 0.29)), fmt(2 * (w + 0.29)))
 
 
 def netlist():
@@ -76,10 +69,8 @@ def netlist():
         add("cw_%s %s VSS 5f" % (net.lower(), net))
     add("")
     add(".ends weyref_tctrim")
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 if __name__ == "__main__":
-    with open("spice/weyref_tctrim.spice", "w") as file:
-        file.write(netlist())
-    print("wrote spice/weyref_tctrim.spice")
+    write("weyref_tctrim", netlist())

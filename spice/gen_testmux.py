@@ -1,17 +1,12 @@
 """Type out the test multiplexer netlist."""
-import sys
 
-def geo(w):
-    a = round(0.29 * w, 4)
-    p = round(2 * (w + 0.29), 4)
-    return f"ad={a:g} as={a:g} pd={p:g} ps={p:g}"
+from netlist_tools import NMOS as N
+from netlist_tools import PMOS as P
+from netlist_tools import geometry as geo
+from netlist_tools import write
 
-P = "sky130_fd_pr__pfet_01v8"
-N = "sky130_fd_pr__nfet_01v8"
-LL = float(sys.argv[1]) if len(sys.argv) > 1 else 0.5   # logic length
-SL = float(sys.argv[2]) if len(sys.argv) > 2 else 0.5   # switch length
-LW = f"w=0.42 l={LL:g} {geo(0.42)}"
-SW = f"w=0.42 l={SL:g} {geo(0.42)}"
+LW = f"w=0.42 l=0.5 {geo(0.42)}"
+SW = f"w=0.42 l=0.5 {geo(0.42)}"
 out = []
 o = out.append
 nets = []
@@ -86,6 +81,4 @@ for net in nets:
     o(f"cw_{net} {net} VSS 5f")
 o("")
 o(".ends weyref_testmux")
-with open("spice/weyref_testmux.spice", "w") as file:
-    file.write("\n".join(out) + "\n")
-print("wrote spice/weyref_testmux.spice")
+write("weyref_testmux", out)

@@ -8,7 +8,7 @@
 xmp1 s1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmp1c NG GPC s1 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmp2 GP GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* diode cascode sets GPC, so every copy's drain sits at VSG of MP2
+* diode cascode sets GPC, so every mirror device sees the VDS of MP2
 xmp2c GPC GPC GP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * pair MN1 : MN2 = 1 : 8
@@ -44,6 +44,8 @@ xcng NG VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * string of 0.5 MOhm units, w=0.35 l=68
 * R1 5 units, R3 2 units in parallel, R2 38 units, ROUT 18 units, one dummy at each end
+* R3 at 0.25 MOhm: IC with X pulled to 1.98 V drops 26 mV on it, well under
+* the 57 mV of dV at 0 C less 10 mV, so an overdriven CTAT branch can't starve the pair
 xrdum1 VSS VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68
 xrout_1 VREF o1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68
 xrout_2 o1 o2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68

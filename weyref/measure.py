@@ -71,27 +71,9 @@ def read_wrdata(path, columns):
 
     # Read the rows
     file = Path(path)
-    try:
-        text = file.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"cannot read {file}: {error}") from error
-
-    width = 2 * columns
-    rows = []
-    for line_number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != width:
-            raise MeasureError(
-                f"{file}:{line_number}: {len(fields)} fields, expected {width}"
-            )
-        rows.append([_parse_number(field, f"{file}:{line_number}") for field in fields])
-    if not rows:
-        raise MeasureError(f"{file} holds no data rows")
+    table = _read_rows(file, 2 * columns)
 
     # Check the x axis
-    table = np.array(rows)
     x = table[:, 0]
     for vector in range(1, columns):
         if not np.array_equal(table[:, 2 * vector], x):
@@ -99,7 +81,6 @@ def read_wrdata(path, columns):
     _check_not_decreasing(x, str(file))
 
     return np.column_stack([x, table[:, 1::2]])
-
 
 
 def read_wrdata_complex(path, vectors):
@@ -110,27 +91,11 @@ def read_wrdata_complex(path, vectors):
     """
     if isinstance(vectors, bool) or not isinstance(vectors, numbers.Integral) or vectors < 1:
         raise MeasureError(f"vector count must be a positive integer, got {vectors!r}")
-    file = Path(path)
-    try:
-        text = file.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"cannot read {file}: {error}") from error
-
     # Read the rows
-    width = 3 * vectors
-    rows = []
-    for line_number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != width:
-            raise MeasureError(f"{file}:{line_number}: {len(fields)} fields, expected {width}")
-        rows.append([_parse_number(field, f"{file}:{line_number}") for field in fields])
-    if not rows:
-        raise MeasureError(f"{file} holds no data rows")
+    file = Path(path)
+    table = _read_rows(file, 3 * vectors)
 
     # Check the frequency axis
-    table = np.array(rows)
     frequency = table[:, 0]
     for vector in range(1, vectors):
         if not np.array_equal(table[:, 3 * vector], frequency):
@@ -331,6 +296,24 @@ def ripple_shift_mv(time, vref, t_start, t_end, reference):
     reference = _scalar("reference", reference)
     t, v = _window(time, vref, t_start, t_end)
     return abs(_mean(t, v) * 1e3 - reference * 1e3)
+
+
+def _read_rows(file, width):
+    try:
+        text = file.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {file}: {error}") from error
+    rows = []
+    for line_number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != width:
+            raise MeasureError(f"{file}:{line_number}: {len(fields)} fields, expected {width}")
+        rows.append([_parse_number(field, f"{file}:{line_number}") for field in fields])
+    if not rows:
+        raise MeasureError(f"{file} holds no data rows")
+    return np.array(rows)
 
 
 def _parse_number(token, where):

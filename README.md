@@ -1,0 +1,103 @@
+# weyref
+
+weyref is a nanowatt voltage and current reference, delivered as hard IP for the always-on
+domain of a SKY130 power-management chip. It gives a trimmed VREF of about 0.5 V into a 2 pF
+gate load and a 20 nA bias current IBIAS, on about 220 nA from a 1.62 to 1.98 V supply, over
+0 to 70 °C.
+
+One segmented `res_xhigh_po` string of 0.5 MOhm units does three jobs. Segments R1 and R3 set
+the PTAT current IP of a beta multiplier (MN1 : MN2 = 1 : 8). A forcing amplifier holds node X
+at the VBE of a PNP, so that the CTAT current IC flows through R2 and the shared R3. PMOS copies
+a·IP + b·IC are summed into ROUT. Every voltage is a ratio of segments times ΔV or VBE, so VREF
+is set by ratio matching:
+
+    ΔV   = IP·(R1 + R3) + IC·R3
+    VBE  = IC·(R2 + R3) + IP·R3
+    VREF = ROUT·(a·IP + b·IC),   a = 1 + code/244,  b = 1
+
+```
+            VDD ──┬──────────────┬────────────────┬───────────────┬─────────────┐
+                  │              │                │               │             │
+           ┌──────┴─────┐ GP,GPC ┌┴────────────┐ GC ┌────────────┴┐  ┌─────────┴───┐
+           │ weyref_    ├────────┤ weyref_core ├────┤ weyref_ctat │  │ weyref_     │
+  NG ──────┤ startup    │  NG    │ MN1/MN2,     │ X  │ PNP, 5T amp │  │ biastrim    │── IBO
+           └────────────┘        │ PMOS mirrors,├────┤ Cc GC-VDD   │  │ 15+1+2+4+8  │
+                                 │ R1 R2 R3 ROUT│    └─────┬───────┘  └─────────────┘
+           ┌────────────┐  GP    │              │          │ VBE            │ IBO
+TC_TRIM ───┤ weyref_    ├────────┤              ├── VREF   │          ┌─────┴──────┐
+[6:0]      │ tctrim     │ VREF   └──┬───┬───────┘          └──────────┤ weyref_    ├── TEST
+           └────────────┘           │   │ VSUB, VPTAT               │ testmux    ├── IBIAS
+                                    │   └──────────────────────────┤ TEST_SEL   │
+                                    └── VREF ──────────────────────┤ [2:0]      │
+                                                                    └────────────┘
+```
+
+## Results
+
+Every figure below comes from ngspice on the schematic, with the kit's models at each corner
+(tt: 1.8 V, 27 °C; ss_cold: ss, 1.62 V, 0 °C, high R and C; ff_hot: ff, 1.98 V, 70 °C, low R
+and C), from `signoff run signoff/weyref.toml`. TC trim and bias trim figures are at 27 °C at
+each corner. No layout is drawn yet, so nothing here is from an extracted netlist.
+
+RESULTS_TABLE
+
+The full table of the last run is written to `build/signoff/weyref/spec/table.md`. Rows still
+unmet, and every part not built yet, are listed in `signoff/pending`.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VREF | output | about 0.5 V, source resistance 9 MOhm, for a gate load of up to 2 pF and no DC load |
+| IBIAS | output | 20 nA sourced into a grounded NMOS diode, from 0.2 V to VDD − 0.5 V |
+| TC_TRIM6..TC_TRIM0 | input | static, default 1000000; each code adds IP/244 to the ROUT current |
+| BIAS_TRIM3..BIAS_TRIM0 | input | static, default 0111; IBIAS = (15 + code)/22 of the code-7 current |
+| TEST_SEL2..TEST_SEL0 | input | static: 000 off, 001 VBE, 010 VSUB, 011 VPTAT, 100 VREF, 101 IBIAS steered to TEST, 110 and 111 off |
+| TEST | analog | voltages read with a meter of 10 GOhm or more; IBIAS read as a current with TEST held at the load's voltage |
+
+Digital inputs are 1.8 V CMOS levels from the same supply. Each voltage tap reaches TEST
+through 10 MOhm, so allow 5 ms after selecting a tap before you read it; selecting VPTAT onto a
+discharged pad moves VREF by up to 90 mV for about a millisecond.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make sim` | runs every bench once at the typical corner and prints its figures |
+| `make check` | runs the pytest tests, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make netlists` | types out the TC trim, bias trim and test multiplexer netlists again from their scripts |
+| `make tc-target` | finds the typical zero-TC VREF that the tc and bias_trim benches trim to, and writes `benches/tc_target.txt` |
+
+CI runs `.ci/run`, which installs the packages and calls `make check`.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| ngspice 45 | every simulation |
+| SKY130 (`$PDK_ROOT/sky130A`) | device models |
+| signoff | the project's sign-off: it runs the benches at the locked corners and holds each figure to the specification |
+| Python 3.11 with numpy and pytest | measurements, bench scripts and tests |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
+every failing item is listed in `signoff/pending`.
+
+## Files
+
+| Path | Holds |
+|---|---|
+| `spice/` | one block a file and the top `weyref.spice`; the core, CTAT stage and start-up are hand-written, the TC trim, bias trim and test multiplexer are typed out by the `gen_*.py` scripts beside them |
+| `benches/` | ngspice decks, the fixture `dut.spi`, the command benches `tc.py` and `bias_trim.py`, and `post.py`, which turns the decks' records into figures |
+| `weyref/measure.py` | the measurements (box TC, trim steps and spans, settled values, loop margins) |
+| `signoff/` | the configuration, the copy of the locked limits and the pending list |
+| `tests/` | pytest tests and the inputs in `tests/cases/` |
+| `doc/` | the design review table and the design failure notes |
+
+## Resistor temperature coefficient
+
+ngspice drops the temperature coefficient of the kit's `res_xhigh_po` body. Ratios cancel it
+everywhere except in the PNP bias. The tc bench restores it by scaling each segment's body
+length by 1 + tc1·(T − 25) + tc2·(T − 25)² with the kit's tc1 and tc2 and re-parsing the circuit
+at every temperature, checks that a lone segment then follows the kit within 1 %, and prints the
+plain figure `tc_plain_ppm` beside `tc_ppm`.
