@@ -67,7 +67,8 @@ class Simulator:
 
     def run(self, name, body):
         deck = self.folder / f"{name}.sp"
-        hints = " ".join(f"v({node})={value:.6g}" for node, value in self.hints.items())
+        pairs = [f"v({node})={value:.9g}" for node, value in self.hints.items()]
+        hints = "\n+ ".join(" ".join(pairs[i : i + 6]) for i in range(0, len(pairs), 6))
         deck.write_text(
             f"* weyref tc bench, {name}\n"
             f".include {self.header}\n"
@@ -75,7 +76,7 @@ class Simulator:
             f".include {self.netlist}\n"
             f".include {ROOT}/spice/weyref.spice\n"
             f".include {ROOT}/benches/dut.spi\n"
-            + (f".nodeset {hints}\n" if hints else "")
+            + (f".nodeset\n+ {hints}\n" if hints else "")
             + f".options num_threads=1\n"
             f"vsup vsup 0 {self.vdd}\n"
             f".control\n{body}\n.endc\n.end\n"
@@ -90,17 +91,20 @@ class Simulator:
         return read_figures(result.stdout)
 
     def take_hints(self):
-        """Node voltages of this corner at 27 C, as DC starting points for the later decks.
+        """Every node voltage of the reference at this corner and 27 C, as DC starting points.
 
-        The fixture's starting points are typical values; at ss and 0 C they let the
-        solver land on a false point with the string at kilovolts.
+        The fixture's starting points are typical values and cover only the core; with
+        them, at ss or 0 C and at single points of a sweep, the solver landed on a false
+        point with the string at kilovolts. A nodeset on every node of a conducting
+        point keeps each later solve near it (failure notes, tc bench).
         """
-        nodes = ["xdut.gp", "xdut.gpc", "xdut.gc", "xdut.ng", "xdut.x", "xdut.vbe", "xdut.vsub", "xdut.vptat", "vref"]
-        body = "save all\nop\nlet idd = -i(vsup)\necho \"vref_hint = $&v(vref)\"\necho \"idd_hint = $&idd\"\n"
-        body += "\n".join(f"echo \"hint_{index} = $&v({node})\"" for index, node in enumerate(nodes))
+        body = (
+            "save all\nop\nlet idd = -i(vsup)\necho \"vref_hint = $&v(vref)\"\necho \"idd_hint = $&idd\"\n"
+            "print all > hints_all.txt"
+        )
         figures = self.run("hints", body)
         check_conducting(figures, "hint")
-        self.hints = {node: figures[f"hint_{index}"] for index, node in enumerate(nodes)}
+        self.hints = read_node_voltages(self.folder / "hints_all.txt")
 
     def restored_sweep(self, code):
         """VREF at every temperature, each point re-parsed with its resistor factor."""
@@ -117,9 +121,14 @@ class Simulator:
         return [check_conducting(figures, temperature) for temperature in TEMPERATURES]
 
     def plain_sweep(self, code):
-        """VREF over temperature as ngspice gives it, the resistor coefficient dropped."""
-        body = f"save vref i(vsup)\nalter vtc_code dc = {code}\n" + "\n".join(
-            f"option temp = {temperature}\nop\nlet idd = -i(vsup)\necho \"vref_{temperature} = $&v(vref)\"\necho \"idd_{temperature} = $&idd\""
+        """VREF over temperature as ngspice gives it, the resistor coefficient dropped.
+
+        Each point is solved afresh from the corner's hints, as in the restored sweep: a
+        solve that starts from the last temperature's point once landed on a false point
+        with the string at kilovolts (failure notes, tc bench).
+        """
+        body = f"save vref i(vsup)\nalterparam tc_code = {code}\nalterparam rfactor = 1\n" + "\n".join(
+            f"reset\noption temp = {temperature}\nop\nlet idd = -i(vsup)\necho \"vref_{temperature} = $&v(vref)\"\necho \"idd_{temperature} = $&idd\""
             for temperature in TEMPERATURES
         )
         figures = self.run(f"plain_{code}", body)
@@ -135,6 +144,28 @@ class Simulator:
             )
         figures = self.run(name, "\n".join(body))
         return {code: check_conducting(figures, code) for code in codes}
+
+
+def read_node_voltages(path):
+    """Node voltages of the reference (under xdut, and VREF) from an ngspice `print all` file."""
+    if not path.exists():
+        raise MeasureError(f"no node voltages in {path}")
+    voltages = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if match is None:
+            continue
+        name = match.group(1).lower()
+        if "#" in name or not (name.startswith("xdut.") or name == "vref"):
+            continue
+        try:
+            voltages[name] = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"unparsed node voltage in {path}: {line}") from None
+    for node in ("vref", "xdut.gp", "xdut.ng", "xdut.x", "xdut.vsub", "xdut.vptat"):
+        if node not in voltages:
+            raise MeasureError(f"node {node} missing from {path}")
+    return voltages
 
 
 def check_conducting(figures, key):

@@ -71,3 +71,19 @@ curve with no VBE curvature. The ngspice ``reset`` that applies a new resistor
 factor also drops an earlier ``alter`` and the deck's own temperature. The
 bench now sets the code with ``alterparam`` and the temperature with
 ``option temp`` after each ``reset``.
+
+Plain TC sweep on a false point
+-------------------------------
+
+``signoff run signoff/weyref.toml`` (whole run, schematic): the tc bench gave no
+``tc_ppm`` at tt and ff_hot because its plain sweep, the one without the
+restored resistor coefficient, landed on a false point at one temperature
+(tt at 35 C: VREF 1.797 V and 221 uA; ff_hot at 5 C: VREF 1.977 V and 370 uA),
+with the string's nodes down to -2309 V at VSUB. The sweep set its code with
+``alter`` and went on from the previous temperature's point. Solving each point
+afresh after a ``reset`` did not help: ``tc --corner ff_hot`` still landed on the
+same point at 5 C, and a ``dc temp`` sweep in 0.25 C steps landed there at 3.5 C
+alone. The hints then covered only the core's nine nodes. The bench now takes
+every node voltage of the reference at the corner's 27 C point and sets them all
+as hints for every later solve; ``tc --corner ff_hot`` then solved every point
+(14.6 ppm/C), and a point outside the conducting window still fails the bench.

@@ -57,6 +57,15 @@ def read_figures(text):
     return figures
 
 
+def _shared_axis(table, stride, vectors, file, label):
+    """The axis column that ngspice repeats in front of every vector, checked equal."""
+    axis = table[:, 0]
+    for vector in range(1, vectors):
+        if not np.array_equal(table[:, stride * vector], axis):
+            raise MeasureError(f"{file}: {label} column of vector {vector + 1} differs from the first")
+    return axis
+
+
 def read_wrdata(path, columns):
     """Return an ngspice wrdata table as rows of x followed by each vector.
 
@@ -73,11 +82,7 @@ def read_wrdata(path, columns):
     file = Path(path)
     table = _read_rows(file, 2 * columns)
 
-    # Check the x axis
-    x = table[:, 0]
-    for vector in range(1, columns):
-        if not np.array_equal(table[:, 2 * vector], x):
-            raise MeasureError(f"{file}: x column of vector {vector + 1} differs from the first")
+    x = _shared_axis(table, 2, columns, file, "x")
     _check_not_decreasing(x, str(file))
 
     return np.column_stack([x, table[:, 1::2]])
@@ -95,11 +100,7 @@ def read_wrdata_complex(path, vectors):
     file = Path(path)
     table = _read_rows(file, 3 * vectors)
 
-    # Check the frequency axis
-    frequency = table[:, 0]
-    for vector in range(1, vectors):
-        if not np.array_equal(table[:, 3 * vector], frequency):
-            raise MeasureError(f"{file}: frequency column of vector {vector + 1} differs from the first")
+    frequency = _shared_axis(table, 3, vectors, file, "frequency")
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise MeasureError(f"{file}: frequency is not positive and increasing")
     columns = [table[:, 3 * vector + 1] + 1j * table[:, 3 * vector + 2] for vector in range(vectors)]

@@ -1,0 +1,69 @@
+"""Node-voltage hints and the conducting-window check of the tc bench."""
+
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import tc  # noqa: E402
+from weyref.measure import MeasureError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_hints_keep_only_nodes_of_the_reference():
+    voltages = tc.read_node_voltages(CASES / "print_all_hints.txt")
+    assert voltages["vref"] == pytest.approx(0.49697265629)
+    assert voltages["xdut.gp"] == pytest.approx(1.4019863834)
+    assert voltages["xdut.xcore.xr2_8.t1"] == pytest.approx(0.45)
+    # branch currents, bench sources and device-internal nodes are not hints
+    assert "bias_code" not in voltages
+    assert not any("#" in name for name in voltages)
+    assert len(voltages) == 8
+
+
+def test_hints_missing_core_node_raises(tmp_path):
+    path = tmp_path / "hints_all.txt"
+    text = (CASES / "print_all_hints.txt").read_text()
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("xdut.vsub")))
+    with pytest.raises(MeasureError, match="xdut.vsub"):
+        tc.read_node_voltages(path)
+
+
+def test_hints_garbled_value_raises(tmp_path):
+    path = tmp_path / "hints_all.txt"
+    shutil.copy(CASES / "print_all_hints.txt", path)
+    path.write_text(path.read_text().replace("xdut.x = 5.8000000000e-01", "xdut.x = 5.8O00e-01"))
+    with pytest.raises(MeasureError, match="unparsed"):
+        tc.read_node_voltages(path)
+
+
+def test_hints_missing_file_raises(tmp_path):
+    with pytest.raises(MeasureError):
+        tc.read_node_voltages(tmp_path / "hints_all.txt")
+
+
+def test_conducting_point_passes():
+    assert tc.check_conducting({"vref_5": 0.4938, "idd_5": 2.48e-7}, 5) == pytest.approx(0.4938)
+
+
+@pytest.mark.parametrize(
+    "vref, idd",
+    [
+        (1.97693, 370145e-9),  # the false point met at ff_hot and 5 C
+        (0.4938, 20e-9),  # VREF in its window, supply current below
+        (0.2, 2.48e-7),  # supply current in its window, VREF below
+        (0.4938, -1.48e-3),  # current delivered into the supply
+    ],
+)
+def test_point_outside_window_raises(vref, idd):
+    with pytest.raises(MeasureError, match="outside the conducting window"):
+        tc.check_conducting({"vref_5": vref, "idd_5": idd}, 5)
+
+
+def test_missing_point_raises():
+    with pytest.raises(MeasureError, match="no operating point"):
+        tc.check_conducting({"vref_5": 0.4938}, 5)

@@ -39,7 +39,32 @@ Every figure below comes from ngspice on the schematic, with the kit's models at
 and C), from `signoff run signoff/weyref.toml`. TC trim and bias trim figures are at 27 °C at
 each corner. No layout is drawn yet, so nothing here is from an extracted netlist.
 
-RESULTS_TABLE
+Run: `signoff run signoff/weyref.toml` of 2026-12-24 (whole run, 6 min 5 s on 8 cores),
+schematic. A dash marks a row judged at typical alone.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| VREF, default codes (V) | 0.4970 | 0.4955 | 0.4983 | 0.475 to 0.525 at tt, 0.45 to 0.55 |
+| IBIAS, default codes (nA) | 18.72 | 16.09 | 21.94 | 17 to 23 at tt, 14 to 29 |
+| TC after one 27 °C trim, box 0 to 70 °C (ppm/°C) | 8.3 | 13.3 | 14.6 | at most 75 (stretch 40) |
+| Supply current, test mode off (nA) | 214.8 | – | – | at most 300 |
+| VREF error 10 ms after a 10 µs ramp (%) | 0.0019 | 0.00001 | 0.0005 | at most 1 |
+| VREF error 10 ms after a 10 ms ramp (%) | 0.0 | 0.0 | 0.0 | at most 1 |
+| Supply rejection at 10 Hz (dB) | 53.3 | 51.8 | 53.9 | at least 35 |
+| Mean VREF shift, 100 mVpp 1 MHz ripple (mV) | 1.05 | 1.55 | 0.72 | at most 5 (stretch 2) |
+| Untrimmed VREF sigma over mean, 30 samples | 0.0126 | – | – | at most 0.02 |
+| IBIAS error after trim (%) | 1.68 | 1.26 | 2.36 | at most 5 |
+| Largest bias-trim step (% of untrimmed) | 4.54 | 4.53 | 4.54 | at most 6 |
+| Largest TC-trim step (mV) | 0.754 | 0.743 | 0.765 | at most 0.8 |
+| TC-trim step 63 to 64 (mV) | 0.752 | 0.741 | 0.762 | at most 0.8 |
+| TC-trim span down / up from code 64 (mV) | 48.2 / 47.3 | 47.5 / 46.6 | 48.9 / 47.9 | at least 45 each |
+| VBE loop phase / gain margin (°, dB) | 60.9 / 30.1 | 60.3 / 29.6 | 63.0 / 31.0 | at least 45 / 10 |
+| Start-up injector current after release (pA) | 0.03 | 0.002 | 0.69 | at most 20 |
+| Model against transistors (mV) | not measured | | | at most 2; no model yet |
+
+The tc bench trims to the zero-TC
+VREF found at typical and restores the kit's resistor coefficient, which ngspice drops; without
+it the same circuit reads 102, 92 and 115 ppm/°C at tt, ss_cold and ff_hot (`tc_plain_ppm`).
 
 The full table of the last run is written to `build/signoff/weyref/spec/table.md`. Rows still
 unmet, and every part not built yet, are listed in `signoff/pending`.
