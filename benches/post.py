@@ -11,6 +11,7 @@ from weyref.measure import (  # noqa: E402
     MeasureError,
     drift_fraction,
     error_pct,
+    largest_step,
     double_injection_gain,
     loop_margins,
     read_wrdata,
@@ -24,6 +25,8 @@ from weyref.measure import (  # noqa: E402
 VREF_WINDOW = (0.3, 0.7)
 IDD_WINDOW = (50e-9, 600e-9)
 SETTLED_DRIFT = 1e-3
+# Maximum step of the ripple deck's tran line
+RIPPLE_MAX_STEP = 250e-9
 
 
 def run_dir():
@@ -95,14 +98,15 @@ def ripple():
     # average the last 100 us of 500 us
     table = read_wrdata(folder / "ripple.txt", 3)
     time = table[:, 0]
-    if len(time) < 25000:
-        raise MeasureError(f"only {len(time)} time points, the maximum step was not kept")
-    print(f"ripple: {len(time)} time points")
+    step = largest_step(time, 0.0, 500e-6)
+    if step > RIPPLE_MAX_STEP * 1.01:
+        raise MeasureError(f"a step of {step * 1e9:.1f} ns exceeds the deck's maximum step of {RIPPLE_MAX_STEP * 1e9:g} ns")
+    print(f"ripple: {len(time)} time points, largest step {step * 1e9:.1f} ns")
     vref = settled_value(time, table[:, 1], 500e-6, 100e-6)
     mpc = settled_value(time, table[:, 2], 500e-6, 100e-6)
     copy = settled_value(time, table[:, 3], 500e-6, 100e-6)
     ratio_shift = (copy / mpc) / (copy_dc / mpc_dc) - 1
-    print(f"shift_mv = {abs(vref - vref_dc) * 1e3:.4f}")
+    print(f"shift_mv = {abs(vref - vref_dc) * 1e3:.6f}")
     print(f"ic_ratio_shift_pct = {abs(ratio_shift) * 100:.6f}")
 
 

@@ -1,7 +1,12 @@
 * weyref VREF shift under digital-edge supply ripple
 .include spice/weyref.spice
 .include benches/dut.spi
-.options num_threads=1
+* The shift is a rectified DC of a few uV under 100 mVpp.  At the default reltol of
+* 1e-3 the residual of each Newton solve adds up over 1000 edges into a figure of 0.4
+* to 1.4 mV that follows the step; reltol 1e-4 still read 0.11 mV.  At 1e-5 the figure
+* stays within 0.01 mV for gear or trap and for trtol 7 or 50; trtol 50 lets the step
+* grow between edges and saves about a third of the time.
+.options num_threads=1 reltol=1e-5 method=gear trtol=50
 
 * 100 mVpp square about vdd, 1 MHz, 2 ns edges
 vmean vsup ripple {vdd}
@@ -21,8 +26,8 @@ end
 wrdata ripple_dc.txt v(vref) @m.xdut.xcore.xmpc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xmpb.msky130_fd_pr__pfet_01v8_lvt[id]
 destroy all
 
-* ripple for 500 us, 35 ns maximum step for about 26,000 points
-tran 1n 500u 0 35n
+* ripple for 500 us, 250 ns maximum step (two points a half period at the least)
+tran 1n 500u 0 250n
 wrdata ripple.txt v(vref) @m.xdut.xcore.xmpc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xmpb.msky130_fd_pr__pfet_01v8_lvt[id]
 .endc
 .end

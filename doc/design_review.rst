@@ -67,9 +67,11 @@ with the bench or row that covers it now or the step that brings it.
      - medium
      - Decks that start from ``.op`` fail outside the conducting window of VREF and supply
        current. Records are written with ``wrdata`` and measured in Python, which fails on a
-       record that stops short of its end time
-     - ``tests/test_post.py``: a cut-short second start-up run and a false 10 us state both
-       fail. Pending: the planted fault that disables the start-up
+       record that stops short of its end time. The ripple deck runs at reltol 1e-5, where
+       its sub-mV figure no longer follows the solver, and fails a step over its maximum
+     - ``tests/test_post.py``: a cut-short second start-up run, a false 10 us state, a
+       cut-short ripple run and a ripple step over the maximum all fail. Pending: the
+       planted fault that disables the start-up
    * - 9
      - Pad and meter capacitance on VPTAT shorts R1 + R3 and lets the core oscillate
      - medium

@@ -87,3 +87,57 @@ alone. The hints then covered only the core's nine nodes. The bench now takes
 every node voltage of the reference at the corner's 27 C point and sets them all
 as hints for every later solve; ``tc --corner ff_hot`` then solved every point
 (14.6 ppm/C), and a point outside the conducting window still fails the bench.
+
+Ripple shift set by the solver's tolerance
+------------------------------------------
+
+``signoff sim signoff/weyref.toml ripple --corner tt`` at ngspice's default
+reltol of 1e-3 gave a mean VREF shift of 1.05 mV with a 35 ns maximum step;
+copies of the same run gave 0.43 mV at 70 ns, 1.39 mV at 17.5 ns and 0.81 mV at
+250 ns. The figure followed the step, not the circuit. Each Newton solve stops
+within reltol of VREF, some 0.5 mV, and these residuals do not average out over
+1000 supply edges. Copies of the tt run at other settings read:
+
+======================  ==============  ================
+Settings                shift (mV)      run time (min)
+======================  ==============  ================
+reltol 1e-4, gear       0.112           11 to 12
+reltol 1e-5, gear       0.0019          25 to 26
+reltol 1e-5, trap       0.0010          25
+reltol 1e-5, gear,      0.0058          18
+trtol 50
+======================  ==============  ================
+
+Steps of 100, 250 and 500 ns gave the same figure at each reltol, because the
+truncation error holds the step near 100 ns. The circuit's own shift is a few
+uV, uncertain by about 0.01 mV going by the spread at 1e-5; no run at 1e-6 was
+made. The deck now runs at reltol 1e-5, gear, trtol 50, and ``post.py ripple``
+fails a record with a step over the deck's 250 ns maximum. The earlier 1.05,
+1.55 and 0.72 mV at tt, ss_cold and ff_hot were solver error. The start-up
+bench at tt reads the same VREF, IBIAS and 10 ms error at reltol 1e-5, and a
+10 us error of 0.00000 % in place of 0.00185 %, so it stays at the default.
+Times are from runs with two to four other ngspice runs alongside on this
+machine.
+
+Ripple bench time
+-----------------
+
+The ripple bench has to integrate 500 us of 1 MHz ripple through the whole
+reference: 582 MOSFETs (355 in the TC trim, 131 in the bias trim, 64 in the test
+multiplexer) and 85 behavioural ``res_xhigh_po`` units. Loading the matrix took
+43.6 s of 57.3 s for a 60 us copy of the tt run; device evaluation sets the time.
+Attempts to bring one corner under 3 minutes:
+
+1. Solver options at the default reltol (KLU, sparse, bypass, gear): no gain.
+2. A 250 ns maximum step at the default reltol: 40 % less time, but a different
+   figure (0.81 in place of 1.05 mV), which showed the figure was solver error.
+3. One switch a bit in the TC trim in place of one a unit (582 to 462 MOSFETs):
+   26 % less transient time, but the 63 to 64 step at ff_hot rose from 0.762 to
+   0.786 mV against the 0.8 mV limit; reverted.
+4. trtol 50 at reltol 1e-5: a quarter to a half less time than trtol 7 (tt 18
+   against 26 min, ss_cold 13.5 against 23.6, ff_hot 22.3 against 30.0), with
+   the shift moved by at most 0.004 mV (ss_cold 0.0094 against 0.0073 mV, ff_hot
+   0.0041 against 0.0018 mV); kept.
+
+A converged figure costs 13 to 22 minutes at one corner here, and the bench's
+time-out is set to 60 minutes.

@@ -12,6 +12,7 @@ from weyref.measure import (
     box_tc_ppm,
     drift_fraction,
     error_pct,
+    largest_step,
     least_tc_code,
     nearest_code,
     read_figures,
@@ -471,3 +472,19 @@ def test_ripple_shift_of_triangle_between_samples():
 def test_ripple_shift_bad_input_raises(t_start, t_end, reference):
     with pytest.raises(MeasureError):
         ripple_shift_mv(TIME, TIME, t_start, t_end, reference)
+
+
+# largest_step
+
+def test_largest_step_picks_the_widest_gap_in_either_order():
+    assert largest_step([0.0, 1.0, 4.0, 5.0], 0.0, 5.0) == pytest.approx(3.0)
+    assert largest_step([0.0, 3.0, 4.0, 5.0], 0.0, 5.0) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize(
+    "time, t_start, t_end",
+    [([0.0, 1.0, 2.0], 0.0, 3.0), ([0.5, 1.0, 2.0], 0.0, 2.0), ([0.0, 2.0, 1.0], 0.0, 1.0), ([0.0, math.nan, 2.0], 0.0, 2.0)],
+)
+def test_largest_step_bad_record_raises(time, t_start, t_end):
+    with pytest.raises(MeasureError):
+        largest_step(time, t_start, t_end)

@@ -204,6 +204,16 @@ def drift_fraction(time, value, t_end, window):
     return float((v.max() - v.min()) / abs(settled))
 
 
+def largest_step(time, t_start, t_end):
+    """Return the largest time step of a record that must span [t_start, t_end]."""
+    time, _ = _record(time, time)
+    t_start = _scalar("t_start", t_start)
+    t_end = _scalar("t_end", t_end)
+    if time[0] > t_start or time[-1] < t_end:
+        raise MeasureError(f"the record [{time[0]!r}, {time[-1]!r}] does not span [{t_start!r}, {t_end!r}]")
+    return float(np.diff(time).max())
+
+
 def value_at(time, value, t):
     """Return value linearly interpolated at time t."""
     time, value = _record(time, value)
