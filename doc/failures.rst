@@ -132,8 +132,8 @@ Attempts to bring one corner under 3 minutes:
 2. A 250 ns maximum step at the default reltol: 40 % less time, but a different
    figure (0.81 in place of 1.05 mV), which showed the figure was solver error.
 3. One switch a bit in the TC trim in place of one a unit (582 to 462 MOSFETs):
-   26 % less transient time, but the 63 to 64 step at ff_hot rose from 0.762 to
-   0.786 mV against the 0.8 mV limit; reverted.
+   26 % less transient time, but the 63 to 64 step in ``tc_trim --corner ff_hot``
+   rose from 0.762 to 0.786 mV against the 0.8 mV limit; reverted.
 4. trtol 50 at reltol 1e-5: a quarter to a half less time than trtol 7 (tt 18
    against 26 min, ss_cold 13.5 against 23.6, ff_hot 22.3 against 30.0), with
    the shift moved by at most 0.004 mV (ss_cold 0.0094 against 0.0073 mV, ff_hot

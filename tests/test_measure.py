@@ -35,7 +35,7 @@ def tc_staircase(step_mv=0.8, extra_mv=0.0, extra_at=64):
 # read_figures
 
 def test_read_figures_from_log():
-    figures = read_figures((CASES / "ngspice_meas.log").read_text())
+    figures = read_figures((CASES / "ngspice_meas_output.txt").read_text())
     assert figures == {
         "vref_avg": 4.987650e-01,
         "ibias_avg": 2.003400e-08,
@@ -57,7 +57,7 @@ def test_read_figures_folds_case():
 
 def test_read_figures_failed_meas_raises():
     with pytest.raises(MeasureError, match="t_start"):
-        read_figures((CASES / "ngspice_failed.log").read_text())
+        read_figures((CASES / "ngspice_failed_output.txt").read_text())
 
 
 @pytest.mark.parametrize(

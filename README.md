@@ -39,8 +39,8 @@ Every figure below comes from ngspice on the schematic, with the kit's models at
 and C), from `signoff run signoff/weyref.toml`. TC trim and bias trim figures are at 27 °C at
 each corner. No layout is drawn yet, so nothing here is from an extracted netlist.
 
-Run: `signoff run signoff/weyref.toml` of 2026-12-24 (whole run, 6 min 5 s on 8 cores),
-schematic. A dash marks a row judged at typical alone.
+Run: `signoff run signoff/weyref.toml` of 2026-12-25 in CI on a clean clone (spec check
+1393 s on 8 cores), schematic. A dash marks a row judged at typical alone.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
@@ -51,7 +51,7 @@ schematic. A dash marks a row judged at typical alone.
 | VREF error 10 ms after a 10 µs ramp (%) | 0.0019 | 0.00001 | 0.0005 | at most 1 |
 | VREF error 10 ms after a 10 ms ramp (%) | 0.0 | 0.0 | 0.0 | at most 1 |
 | Supply rejection at 10 Hz (dB) | 53.3 | 51.8 | 53.9 | at least 35 |
-| Mean VREF shift, 100 mVpp 1 MHz ripple (mV) | 0.006 | 0.009 | 0.004 | at most 5 (stretch 2); runs below |
+| Mean VREF shift, 100 mVpp 1 MHz ripple (mV) | 0.006 | 0.009 | 0.004 | at most 5 (stretch 2) |
 | Untrimmed VREF sigma over mean, 30 samples | 0.0126 | – | – | at most 0.02 |
 | IBIAS error after trim (%) | 1.68 | 1.26 | 2.36 | at most 5 |
 | Largest bias-trim step (% of untrimmed) | 4.54 | 4.53 | 4.54 | at most 6 |
@@ -62,11 +62,10 @@ schematic. A dash marks a row judged at typical alone.
 | Start-up injector current after release (pA) | 0.03 | 0.002 | 0.69 | at most 20 |
 | Model against transistors (mV) | not measured | | | at most 2; no model yet |
 
-The ripple figures come from `signoff sim signoff/weyref.toml ripple --corner tt` (and
-`ss_cold`, `ff_hot`) of 2026-12-25, schematic, at the solver settings the deck now uses
-(reltol 1e-5, gear, trtol 50). The shift is a few µV and uncertain by about 0.01 mV; at
-ngspice's default tolerance the same circuit read about 1 mV, which was solver error (see the
-design failure notes). The IC copy's current ratio moved by at most 1.1e-5 % under the ripple.
+The ripple deck runs at reltol 1e-5 (gear, trtol 50). The shift is a few µV and uncertain by
+about 0.01 mV; at ngspice's default tolerance the same circuit read about 1 mV, which was solver
+error (see the design failure notes). The IC copy's current ratio moved by at most 1.1e-5 %
+under the ripple in the same run.
 
 The tc bench trims to the zero-TC
 VREF found at typical and restores the kit's resistor coefficient, which ngspice drops; without
