@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := startup supply psrr ripple mismatch loop tc_trim tc bias_trim testmode
 
-.PHONY: sim check test signoff netlists tc-target
+.PHONY: sim check test signoff netlists tc-target crossings mismatch-tc
 
 # whole reference at typical, figures only
 sim:
@@ -39,3 +39,17 @@ tc-target:
 	SIGNOFF_NETLIST=$(CURDIR)/build/signoff/weyref.sim.tc/spec/tc/tt/cells.spice \
 	SIGNOFF_DIR=$(CURDIR)/build/signoff/weyref.sim.tc/spec/tc/tt \
 	SIGNOFF_VDD=1.8 $(PYTHON) benches/tc.py --find-target
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSING_CORNERS := ff_70_1v62,ss_0_1v98,sf_27,fs_27,ff_70_1v62_passives_high,ss_0_1v98_passives_low
+CROSSING_BENCHES := startup psrr tc_trim supply bias_trim
+crossings:
+	signoff sim -j 6 --out build/crossings benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0
+	@cat build/crossings/spec/table.md
+
+# tc and the TC-trim steps on fixed-seed mismatch samples, outside CI
+mismatch-tc:
+	signoff sim -j 6 --out build/mismatch_tc/tt benches/mismatch_tc.toml tc_mismatch tc_trim --corner tt --samples 30
+	signoff sim -j 6 --out build/mismatch_tc/ss_cold benches/mismatch_tc.toml tc_mismatch tc_trim --corner ss_cold --samples 10
+	signoff sim -j 6 --out build/mismatch_tc/ff_hot benches/mismatch_tc.toml tc_mismatch tc_trim --corner ff_hot --samples 10
+	$(PYTHON) benches/mismatch_summary.py build/mismatch_tc/tt build/mismatch_tc/ss_cold build/mismatch_tc/ff_hot

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from tc import TARGET_FILE, body_factor, environment, pick_code  # noqa: E402
+from tc import Point, check_conducting, environment, pick_code, read_target  # noqa: E402
 from weyref.measure import MeasureError, bias_trim_figures  # noqa: E402
 
 
@@ -14,25 +14,18 @@ def main():
         simulator = environment()
 
         # trim the TC code first, as in production
-        target = float([line for line in TARGET_FILE.read_text().splitlines() if line and not line.startswith("#")][0])
-        code, _ = pick_code(simulator, target)
+        code, _ = pick_code(simulator, read_target())
 
         # read IBIAS at the 16 bias codes
-        body = [f"save vref i(vsup) i(vibias)\nalterparam rfactor = {body_factor(27):.9f}\nalterparam tc_code = {code}\nreset\noption temp = 27"]
-        for bias_code in range(16):
-            body.append(
-                f"alter vbias_code dc = {bias_code}\nop\nlet idd = -i(vsup)\n"
-                f"echo \"vref_{bias_code} = $&v(vref)\"\necho \"idd_{bias_code} = $&idd\"\n"
-                f"echo \"ibias_{bias_code} = $&i(vibias)\""
-            )
-        figures = simulator.run("bias_codes", "\n".join(body))
+        factor = simulator.coefficients.body_factor(27)
+        points = [Point(f"b{bias_code}", 27, factor, code, bias_code) for bias_code in range(16)]
+        figures = simulator.solve("bias_codes", points, with_ibias=True)
         currents = []
-        for bias_code in range(16):
-            vref = figures.get(f"vref_{bias_code}")
-            if vref is None or not 0.3 <= vref <= 0.7:
-                raise MeasureError(f"operating point at bias code {bias_code} outside the conducting window")
-            currents.append(figures[f"ibias_{bias_code}"])
+        for point in points:
+            check_conducting(figures, point.key)
+            currents.append(figures[f"ibias_{point.key}"])
         print("IBIAS by code (nA): " + " ".join(f"{current * 1e9:.3f}" for current in currents))
+        print(f"points solved again from a supply ramp: {', '.join(simulator.resolved) or 'none'}")
 
         result = bias_trim_figures(currents)
         print(f"tc_code = {code}")

@@ -1,18 +1,37 @@
 * weyref untrimmed VREF under mismatch
 .include spice/weyref.spice
 .include benches/dut.spi
-.options num_threads=1
-vsup vsup 0 {vdd}
+.options num_threads=1 method=gear
+
+* DC level for the operating point, a ramp from zero for a point solved again
+* gear, because trapezoidal steps ring after the ramp and keep VREF moving by tens of uV
+vsup vsup 0 dc {vdd} pwl(0 0 100u {vdd})
 
 .control
-save vref i(vsup)
+save vref i(vsup) xdut.vsub xdut.vptat
 op
 let idd = -i(vsup)
 echo "op_idd_na = $&idd"
-if v(vref) < 0.3 or v(vref) > 0.7 or idd < 50e-9 or idd > 600e-9
-  echo "error: operating point outside the conducting window"
-  quit 1
+let vref_op = v(vref)
+if v(vref) < 0.3 or v(vref) > 0.7 or idd < 50e-9 or idd > 600e-9 or v(xdut.vsub) < -0.05 or v(xdut.vsub) > 0.8
+  * solve the false point again from a supply ramp
+  echo "false operating point: VREF $&vref_op V, supply $&idd A; solving it from a supply ramp"
+  tran 10u 40m 0 20u
+  meas tran ramp_early find v(vref) at=36m
+  meas tran ramp_vref find v(vref) at=40m
+  meas tran ramp_idd find i(vsup) at=40m
+  let idd = -ramp_idd
+  let drift = abs(ramp_vref - ramp_early)
+  if ramp_vref < 0.3 or ramp_vref > 0.7 or idd < 50e-9 or idd > 600e-9
+    echo "error: the supply ramp also ends outside the conducting window"
+    quit 1
+  end
+  if drift > 5e-6
+    echo "error: VREF still moves at the end of the supply ramp"
+    quit 1
+  end
+  let vref_op = ramp_vref
 end
-echo "vref_v = $&v(vref)"
+echo "vref_v = $&vref_op"
 .endc
 .end

@@ -24,6 +24,9 @@ from weyref.measure import (  # noqa: E402
 # Conducting window of the whole reference
 VREF_WINDOW = (0.3, 0.7)
 IDD_WINDOW = (50e-9, 600e-9)
+STRING_WINDOW = (-0.05, 0.8)
+# Largest VREF movement in the last 4 ms of a supply ramp that re-solves a DC point
+RAMP_SETTLED = 5e-6
 SETTLED_DRIFT = 1e-3
 # Maximum step of the ripple deck's tran line
 RIPPLE_MAX_STEP = 250e-9
@@ -90,32 +93,87 @@ def ripple():
     folder = run_dir()
 
     # take the DC point at the mean supply
-    dc = read_wrdata(folder / "ripple_dc.txt", 3)
+    dc = read_wrdata(folder / "ripple_dc.txt", 4)
     if dc.shape[0] != 1:
         raise MeasureError(f"ripple_dc.txt holds {dc.shape[0]} rows, expected one operating point")
-    vref_dc, mpc_dc, copy_dc = dc[0, 1], dc[0, 2], dc[0, 3]
+    vref_dc, x_dc, vsub_dc, copy_dc = dc[0, 1:]
 
     # average the last 100 us of 500 us
-    table = read_wrdata(folder / "ripple.txt", 3)
+    table = read_wrdata(folder / "ripple.txt", 4)
     time = table[:, 0]
     step = largest_step(time, 0.0, 500e-6)
     if step > RIPPLE_MAX_STEP * 1.01:
         raise MeasureError(f"a step of {step * 1e9:.1f} ns exceeds the deck's maximum step of {RIPPLE_MAX_STEP * 1e9:g} ns")
     print(f"ripple: {len(time)} time points, largest step {step * 1e9:.1f} ns")
     vref = settled_value(time, table[:, 1], 500e-6, 100e-6)
-    mpc = settled_value(time, table[:, 2], 500e-6, 100e-6)
-    copy = settled_value(time, table[:, 3], 500e-6, 100e-6)
-    ratio_shift = (copy / mpc) / (copy_dc / mpc_dc) - 1
+
+    # MPC's mean current is the mean drop across R2 over its DC resistance
+    drop = settled_value(time, table[:, 2] - table[:, 3], 500e-6, 100e-6)
+    copy = settled_value(time, table[:, 4], 500e-6, 100e-6)
+    if drop <= 0 or x_dc - vsub_dc <= 0:
+        raise MeasureError("no CTAT current flows through R2")
+    ratio_shift = (copy / drop) / (copy_dc / (x_dc - vsub_dc)) - 1
     print(f"shift_mv = {abs(vref - vref_dc) * 1e3:.6f}")
     print(f"ic_ratio_shift_pct = {abs(ratio_shift) * 100:.6f}")
 
 
+def conducting_point(vref, idd, vsub, vptat):
+    """True where a DC point of the whole reference lies in the conducting window."""
+    return (
+        VREF_WINDOW[0] <= vref <= VREF_WINDOW[1]
+        and IDD_WINDOW[0] <= idd <= IDD_WINDOW[1]
+        and STRING_WINDOW[0] <= vsub <= STRING_WINDOW[1]
+        and STRING_WINDOW[0] <= vptat <= STRING_WINDOW[1]
+    )
+
+
+def read_ramp_points(path):
+    """Points solved again from a supply ramp: code, VREF, VREF 4 ms earlier, supply current, VSUB, VPTAT."""
+    if not path.exists():
+        raise MeasureError(f"no record of solved points in {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].strip() != "swept":
+        raise MeasureError(f"{path} does not start with the end of the sweep")
+    points = {}
+    for line in lines[1:]:
+        fields = line.split()
+        if len(fields) != 6:
+            raise MeasureError(f"unparsed line in {path}: {line!r}")
+        try:
+            code = int(fields[0])
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise MeasureError(f"unparsed line in {path}: {line!r}") from None
+        points[code] = values
+    return points
+
+
 def tc_trim():
-    table = read_wrdata(run_dir() / "tc_trim.txt", 1)
+    folder = run_dir()
+    table = read_wrdata(folder / "tc_trim.txt", 4)
     codes = table[:, 0]
     if codes.size != 128 or not (codes == range(128)).all():
         raise MeasureError("the code sweep did not cover 0 to 127 in steps of one")
-    figures = tc_trim_figures(table[:, 1])
+    vref = table[:, 1].copy()
+
+    # take each false point from its supply ramp
+    ramps = read_ramp_points(folder / "tc_trim_ramps.txt")
+    solved = []
+    for code in range(128):
+        if conducting_point(*table[code, 1:]):
+            continue
+        if code not in ramps:
+            raise MeasureError(f"code {code}: false DC point (VREF {table[code, 1]:.4g} V) with no supply-ramp solution")
+        late, early, current, vsub, vptat = ramps[code]
+        if not conducting_point(late, -current, vsub, vptat):
+            raise MeasureError(f"code {code}: the supply ramp also ends outside the conducting window (VREF {late:.4g} V)")
+        if abs(late - early) > RAMP_SETTLED:
+            raise MeasureError(f"code {code}: VREF still moves {abs(late - early) * 1e6:.1f} uV at the end of the supply ramp")
+        vref[code] = late
+        solved.append(code)
+    print(f"codes solved again from a supply ramp: {solved or 'none'}")
+
+    figures = tc_trim_figures(vref)
     print(f"mean step {figures['step_mean_mv']:.4f} mV, monotonic {figures['monotonic']}")
     for name in ("step_max_mv", "span_down_mv", "span_up_mv", "carry_step_mv"):
         print(f"{name} = {figures[name]:.4f}")

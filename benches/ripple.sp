@@ -13,7 +13,9 @@ vmean vsup ripple {vdd}
 vripple ripple 0 dc 0 pulse(-0.05 0.05 0 2n 2n 498n 1u)
 
 .control
-save vref i(vmean) @m.xdut.xcore.xmpc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xmpb.msky130_fd_pr__pfet_01v8_lvt[id]
+* MPC's current is read across R2, because the drawn core's devices can't be probed;
+* the IC copy is the bias trim's first series unit on GC
+save vref i(vmean) xdut.x xdut.vsub @m.xdut.xbiastrim.xmpc1.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * settle at the mean supply and check it conducts
 op
@@ -23,11 +25,11 @@ if v(vref) < 0.3 or v(vref) > 0.7 or idd < 50e-9 or idd > 600e-9
   echo "error: operating point outside the conducting window"
   quit 1
 end
-wrdata ripple_dc.txt v(vref) @m.xdut.xcore.xmpc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xmpb.msky130_fd_pr__pfet_01v8_lvt[id]
+wrdata ripple_dc.txt v(vref) v(xdut.x) v(xdut.vsub) @m.xdut.xbiastrim.xmpc1.msky130_fd_pr__pfet_01v8_lvt[id]
 destroy all
 
 * ripple for 500 us, 250 ns maximum step (two points a half period at the least)
 tran 1n 500u 0 250n
-wrdata ripple.txt v(vref) @m.xdut.xcore.xmpc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xmpb.msky130_fd_pr__pfet_01v8_lvt[id]
+wrdata ripple.txt v(vref) v(xdut.x) v(xdut.vsub) @m.xdut.xbiastrim.xmpc1.msky130_fd_pr__pfet_01v8_lvt[id]
 .endc
 .end

@@ -1,24 +1,39 @@
 * weyref VREF at every TC code
 .include spice/weyref.spice
 .include benches/dut.spi
-.options num_threads=1
-vsup vsup 0 {vdd}
+.options num_threads=1 method=gear
+
+* DC level for the sweep, a ramp from zero for a point solved again
+* gear, because trapezoidal steps ring after the ramp and keep VREF moving by tens of uV
+vsup vsup 0 dc {vdd} pwl(0 0 100u {vdd})
 
 .control
-save vref i(vsup)
-
-* check the default code conducts
-op
-let idd = -i(vsup)
-echo "op_idd_na = $&idd"
-if v(vref) < 0.3 or v(vref) > 0.7 or idd < 50e-9 or idd > 600e-9
-  echo "error: operating point outside the conducting window"
-  quit 1
-end
-destroy all
+save vref i(vsup) xdut.vsub xdut.vptat
 
 * step the code from 0 to 127
 dc vtc_code 0 127 1
-wrdata tc_trim.txt v(vref)
+let idd = -i(vsup)
+wrdata tc_trim.txt v(vref) idd v(xdut.vsub) v(xdut.vptat)
+let sweep_vref = v(vref)
+let sweep_idd = idd
+echo "swept" > tc_trim_ramps.txt
+
+* solve each false point again from a supply ramp
+let code = 0
+while code < 128
+  if sweep_vref[code] < 0.3 or sweep_vref[code] > 0.7 or sweep_idd[code] < 50e-9 or sweep_idd[code] > 600e-9
+    echo "false point at code $&code: VREF $&sweep_vref[code] V, supply $&sweep_idd[code] A"
+    alter vtc_code dc = $&code
+    tran 10u 40m 0 20u
+    meas tran ramp_early find v(vref) at=36m
+    meas tran ramp_vref find v(vref) at=40m
+    meas tran ramp_idd find i(vsup) at=40m
+    meas tran ramp_vsub find v(xdut.vsub) at=40m
+    meas tran ramp_vptat find v(xdut.vptat) at=40m
+    echo "$&code $&ramp_vref $&ramp_early $&ramp_idd $&ramp_vsub $&ramp_vptat" >> tc_trim_ramps.txt
+    setplot dc1
+  end
+  let code = code + 1
+end
 .endc
 .end

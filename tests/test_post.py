@@ -98,9 +98,10 @@ def test_missing_record(tmp_path, monkeypatch):
         post.startup()
 
 
-def write_ripple(folder, time, vref, mpc, copy):
-    write_record(folder / "ripple.txt", time, [vref, mpc, copy])
-    np.savetxt(folder / "ripple_dc.txt", [[0.0, 0.5, 0.0, 10e-9, 0.0, 2e-9]])
+def write_ripple(folder, time, vref, drop, copy):
+    # MPC's current appears as the drop across R2, from X at 0.5125 V to VSUB at 12.5 mV
+    write_record(folder / "ripple.txt", time, [vref, 0.0125 + drop, 0.0125 * np.ones_like(time), copy])
+    np.savetxt(folder / "ripple_dc.txt", [[0.0, 0.5, 0.0, 0.5125, 0.0, 0.0125, 0.0, 2e-9]])
 
 
 def test_ripple_shift_and_copy_ratio(tmp_path, monkeypatch, capsys):
@@ -109,9 +110,9 @@ def test_ripple_shift_and_copy_ratio(tmp_path, monkeypatch, capsys):
     time = np.linspace(0, 500e-6, 5001)
     late = time >= 400e-6
     vref = np.where(late, 0.499, 0.5)
-    mpc = np.where(late, 10.2e-9, 10e-9)
+    drop = np.where(late, 0.5 * 1.02, 0.5)
     copy = np.where(late, 2e-9 * 1.02 * 0.995, 2e-9)
-    write_ripple(tmp_path, time, vref, mpc, copy)
+    write_ripple(tmp_path, time, vref, drop, copy)
     post.ripple()
     result = figures(capsys)
     assert result["shift_mv"] == pytest.approx(1.0, rel=1e-3)
@@ -124,7 +125,7 @@ def test_ripple_step_over_the_maximum(tmp_path, monkeypatch):
     time = np.linspace(0, 500e-6, 5001)
     time = np.delete(time, [2000, 2001, 2002])
     flat = np.ones_like(time)
-    write_ripple(tmp_path, time, 0.5 * flat, 10e-9 * flat, 2e-9 * flat)
+    write_ripple(tmp_path, time, 0.5 * flat, 0.5 * flat, 2e-9 * flat)
     with pytest.raises(MeasureError):
         post.ripple()
 
@@ -133,6 +134,6 @@ def test_ripple_cut_short(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     time = np.linspace(0, 300e-6, 3001)
     flat = np.ones_like(time)
-    write_ripple(tmp_path, time, 0.5 * flat, 10e-9 * flat, 2e-9 * flat)
+    write_ripple(tmp_path, time, 0.5 * flat, 0.5 * flat, 2e-9 * flat)
     with pytest.raises(MeasureError):
         post.ripple()
