@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := startup supply psrr ripple mismatch loop tc_trim tc bias_trim testmode
 
-.PHONY: sim check test signoff netlists tc-target
+.PHONY: sim check test signoff netlists tc-target layout layout-png
 
 # whole reference at typical, figures only
 sim:
@@ -39,3 +39,16 @@ tc-target:
 	SIGNOFF_NETLIST=$(CURDIR)/build/signoff/weyref.sim.tc/spec/tc/tt/cells.spice \
 	SIGNOFF_DIR=$(CURDIR)/build/signoff/weyref.sim.tc/spec/tc/tt \
 	SIGNOFF_VDD=1.8 $(PYTHON) benches/tc.py --find-target
+
+# draw the beta-multiplier core into build/weyref_core.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/layout
+	rm -f build/weyref_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/weyref_core.tcl < /dev/null
+	mv build/layout/weyref_core.gds build/weyref_core.gds
+
+# picture of the drawn core for the docs
+layout-png: layout
+	klayout -zz -rd gds=build/weyref_core.gds -rd png=doc/weyref_core_layout.png -r layout/weyref_core_png.py

@@ -112,69 +112,6 @@ xr2_37 c36 c37 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68
 xr2_38 c37 VSUB VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68
 xrdum2 VSS VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68
 
-* wire loads
-cw_s1 s1 VSS 5f
-cw_s2 s2 VSS 5f
-cw_s3 s3 VSS 5f
-cw_s4 s4 VSS 5f
-cw_n2 n2 VSS 5f
-cw_o1 o1 VSS 5f
-cw_o2 o2 VSS 5f
-cw_o3 o3 VSS 5f
-cw_o4 o4 VSS 5f
-cw_o5 o5 VSS 5f
-cw_o6 o6 VSS 5f
-cw_o7 o7 VSS 5f
-cw_o8 o8 VSS 5f
-cw_o9 o9 VSS 5f
-cw_o10 o10 VSS 5f
-cw_o11 o11 VSS 5f
-cw_o12 o12 VSS 5f
-cw_o13 o13 VSS 5f
-cw_o14 o14 VSS 5f
-cw_o15 o15 VSS 5f
-cw_o16 o16 VSS 5f
-cw_o17 o17 VSS 5f
-cw_p1 p1 VSS 5f
-cw_p2 p2 VSS 5f
-cw_p3 p3 VSS 5f
-cw_p4 p4 VSS 5f
-cw_c1 c1 VSS 5f
-cw_c2 c2 VSS 5f
-cw_c3 c3 VSS 5f
-cw_c4 c4 VSS 5f
-cw_c5 c5 VSS 5f
-cw_c6 c6 VSS 5f
-cw_c7 c7 VSS 5f
-cw_c8 c8 VSS 5f
-cw_c9 c9 VSS 5f
-cw_c10 c10 VSS 5f
-cw_c11 c11 VSS 5f
-cw_c12 c12 VSS 5f
-cw_c13 c13 VSS 5f
-cw_c14 c14 VSS 5f
-cw_c15 c15 VSS 5f
-cw_c16 c16 VSS 5f
-cw_c17 c17 VSS 5f
-cw_c18 c18 VSS 5f
-cw_c19 c19 VSS 5f
-cw_c20 c20 VSS 5f
-cw_c21 c21 VSS 5f
-cw_c22 c22 VSS 5f
-cw_c23 c23 VSS 5f
-cw_c24 c24 VSS 5f
-cw_c25 c25 VSS 5f
-cw_c26 c26 VSS 5f
-cw_c27 c27 VSS 5f
-cw_c28 c28 VSS 5f
-cw_c29 c29 VSS 5f
-cw_c30 c30 VSS 5f
-cw_c31 c31 VSS 5f
-cw_c32 c32 VSS 5f
-cw_c33 c33 VSS 5f
-cw_c34 c34 VSS 5f
-cw_c35 c35 VSS 5f
-cw_c36 c36 VSS 5f
-cw_c37 c37 VSS 5f
+* drawn block: its wiring comes from extraction, so no cw_* loads here
 
 .ends weyref_core
