@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := startup supply psrr ripple mismatch loop tc_trim tc bias_trim testmode
 
-.PHONY: sim check test signoff netlists tc-target crossings mismatch-tc
+.PHONY: sim check test signoff netlists tc-target crossings mismatch-tc layout layout-png
 
 # whole reference at typical, figures only
 sim:
@@ -13,7 +13,7 @@ sim:
 	done
 
 # tests, then every configuration whole
-check: test signoff
+check: test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -53,3 +53,16 @@ mismatch-tc:
 	signoff sim -j 6 --out build/mismatch_tc/ss_cold benches/mismatch_tc.toml tc_mismatch tc_trim --corner ss_cold --samples 10
 	signoff sim -j 6 --out build/mismatch_tc/ff_hot benches/mismatch_tc.toml tc_mismatch tc_trim --corner ff_hot --samples 10
 	$(PYTHON) benches/mismatch_summary.py build/mismatch_tc/tt build/mismatch_tc/ss_cold build/mismatch_tc/ff_hot
+
+# draw the beta-multiplier core into build/weyref_core.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/layout
+	rm -f build/weyref_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/weyref_core.tcl < /dev/null
+	mv build/layout/weyref_core.gds build/weyref_core.gds
+
+# picture of the drawn core for the docs
+layout-png: layout
+	klayout -zz -rd gds=build/weyref_core.gds -rd png=doc/weyref_core_layout.png -r layout/weyref_core_png.py
