@@ -19,18 +19,22 @@ let sweep_idd = idd
 echo "swept" > tc_trim_ramps.txt
 
 * solve each false point again from a supply ramp
+* the loop keeps its count in a shell variable, since each tran makes a new current plot
 let code = 0
 while code < 128
-  if sweep_vref[code] < 0.3 or sweep_vref[code] > 0.7 or sweep_idd[code] < 50e-9 or sweep_idd[code] > 600e-9
-    echo "false point at code $&code: VREF $&sweep_vref[code] V, supply $&sweep_idd[code] A"
-    alter vtc_code dc = $&code
+  let vref_point = sweep_vref[code]
+  let idd_point = sweep_idd[code]
+  if vref_point < 0.3 or vref_point > 0.7 or idd_point < 50e-9 or idd_point > 600e-9
+    set point = "$&code"
+    echo "false point at code $point: VREF $&vref_point V, supply $&idd_point A"
+    alter vtc_code dc = $point
     tran 10u 40m 0 20u
     meas tran ramp_early find v(vref) at=36m
     meas tran ramp_vref find v(vref) at=40m
     meas tran ramp_idd find i(vsup) at=40m
     meas tran ramp_vsub find v(xdut.vsub) at=40m
     meas tran ramp_vptat find v(xdut.vptat) at=40m
-    echo "$&code $&ramp_vref $&ramp_early $&ramp_idd $&ramp_vsub $&ramp_vptat" >> tc_trim_ramps.txt
+    echo "$point $&ramp_vref $&ramp_early $&ramp_idd $&ramp_vsub $&ramp_vptat" >> tc_trim_ramps.txt
     setplot dc1
   end
   let code = code + 1

@@ -1,0 +1,113 @@
+"""Mismatch TC summary"""
+
+import re
+import statistics
+import sys
+from pathlib import Path
+
+TC_FIGURES = ("fixed_code", "fixed_tc_ppm", "own_code", "own_tc_ppm", "code_distance")
+TRIM_FIGURES = ("step_max_mv", "carry_step_mv")
+TC_LIMIT = 75
+SAMPLE = re.compile(r"^(?P<corner>.+)_sample_(?P<sample>\d+)$")
+FIGURE = re.compile(r"^(?P<name>[a-z0-9_]+) = (?P<value>\S+)$")
+
+
+class SummaryError(Exception):
+    pass
+
+
+def read_figures(log, names):
+    """The named 'name = value' lines of one run's log, every one of them required."""
+    if not log.is_file():
+        raise SummaryError(f"{log} is missing")
+    found = {}
+    for line in log.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match["name"] in names:
+            try:
+                found[match["name"]] = float(match["value"])
+            except ValueError:
+                raise SummaryError(f"{log}: unreadable value in '{line.strip()}'") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SummaryError(f"{log} prints no {', '.join(missing)}")
+    return found
+
+
+def sample_folders(bench_folder):
+    """Sample run folders of one bench, keyed by (corner, sample)."""
+    folders = {}
+    for folder in sorted(bench_folder.iterdir()) if bench_folder.is_dir() else []:
+        match = SAMPLE.match(folder.name)
+        if match:
+            folders[(match["corner"], int(match["sample"]))] = folder
+    if not folders:
+        raise SummaryError(f"{bench_folder} holds no sample runs")
+    return folders
+
+
+def trim_log(folder):
+    """The log that holds the tc_trim post-processing figures."""
+    for log in sorted(folder.glob("*.log")):
+        if "step_max_mv = " in log.read_text():
+            return log
+    raise SummaryError(f"{folder} holds no log with the tc_trim figures")
+
+
+def collect(run):
+    """Every sample of one make mismatch-tc run, as dictionaries of figures."""
+    spec = Path(run) / "spec"
+    tc = sample_folders(spec / "tc_mismatch")
+    trim = sample_folders(spec / "tc_trim")
+    if set(tc) != set(trim):
+        raise SummaryError(f"{run}: tc_mismatch and tc_trim ran different samples")
+    samples = []
+    for key in sorted(tc):
+        figures = read_figures(tc[key] / "command.log", TC_FIGURES)
+        figures.update(read_figures(trim_log(trim[key]), TRIM_FIGURES))
+        figures["corner"], figures["sample"] = key
+        samples.append(figures)
+    return samples
+
+
+def describe(values):
+    mean = statistics.fmean(values)
+    spread = statistics.stdev(values) if len(values) > 1 else 0.0
+    return mean, spread, max(values)
+
+
+def report(samples):
+    lines = ["| Corner | Sample | Fixed code | Fixed TC (ppm/C) | Own code | Own TC (ppm/C) | Distance | Step max (mV) | Carry (mV) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for s in samples:
+        lines.append(f"| {s['corner']} | {s['sample']} | {s['fixed_code']:.0f} | {s['fixed_tc_ppm']:.2f} | {s['own_code']:.0f} | "
+                     f"{s['own_tc_ppm']:.2f} | {s['code_distance']:.0f} | {s['step_max_mv']:.4f} | {s['carry_step_mv']:.4f} |")
+    lines += ["", "| Corner | Samples | Fixed TC mean, sigma, worst | Over 75 | Own TC mean, sigma, worst | Distance mean, worst | Step max worst | Carry worst |",
+              "|---|---|---|---|---|---|---|---|"]
+    for corner in dict.fromkeys(s["corner"] for s in samples):
+        group = [s for s in samples if s["corner"] == corner]
+        fixed = describe([s["fixed_tc_ppm"] for s in group])
+        own = describe([s["own_tc_ppm"] for s in group])
+        distance = describe([s["code_distance"] for s in group])
+        over = sum(s["fixed_tc_ppm"] > TC_LIMIT for s in group)
+        lines.append(f"| {corner} | {len(group)} | {fixed[0]:.1f}, {fixed[1]:.1f}, {fixed[2]:.1f} | {over} | "
+                     f"{own[0]:.1f}, {own[1]:.1f}, {own[2]:.1f} | {distance[0]:.1f}, {distance[2]:.0f} | "
+                     f"{max(s['step_max_mv'] for s in group):.4f} | {max(s['carry_step_mv'] for s in group):.4f} |")
+    return "\n".join(lines)
+
+
+def main(runs):
+    if not runs:
+        print("usage: mismatch_summary.py RUN_FOLDER...")
+        return 2
+    try:
+        samples = [s for run in runs for s in collect(run)]
+    except SummaryError as error:
+        print(f"error: {error}")
+        return 1
+    print(report(samples))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

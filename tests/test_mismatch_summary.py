@@ -1,0 +1,72 @@
+"""Mismatch TC summary tests"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import mismatch_summary as summary  # noqa: E402
+
+
+def write_sample(run, corner, sample, fixed_tc, own_tc, step, carry, trim_log="post.log"):
+    tc = run / "spec" / "tc_mismatch" / f"{corner}_sample_{sample}"
+    trim = run / "spec" / "tc_trim" / f"{corner}_sample_{sample}"
+    tc.mkdir(parents=True)
+    trim.mkdir(parents=True)
+    (tc / "command.log").write_text(
+        "running restored_0.sp\n"
+        f"fixed_code = 64\nfixed_tc_ppm = {fixed_tc}\nown_code = 70\nown_tc_ppm = {own_tc}\ncode_distance = 6\n")
+    (trim / trim_log).write_text(f"step_max_mv = {step}\nspan_down_mv = 48.6\ncarry_step_mv = {carry}\n")
+
+
+def test_summary_known_answer(tmp_path):
+    print("three samples, one over 75 ppm/C")
+    write_sample(tmp_path, "tt", 1, 20.0, 6.0, 0.76, 0.75)
+    write_sample(tmp_path, "tt", 2, 100.0, 10.0, 0.79, 0.74)
+    write_sample(tmp_path, "tt", 3, 30.0, 8.0, 0.77, 0.78)
+    samples = summary.collect(tmp_path)
+    assert [s["sample"] for s in samples] == [1, 2, 3]
+    text = summary.report(samples)
+    row = text.splitlines()[-1]
+    assert row.startswith("| tt | 3 |")
+    assert "50.0, 43.6, 100.0 | 1 |" in row
+    assert "8.0, 2.0, 10.0" in row
+    assert row.endswith("| 0.7900 | 0.7800 |")
+
+
+def test_summary_worst_in_both_orders(tmp_path):
+    print("worst step first, then last")
+    first, last = tmp_path / "first", tmp_path / "last"
+    write_sample(first, "tt", 1, 20.0, 6.0, 0.79, 0.70)
+    write_sample(first, "tt", 2, 21.0, 7.0, 0.70, 0.78)
+    write_sample(last, "tt", 1, 20.0, 6.0, 0.70, 0.78)
+    write_sample(last, "tt", 2, 21.0, 7.0, 0.79, 0.70)
+    for run in (first, last):
+        assert summary.report(summary.collect(run)).splitlines()[-1].endswith("| 0.7900 | 0.7800 |")
+
+
+def test_summary_missing_figure_fails(tmp_path):
+    print("a sample without its own-code TC")
+    write_sample(tmp_path, "tt", 1, 20.0, 6.0, 0.76, 0.75)
+    log = tmp_path / "spec" / "tc_mismatch" / "tt_sample_1" / "command.log"
+    log.write_text(log.read_text().replace("own_tc_ppm", "own_tc"))
+    with pytest.raises(summary.SummaryError, match="own_tc_ppm"):
+        summary.collect(tmp_path)
+
+
+def test_summary_garbled_value_fails(tmp_path):
+    print("a garbled step figure")
+    write_sample(tmp_path, "tt", 1, 20.0, 6.0, "0.7x6", 0.75)
+    with pytest.raises(summary.SummaryError, match="unreadable"):
+        summary.collect(tmp_path)
+
+
+def test_summary_missing_bench_fails(tmp_path):
+    print("tc_trim never ran")
+    write_sample(tmp_path, "tt", 1, 20.0, 6.0, 0.76, 0.75)
+    for path in sorted((tmp_path / "spec" / "tc_trim").rglob("*"), reverse=True):
+        path.unlink() if path.is_file() else path.rmdir()
+    with pytest.raises(summary.SummaryError, match="no sample runs"):
+        summary.collect(tmp_path)
