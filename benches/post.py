@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from weyref.measure import (  # noqa: E402
@@ -28,6 +30,10 @@ STRING_WINDOW = (-0.05, 0.8)
 # Largest VREF movement in the last 4 ms of a supply ramp that re-solves a DC point
 RAMP_SETTLED = 5e-6
 SETTLED_DRIFT = 1e-3
+DRIFT_WINDOW = 10e-3
+# Largest median step-to-step swing in a settled start-up window, as a share of the settled value
+ALTERNATION_LIMIT = 1e-4
+SETTLE_BAND = 0.01
 # Maximum step of the ripple deck's tran line
 RIPPLE_MAX_STEP = 250e-9
 
@@ -59,27 +65,109 @@ def settled_run(label, table, t_end, drift_window=10e-3):
     return vref_settled
 
 
+def conducting(vref, idd):
+    return VREF_WINDOW[0] <= vref <= VREF_WINDOW[1] and IDD_WINDOW[0] <= idd <= IDD_WINDOW[1]
+
+
+def alternation(time, value, t_end, window):
+    """Median step-to-step swing over [t_end - window, t_end], as a share of the settled value.
+
+    The swing of a sample is its distance from the mean of its two neighbours, so a
+    record that alternates by +-a about its mean reads 2a. A smooth record reads near zero.
+    """
+    settled = settled_value(time, value, t_end, window)
+    if settled == 0:
+        raise MeasureError("settled value is zero, alternation has no scale")
+    inside = (time >= t_end - window) & (time <= t_end)
+    samples = value[inside]
+    if samples.size < 3:
+        raise MeasureError(f"{samples.size} samples in the settled window, too few to check alternation")
+    swing = samples[1:-1] - (samples[:-2] + samples[2:]) / 2
+    return float(np.median(np.abs(swing)) / abs(settled))
+
+
+def settle_time(time, value, t_ramp, settled, band=SETTLE_BAND):
+    """Time from t_ramp until value enters and then stays within band of settled.
+
+    The crossing is interpolated between the last sample outside the band and the
+    next one. A record that ends outside the band reads its whole length after t_ramp.
+    """
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.size < 2 or time[0] > t_ramp or time[-1] <= t_ramp:
+        raise MeasureError(f"the record [{time[0]!r}, {time[-1]!r}] does not run past the ramp end {t_ramp!r}")
+    if settled == 0:
+        raise MeasureError("settled value is zero, the settling band has no width")
+    error = np.abs(value - settled) - band * abs(settled)
+    outside = np.flatnonzero(error > 0)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == time.size - 1:
+        return float(time[-1] - t_ramp)
+    # interpolate where the error falls to the band edge
+    fraction = error[last] / (error[last] - error[last + 1])
+    crossing = time[last] + fraction * (time[last + 1] - time[last])
+    return float(max(crossing - t_ramp, 0.0))
+
+
+def ramp_figures(label, table, t_ramp, t_end):
+    """Settled values, peak and settling time of one supply ramp run."""
+    time, vref, idd = table[:, 0], table[:, 1], -table[:, 3]
+    vref_settled = settled_value(time, vref, t_end, 1e-3)
+    idd_settled = settled_value(time, idd, t_end, 1e-3)
+    peak = float(vref.max())
+    figures = {"vref": vref_settled, "idd": idd_settled, "peak": peak, "conducting": conducting(vref_settled, idd_settled)}
+    print(f"{label}: settled VREF {vref_settled:.6f} V, supply {idd_settled * 1e9:.2f} nA, peak VREF {peak:.4f} V at {time[vref.argmax()] * 1e3:.4g} ms")
+
+    # a dead core gives failing figures, not an error
+    if not figures["conducting"]:
+        print(f"{label}: the reference does not conduct at the end of the run")
+        figures["settle"] = float(time[-1] - t_ramp)
+        return figures
+
+    # check the settled window for drift and step-to-step alternation
+    for name, column in (("VREF", vref), ("supply current", idd)):
+        swing = alternation(time, column, t_end, DRIFT_WINDOW)
+        print(f"{label}: {name} alternates by {swing * 100:.5f} % from step to step")
+        if swing > ALTERNATION_LIMIT:
+            raise MeasureError(f"{label}: {name} alternates from step to step by {swing * 100:.4f} % of its settled value")
+    drift = drift_fraction(time, vref, t_end, DRIFT_WINDOW)
+    print(f"{label}: drift {drift * 100:.4f} % over the last {DRIFT_WINDOW * 1e3:g} ms")
+    if drift >= SETTLED_DRIFT:
+        raise MeasureError(f"{label}: VREF still moves {drift * 100:.3f} % in the last {DRIFT_WINDOW * 1e3:g} ms")
+    figures["settle"] = settle_time(time, vref, t_ramp, vref_settled)
+    return figures
+
+
 def startup():
     folder = run_dir()
-
-    # settle the 10 ms ramp, the reference for both errors
     slow = read_wrdata(folder / "startup_10ms.txt", 4)
-    vref = settled_run("10 ms ramp", slow, 40e-3)
+    fast = read_wrdata(folder / "startup_10us.txt", 3)
+    slow_run = ramp_figures("10 ms ramp", slow, 10e-3, 40e-3)
+    fast_run = ramp_figures("10 us ramp", fast, 10e-6, 30.01e-3)
+
+    # take the settled values of the 10 ms ramp
     time = slow[:, 0]
+    vref = slow_run["vref"]
     ibias = settled_value(time, slow[:, 2], 40e-3, 1e-3)
     injector = settled_value(time, slow[:, 4], 40e-3, 1e-3)
-    if ibias <= 0:
-        raise MeasureError(f"IBIAS flows the wrong way ({ibias:.3e} A)")
-
-    # check the fast ramp against the slow one's settled value
-    fast = read_wrdata(folder / "startup_10us.txt", 3)
-    settled_run("10 us ramp", fast, 30.01e-3)
-
     print(f"vref_v = {vref:.6f}")
     print(f"ibias_na = {ibias * 1e9:.4f}")
-    print(f"error_10ms_pct = {error_pct(value_at(time, slow[:, 1], 20e-3), vref):.5f}")
-    print(f"error_10us_pct = {error_pct(value_at(fast[:, 0], fast[:, 1], 10.01e-3), vref):.5f}")
+
+    # errors 10 ms after each ramp against the settled 10 ms run
+    if slow_run["conducting"]:
+        error_10ms = error_pct(value_at(time, slow[:, 1], 20e-3), vref)
+        error_10us = error_pct(value_at(fast[:, 0], fast[:, 1], 10.01e-3), vref)
+    else:
+        print("no settled reference: both errors read 100 %")
+        error_10ms = error_10us = 100.0
+    print(f"error_10ms_pct = {error_10ms:.5f}")
+    print(f"error_10us_pct = {error_10us:.5f}")
     print(f"startup_off_pa = {abs(injector) * 1e12:.4f}")
+    print(f"vref_peak_10us_v = {fast_run['peak']:.5f}")
+    print(f"vref_peak_10ms_v = {slow_run['peak']:.5f}")
+    print(f"settle_10us_ms = {fast_run['settle'] * 1e3:.4f}")
+    print(f"settle_10ms_ms = {slow_run['settle'] * 1e3:.4f}")
 
 
 def supply():

@@ -5,7 +5,7 @@
 
 xcore VDD VSS GP GPC GC NG X VSUB VPTAT VREF weyref_core
 xctat VDD VSS GP GPC NG GC X VBE weyref_ctat
-xstartup VDD VSS NG GPC weyref_startup
+xstartup VDD VSS GP NG weyref_startup
 xtctrim VDD VSS GP GPC VREF TC_TRIM6 TC_TRIM5 TC_TRIM4 TC_TRIM3 TC_TRIM2 TC_TRIM1 TC_TRIM0 weyref_tctrim
 xbiastrim VDD VSS GP GPC GC IBO BIAS_TRIM3 BIAS_TRIM2 BIAS_TRIM1 BIAS_TRIM0 weyref_biastrim
 xtestmux VDD VSS VBE VSUB VPTAT VREF IBO IBIAS TEST TEST_SEL2 TEST_SEL1 TEST_SEL0 weyref_testmux

@@ -1,23 +1,35 @@
 * weyref start-up
 
-.subckt weyref_startup VDD VSS NG GPC
+.subckt weyref_startup VDD VSS GP NG
 
-* pull-up of the enable node, three long pfet_01v8 diodes
-* carries only subthreshold current once SEN is pulled low
-xmu1 u1 u1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmu2 u2 u2 u1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmu3 SEN SEN u2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* release detector, IP/10 from the PMOS core mirror against (IP + injection)/40 from MN1
+* SEN rises only once the core's own loop carries more than a third of the injection
+xmdet SEN GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmref1 SEN NG r1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref2 r1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* release detector, 1/8 of MN1 on NG
-xmd SEN NG VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* hold SEN low while the supply ramps
+xcsen SEN VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* injector pulls the cascode gate line low, which opens the cascodes and, through the MP2C diode, the PMOS mirror
-* long channel for a low off current at ff and 70 C
-xmi GPC SEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* enable, long channels to limit the crossing current while SEN moves slowly
+xmenp EN SEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmenn EN SEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* setting current, 1.8 to 3.6 uA while enabled and none once released
+xmset D EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmdio D D VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=2 ad=1.22 as=1.22 pd=9.38 ps=9.38
+
+* injector into MN1's diode NG, 1/100 of the setting current
+* pfet_01v8, not lvt, for a low off current at ff and 70 C
+* w=0.5: the kit's w=0.42 l=20 pfet_01v8 bin stops ngspice at ss (Pclm negative)
+xmi1 i1 D VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmi2 NG D i1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * wire loads
-cw_u1 u1 VSS 5f
-cw_u2 u2 VSS 5f
 cw_sen SEN VSS 5f
+cw_r1 r1 VSS 5f
+cw_en EN VSS 5f
+cw_d D VSS 5f
+cw_i1 i1 VSS 5f
 
 .ends weyref_startup

@@ -32,21 +32,41 @@ def ramp_run(time, t_ramp, final, error_at=None):
 def records(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
 
-    def make(slow_final=0.5, fast_final=0.5, fast_end=30.01e-3, slow_error=None, supply=200e-9):
+    def make(slow_final=0.5, fast_final=0.5, fast_end=30.01e-3, slow_error=None, supply=200e-9,
+             fast_vref=None, slow_vref=None, fast_supply=None):
         slow_time = np.linspace(0, 40e-3, 4001)
         fast_time = np.linspace(0, fast_end, 3002)
-        slow_vref = ramp_run(slow_time, 10e-3, slow_final, slow_error)
-        fast_vref = ramp_run(fast_time, 10e-6, fast_final)
+        if slow_vref is None:
+            slow_vref = ramp_run(slow_time, 10e-3, slow_final, slow_error)
+        else:
+            slow_vref = slow_vref(slow_time)
+        fast_vref = ramp_run(fast_time, 10e-6, fast_final) if fast_vref is None else fast_vref(fast_time)
         flat = np.ones_like(slow_time)
-        write_record(tmp_path / "startup_10ms.txt", slow_time, [slow_vref, 20e-9 * flat, -supply * flat, 1e-13 * flat])
         fast_flat = np.ones_like(fast_time)
-        write_record(tmp_path / "startup_10us.txt", fast_time, [fast_vref, 20e-9 * fast_flat, -supply * fast_flat])
+        fast_supply = supply * fast_flat if fast_supply is None else fast_supply(fast_time)
+        write_record(tmp_path / "startup_10ms.txt", slow_time, [slow_vref, 20e-9 * flat, -supply * flat, 1e-13 * flat])
+        write_record(tmp_path / "startup_10us.txt", fast_time, [fast_vref, 20e-9 * fast_flat, -fast_supply])
 
     return make
 
 
 def figures(capsys):
     return post.read_figures(capsys.readouterr().out)
+
+
+def exponential_start(t_ramp, tau, final=0.5):
+    """VREF that starts to rise at the ramp end and settles with time constant tau."""
+    return lambda time: np.where(time < t_ramp, 0.0, final * (1 - np.exp(-(time - t_ramp) / tau)))
+
+
+def with_bumps(base, bumps):
+    """Add rectangular bumps (start, stop, height) to a VREF record."""
+    def vref(time):
+        value = base(time)
+        for start, stop, height in bumps:
+            value = np.where((time >= start) & (time < stop), height, value)
+        return value
+    return vref
 
 
 def test_settled_start(records, capsys):
@@ -57,6 +77,8 @@ def test_settled_start(records, capsys):
     assert result["ibias_na"] == pytest.approx(20.0)
     assert result["error_10ms_pct"] == pytest.approx(0.0, abs=1e-6)
     assert result["startup_off_pa"] == pytest.approx(0.1)
+    assert result["vref_peak_10us_v"] == pytest.approx(0.5)
+    assert result["vref_peak_10ms_v"] == pytest.approx(0.5)
 
 
 def test_error_ten_ms_after_ramp(records, capsys):
@@ -66,11 +88,13 @@ def test_error_ten_ms_after_ramp(records, capsys):
     assert figures(capsys)["error_10ms_pct"] == pytest.approx(1.0, rel=1e-3)
 
 
-def test_false_state_after_fast_ramp(records):
+def test_false_state_after_fast_ramp(records, capsys):
     # the 10 us run settles at 0.2 V: outside the conducting window, never 0 %
     records(fast_final=0.2)
-    with pytest.raises(MeasureError):
-        post.startup()
+    post.startup()
+    result = figures(capsys)
+    assert result["error_10us_pct"] == pytest.approx(60.0, rel=1e-3)
+    assert result["settle_10us_ms"] == pytest.approx(30.0, rel=1e-3)
 
 
 def test_fast_ramp_against_slow_settled_value(records, capsys):
@@ -86,16 +110,139 @@ def test_cut_short_second_run(records):
         post.startup()
 
 
-def test_zero_current_state(records):
+def test_zero_current_state(records, capsys):
+    # both runs draw 1 nA: no settled reference, so both errors read 100 %
     records(supply=1e-9)
-    with pytest.raises(MeasureError):
-        post.startup()
+    post.startup()
+    result = figures(capsys)
+    assert result["error_10ms_pct"] == 100.0
+    assert result["error_10us_pct"] == 100.0
+    assert result["settle_10ms_ms"] == pytest.approx(30.0, rel=1e-3)
+    assert result["settle_10us_ms"] == pytest.approx(30.0, rel=1e-3)
+
+
+def test_dead_core(records, capsys):
+    # VREF stays at 2 mV and the supply at 0.5 nA after both ramps
+    dead = lambda time: 2e-3 * np.ones_like(time)
+    records(slow_vref=dead, fast_vref=dead, supply=0.5e-9)
+    post.startup()
+    result = figures(capsys)
+    assert result["vref_v"] == pytest.approx(2e-3)
+    assert result["error_10us_pct"] == 100.0
+    assert result["settle_10us_ms"] == pytest.approx(30.0, rel=1e-3)
+    assert result["vref_peak_10us_v"] == pytest.approx(2e-3)
 
 
 def test_missing_record(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         post.startup()
+
+
+def test_garbled_record(records, tmp_path):
+    records()
+    path = tmp_path / "startup_10us.txt"
+    lines = path.read_text().splitlines()
+    lines[1500] = lines[1500].replace(lines[1500].split()[1], "nan", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        post.startup()
+
+
+def test_settle_time_of_exponential_start(records, capsys):
+    # tau 1 ms after the 10 us ramp enters the 1 % band at ln(100) ms
+    records(fast_vref=exponential_start(10e-6, 1e-3))
+    post.startup()
+    assert figures(capsys)["settle_10us_ms"] == pytest.approx(np.log(100), rel=2e-3)
+
+
+def test_settle_time_of_the_slow_ramp(records, capsys):
+    # tau 2 ms from the end of the 10 ms ramp
+    records(slow_vref=exponential_start(10e-3, 2e-3))
+    post.startup()
+    assert figures(capsys)["settle_10ms_ms"] == pytest.approx(2 * np.log(100), rel=2e-3)
+
+
+def test_settle_time_takes_the_last_excursion(records, capsys):
+    # a settled record leaves the band at 2 ms and at 5 ms, in both orders of size
+    settled = lambda time: ramp_run(time, 10e-6, 0.5)
+    for bumps in ([(2e-3, 2.5e-3, 0.3), (5e-3, 5.5e-3, 0.52)], [(2e-3, 2.5e-3, 0.52), (5e-3, 5.5e-3, 0.3)]):
+        records(fast_vref=with_bumps(settled, bumps))
+        post.startup()
+        assert figures(capsys)["settle_10us_ms"] == pytest.approx(5.5 - 0.01, abs=0.02)
+
+
+def test_peak_picks_the_larger_bump(records, capsys):
+    # bumps of 1.6 V and 0.55 V, in both orders
+    settled = lambda time: ramp_run(time, 10e-6, 0.5)
+    for bumps in ([(50e-6, 80e-6, 1.6), (1e-3, 1.1e-3, 0.55)], [(50e-6, 80e-6, 0.55), (1e-3, 1.1e-3, 1.6)]):
+        records(fast_vref=with_bumps(settled, bumps))
+        post.startup()
+        result = figures(capsys)
+        assert result["vref_peak_10us_v"] == pytest.approx(1.6)
+        assert result["vref_peak_10ms_v"] == pytest.approx(0.5)
+
+
+def test_peak_of_the_slow_ramp(records, capsys):
+    settled = lambda time: ramp_run(time, 10e-3, 0.5)
+    records(slow_vref=with_bumps(settled, [(12e-3, 13e-3, 0.7)]))
+    post.startup()
+    result = figures(capsys)
+    assert result["vref_peak_10ms_v"] == pytest.approx(0.7)
+    assert result["vref_peak_10us_v"] == pytest.approx(0.5)
+
+
+def alternating(amplitude, start=20e-3):
+    """A settled value of 200 nA that alternates by +-amplitude from one sample to the next after start."""
+    def current(time):
+        sign = np.where(np.arange(time.size) % 2 == 0, 1.0, -1.0)
+        return 200e-9 + np.where(time >= start, amplitude * sign, 0.0)
+    return current
+
+
+def test_alternating_supply_current_fails(records):
+    # +-77 nA on 200 nA from step to step in the settled window
+    records(fast_supply=alternating(77e-9))
+    with pytest.raises(MeasureError, match="alternates"):
+        post.startup()
+
+
+def test_alternating_vref_fails(records):
+    # +-0.1 mV on VREF from step to step over the last 10 ms, inside the drift limit
+    def vref(time):
+        sign = np.where(np.arange(time.size) % 2 == 0, 1.0, -1.0)
+        return ramp_run(time, 10e-6, 0.5) + np.where(time >= 20e-3, 1e-4 * sign, 0.0)
+    records(fast_vref=vref)
+    with pytest.raises(MeasureError, match="alternates"):
+        post.startup()
+
+
+def test_clean_record_passes_alternation(records, capsys):
+    # a slow 0.05 % settling tail and no step-to-step swing
+    def vref(time):
+        return ramp_run(time, 10e-6, 0.5) * (1 - 5e-4 * np.exp(-time / 5e-3))
+    records(fast_vref=vref)
+    post.startup()
+    assert figures(capsys)["error_10us_pct"] < 0.1
+
+
+def test_alternation_reads_twice_the_amplitude():
+    time = np.linspace(0, 10e-3, 501)
+    sign = np.where(np.arange(time.size) % 2 == 0, 1.0, -1.0)
+    assert post.alternation(time, 0.5 + 1e-3 * sign, 10e-3, 5e-3) == pytest.approx(4e-3, rel=1e-2)
+    assert post.alternation(time, 0.5 + 0 * time, 10e-3, 5e-3) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_alternation_needs_samples():
+    time = np.array([0.0, 5e-3, 10e-3])
+    with pytest.raises(MeasureError):
+        post.alternation(time, np.array([0.5, 0.5, 0.5]), 10e-3, 1e-3)
+
+
+def test_settle_time_needs_a_record_past_the_ramp():
+    time = np.linspace(0, 5e-6, 11)
+    with pytest.raises(MeasureError):
+        post.settle_time(time, 0.5 * np.ones_like(time), 10e-6, 0.5)
 
 
 def write_ripple(folder, time, vref, drop, copy):
