@@ -7,22 +7,15 @@ from netlist_tools import geometry as geo
 from netlist_tools import write
 
 UNIT = f"w=2 l=20 {geo(2)}"
-SWITCH = f"w=0.42 l=1 {geo(0.42)}"
+SWITCH = f"w=0.42 l=0.5 {geo(0.42)}"
 LOGIC = f"w=0.42 l=0.5 {geo(0.42)}"
+BIAS_DIODE = f"w=0.42 l=20 {geo(0.42)}"
+CASCODE = f"w=10 l=4 {geo(10)}"
 out = []
 o = out.append
 nets = []
 
-def unit(name, drain, tag):
-    o(f"{name}a u{tag} GB VDD VDD {PL} {UNIT}")
-    o(f"{name}b {drain} GB u{tag} VDD {PL} {UNIT}")
-    nets.append(f"u{tag}")
 
-o("* weyref bias trim")
-o("* typed out by spice/gen_biastrim.py")
-o("")
-o(".subckt weyref_biastrim VDD VSS GP GPC GC IBO BT3 BT2 BT1 BT0")
-o("")
 def quarter_copy(tag, gate):
     prev = "VDD"
     for k in range(1, 5):
@@ -33,6 +26,18 @@ def quarter_copy(tag, gate):
     o("")
 
 
+def output_unit(name, tag, gate):
+    o(f"{name}s s{tag} {gate} VDD VDD {P} {SWITCH}")
+    o(f"{name}a u{tag} GB s{tag} VDD {PL} {UNIT}")
+    o(f"{name}b UD GB u{tag} VDD {PL} {UNIT}")
+    nets.extend([f"s{tag}", f"u{tag}"])
+
+
+o("* weyref bias trim")
+o("* typed out by spice/gen_biastrim.py")
+o("")
+o(".subckt weyref_biastrim VDD VSS GP GPC GC IBO BT3 BT2 BT1 BT0")
+o("")
 o("* IP copy")
 o("* four core units in series for about IP/4")
 quarter_copy("p", "GP")
@@ -45,18 +50,22 @@ o(f"xmno GB NB VSS VSS {N} w=4 l=20 {geo(4)}")
 nets += ["NB", "GB"]
 o("")
 o("* output gate line")
-o("* 10 diode units put code 0111 near 20 nA")
-o("* every unit is two w=2 l=20 devices in series for a flat output over the IBO range")
-for k in range(1, 11):
-    unit(f"xmpd{k}", "GB", f"d{k}")
+o("* 9 diode units put code 0111, 21 output units, near 20 nA")
+o("* every unit is two w=2 l=20 devices in series under a switch, tied on in the diode")
+o("* units so that the switch drop cancels in the ratio")
+for k in range(1, 10):
+    o(f"xmpd{k}s sd{k} VSS VDD VDD {P} {SWITCH}")
+    o(f"xmpd{k}a ud{k} GB sd{k} VDD {PL} {UNIT}")
+    o(f"xmpd{k}b GB GB ud{k} VDD {PL} {UNIT}")
+    nets.extend([f"sd{k}", f"ud{k}"])
 o("")
-o("* fixed 15 units")
-o("* each unit has its own switch, so that every unit sees the same drain voltage")
-o("* and the code steps stay exact count ratios")
-for k in range(1, 16):
-    unit(f"xmpf{k}", f"df{k}", f"f{k}")
-    o(f"xmsf{k} IBO VSS df{k} VDD {P} {SWITCH}")
-    nets.append(f"df{k}")
+o("* output units share one drain node UD, so the code steps stay count ratios")
+o("* Each switch sits in its unit's source with the gate at VSS when on, so it sees the whole")
+o("* supply, about 0.67 V over its threshold at ss, 1.62 V and 0 C. Fixed units have theirs tied on.")
+o("")
+o("* fixed 14 units")
+for k in range(1, 15):
+    output_unit(f"xmpf{k}", f"f{k}", "VSS")
 for b in range(4):
     n = 1 << b
     o("")
@@ -65,13 +74,22 @@ for b in range(4):
     o(f"xminvn{b} gsw{b} BT{b} VSS VSS {N} {LOGIC}")
     nets.append(f"gsw{b}")
     for k in range(1, n + 1):
-        unit(f"xmpb{b}_{k}", f"db{b}_{k}", f"b{b}_{k}")
-        o(f"xmsb{b}_{k} IBO gsw{b} db{b}_{k} VDD {P} {SWITCH}")
-        nets.append(f"db{b}_{k}")
+        output_unit(f"xmpb{b}_{k}", f"b{b}_{k}", f"gsw{b}")
+o("")
+o("* output cascode and its bias")
+o("* GPC would leave UD anywhere from 0.10 to 0.35 V under VDD across the corners, because it")
+o("* follows two core thresholds against the cascode's one. A dense lvt diode on a copy of")
+o("* the sum current sets GOC instead, so VDD - UD follows the density ratio, not the threshold.")
+o(f"xmnc GOC NB VSS VSS {N} w=4 l=20 {geo(4)}")
+o(f"xmpoa go1 GOC VDD VDD {PL} {BIAS_DIODE}")
+o(f"xmpob GOC GOC go1 VDD {PL} {BIAS_DIODE}")
+o(f"xmcas IBO GOC UD VDD {PL} {CASCODE}")
+nets += ["go1", "GOC", "UD"]
 o("")
 o("* gate line bypass")
 o("xcgb GB VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20")
 o("xcnb NB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20")
+o("xcgoc GOC VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10")
 o("")
 o("* wire loads")
 for net in nets:
