@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from weyref.measure import (  # noqa: E402
@@ -230,7 +232,98 @@ def testmode():
     print(f"vptat_select_ripple_mv = {drift_fraction(time, vref, 6e-3, 1e-3) * abs(final) * 1e3:.4f}")
 
 
-BENCHES = {"testmode": testmode, "startup": startup, "supply": supply, "ripple": ripple, "tc_trim": tc_trim, "loop": loop}
+# IBIAS output range, from 0.2 V to VDD less the headroom
+COMPLIANCE_LOW = 0.2
+COMPLIANCE_HEADROOM = 0.5
+COMPLIANCE_LEVELS = 23
+# Staircase of the compliance deck: settled at the load voltage, then each level held
+COMPLIANCE_SETTLED = 20e-3
+COMPLIANCE_HOLD = 50e-6
+# Largest IBIAS movement over the last 5 ms of settling and the last 10 us of a level
+COMPLIANCE_DRIFT_PCT = 0.02
+# Largest difference between the settled load level and the DC point into the load
+COMPLIANCE_AGREEMENT_PCT = 0.1
+HOLD_FOLLOW = 1e-3
+
+
+def read_load_point(path):
+    """The DC point with IBIAS in its own load: VREF, supply current, IBIAS and load voltage."""
+    if not path.exists():
+        raise MeasureError(f"no load point in {path}")
+    figures = read_figures(path.read_text())
+    names = ("load_vref", "load_idd", "load_ibias", "load_voltage", "resolved")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    vref, idd, ibias, voltage, resolved = (figures[name] for name in names)
+    check_conducting("load point", vref, idd)
+
+    # check a point solved again from a supply ramp for settling
+    if resolved not in (0, 1):
+        raise MeasureError(f"{path}: resolved is {resolved}, expected 0 or 1")
+    if resolved:
+        if "load_vref_early" not in figures:
+            raise MeasureError(f"{path}: the supply ramp left no earlier VREF")
+        drift = abs(vref - figures["load_vref_early"])
+        if drift > RAMP_SETTLED:
+            raise MeasureError(f"load point: VREF still moves {drift * 1e6:.1f} uV at the end of the supply ramp")
+        print("load point solved again from a supply ramp")
+    if ibias <= 0:
+        raise MeasureError(f"IBIAS flows the wrong way into its load ({ibias:.3e} A)")
+    return ibias, voltage
+
+
+def compliance():
+    folder = run_dir()
+
+    # take the reference point with IBIAS in its own load
+    reference, load_voltage = read_load_point(folder / "compliance_load.txt")
+    print(f"IBIAS {reference * 1e9:.4f} nA into its load at {load_voltage:.4f} V")
+
+    # read the staircase record
+    table = read_wrdata(folder / "compliance.txt", 6)
+    time, held, vref, supply, current, node, vdd = (table[:, k] for k in range(7))
+    end = COMPLIANCE_SETTLED + COMPLIANCE_LEVELS * COMPLIANCE_HOLD
+    if time[-1] < end * (1 - 1e-9):
+        raise MeasureError(f"the staircase stops at {time[-1] * 1e3:.4f} ms, before {end * 1e3:.4f} ms")
+    high = vdd[-1] - COMPLIANCE_HEADROOM
+
+    # sample the settled load level and the end of every level
+    ends = COMPLIANCE_SETTLED + COMPLIANCE_HOLD * np.arange(COMPLIANCE_LEVELS + 1) - 0.5e-6
+    earlier = ends - np.concatenate([[5e-3], np.full(COMPLIANCE_LEVELS, 10e-6)])
+    planned = np.concatenate([[load_voltage], np.linspace(COMPLIANCE_LOW, high, COMPLIANCE_LEVELS)])
+    levels = []
+    for k, (t, t_early, level) in enumerate(zip(ends, earlier, planned)):
+        label = "load level" if k == 0 else f"IBIAS held at {level:.3f} V"
+        if abs(value_at(time, held, t) - level) > HOLD_FOLLOW:
+            raise MeasureError(f"{label}: the holding source reads {value_at(time, held, t):.4f} V")
+        if abs(value_at(time, node, t) - level) > HOLD_FOLLOW:
+            raise MeasureError(f"{label}: the IBIAS node did not follow the holding source")
+        check_conducting(label, value_at(time, vref, t), -value_at(time, supply, t))
+        value = value_at(time, current, t)
+        if value <= 0:
+            raise MeasureError(f"{label}: IBIAS flows the wrong way ({value:.3e} A)")
+        drift = error_pct(value_at(time, current, t_early), value)
+        if drift > COMPLIANCE_DRIFT_PCT:
+            raise MeasureError(f"{label}: IBIAS still moves {drift:.4f} % at the end of its hold")
+        levels.append(value)
+
+    # check the settled load level against the DC point
+    agreement = error_pct(levels[0], reference)
+    print(f"settled load level against the DC point: {agreement:.4f} %")
+    if agreement > COMPLIANCE_AGREEMENT_PCT:
+        raise MeasureError(f"the settled load level is {agreement:.4f} % off the DC point into the load")
+
+    # take the largest change against the load point
+    currents = levels[1:]
+    change = [error_pct(value, reference) for value in currents]
+    worst = max(range(COMPLIANCE_LEVELS), key=lambda k: change[k])
+    print("IBIAS by level (nA): " + " ".join(f"{value * 1e9:.4f}" for value in currents))
+    print(f"IBIAS from {min(currents) * 1e9:.4f} to {max(currents) * 1e9:.4f} nA over {COMPLIANCE_LOW} to {high:.3f} V, largest change at {planned[worst + 1]:.3f} V")
+    print(f"ibias_change_pct = {change[worst]:.4f}")
+
+
+BENCHES = {"testmode": testmode, "startup": startup, "supply": supply, "ripple": ripple, "tc_trim": tc_trim, "loop": loop, "compliance": compliance}
 
 
 def main(argv):

@@ -137,3 +137,155 @@ def test_ripple_cut_short(tmp_path, monkeypatch):
     write_ripple(tmp_path, time, 0.5 * flat, 0.5 * flat, 2e-9 * flat)
     with pytest.raises(MeasureError):
         post.ripple()
+
+
+def write_compliance(folder, currents, reference=20e-9, vdd=1.8, load_voltage=0.47, vref=0.5, load_level=None):
+    """Load point and staircase record of the compliance deck, one IBIAS value a level."""
+    (folder / "compliance_load.txt").write_text(
+        f"load_vref = {vref}\nload_idd = 2e-07\nload_ibias = {reference}\n"
+        f"load_voltage = {load_voltage}\nresolved = 0\n"
+    )
+    levels = post.COMPLIANCE_LEVELS
+    ends = post.COMPLIANCE_SETTLED + post.COMPLIANCE_HOLD * np.arange(levels + 1)
+    held = np.concatenate([[load_voltage], np.linspace(0.2, vdd - 0.5, levels)])
+    current = np.concatenate([[reference if load_level is None else load_level], currents])
+    time = np.linspace(0, ends[-1], int(round(ends[-1] / 1e-6)) + 1)
+    index = np.minimum(np.searchsorted(ends, time - 1e-12), levels)
+    flat = np.ones_like(time)
+    write_record(
+        folder / "compliance.txt",
+        time,
+        [held[index], vref * flat, -2e-7 * flat, current[index], held[index], vdd * flat],
+    )
+
+
+@pytest.fixture
+def compliance_dir(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def test_compliance_known_change(compliance_dir, capsys):
+    # IBIAS falls evenly to 1 % under its load value at VDD - 0.5 V
+    currents = 20e-9 * (1 - 0.01 * np.linspace(0, 1, post.COMPLIANCE_LEVELS))
+    write_compliance(compliance_dir, currents)
+    post.compliance()
+    assert figures(capsys)["ibias_change_pct"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_compliance_worst_at_the_low_end(compliance_dir, capsys):
+    # 2 % high at 0.2 V and 1 % low at the top: the magnitude at 0.2 V wins
+    currents = 20e-9 * np.full(post.COMPLIANCE_LEVELS, 1.0)
+    currents[0] = 20e-9 * 1.02
+    currents[-1] = 20e-9 * 0.99
+    write_compliance(compliance_dir, currents)
+    post.compliance()
+    assert figures(capsys)["ibias_change_pct"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_compliance_worst_at_the_high_end(compliance_dir, capsys):
+    # 1 % high at 0.2 V and 3 % low at the top: the top wins
+    currents = 20e-9 * np.full(post.COMPLIANCE_LEVELS, 1.0)
+    currents[0] = 20e-9 * 1.01
+    currents[-1] = 20e-9 * 0.97
+    write_compliance(compliance_dir, currents)
+    post.compliance()
+    assert figures(capsys)["ibias_change_pct"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_compliance_against_the_load_point(compliance_dir, capsys):
+    # the held levels sit 0.5 % over the DC point into the load, and so does the load level
+    currents = 20e-9 * np.full(post.COMPLIANCE_LEVELS, 1.005)
+    write_compliance(compliance_dir, currents, load_level=20e-9 * 1.0005)
+    post.compliance()
+    assert figures(capsys)["ibias_change_pct"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_compliance_load_level_off_the_dc_point(compliance_dir):
+    # a settled load level 1 % off the DC point means the staircase did not settle
+    write_compliance(compliance_dir, 20e-9 * np.ones(post.COMPLIANCE_LEVELS), load_level=20.2e-9)
+    with pytest.raises(MeasureError):
+        post.compliance()
+
+
+def test_compliance_false_load_point(compliance_dir):
+    write_compliance(compliance_dir, 20e-9 * np.ones(post.COMPLIANCE_LEVELS), vref=1.5)
+    with pytest.raises(MeasureError):
+        post.compliance()
+
+
+def test_compliance_wrong_range(compliance_dir):
+    # levels that stop at VDD - 0.6 V do not cover the stated range
+    write_compliance(compliance_dir, 20e-9 * np.ones(post.COMPLIANCE_LEVELS), vdd=1.7)
+    record = np.loadtxt(compliance_dir / "compliance.txt")
+    record[:, 11] = 1.8
+    np.savetxt(compliance_dir / "compliance.txt", record)
+    with pytest.raises(MeasureError):
+        post.compliance()
+
+
+def test_compliance_missing_record(compliance_dir):
+    write_compliance(compliance_dir, 20e-9 * np.ones(post.COMPLIANCE_LEVELS))
+    (compliance_dir / "compliance.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.compliance()
+
+
+def test_compliance_missing_load_point(compliance_dir):
+    write_compliance(compliance_dir, 20e-9 * np.ones(post.COMPLIANCE_LEVELS))
+    (compliance_dir / "compliance_load.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.compliance()
+
+
+def test_compliance_garbled_load_point(compliance_dir):
+    write_compliance(compliance_dir, 20e-9 * np.ones(post.COMPLIANCE_LEVELS))
+    (compliance_dir / "compliance_load.txt").write_text("load_vref = 0.5\nload_ibias = 2e-08\nload_voltage = 0.4x7\n")
+    with pytest.raises(MeasureError):
+        post.compliance()
+
+
+def test_compliance_garbled_record(compliance_dir):
+    write_compliance(compliance_dir, 20e-9 * np.ones(post.COMPLIANCE_LEVELS))
+    lines = (compliance_dir / "compliance.txt").read_text().splitlines()
+    lines[5000] = lines[5000].replace("e", "x", 1)
+    (compliance_dir / "compliance.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        post.compliance()
+
+
+def test_compliance_cut_short(compliance_dir):
+    write_compliance(compliance_dir, 20e-9 * np.ones(post.COMPLIANCE_LEVELS))
+    lines = (compliance_dir / "compliance.txt").read_text().splitlines()
+    (compliance_dir / "compliance.txt").write_text("\n".join(lines[:20500]) + "\n")
+    with pytest.raises(MeasureError):
+        post.compliance()
+
+
+def test_compliance_load_point_from_a_ramp(compliance_dir, capsys):
+    write_compliance(compliance_dir, 20e-9 * np.ones(post.COMPLIANCE_LEVELS))
+    path = compliance_dir / "compliance_load.txt"
+    path.write_text(path.read_text().replace("resolved = 0", "resolved = 1") + "load_vref_early = 0.500001\n")
+    post.compliance()
+    assert figures(capsys)["ibias_change_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_compliance_ramp_still_moving(compliance_dir):
+    # a load point from a supply ramp that still moves 50 uV is not settled
+    write_compliance(compliance_dir, 20e-9 * np.ones(post.COMPLIANCE_LEVELS))
+    path = compliance_dir / "compliance_load.txt"
+    path.write_text(path.read_text().replace("resolved = 0", "resolved = 1") + "load_vref_early = 0.49995\n")
+    with pytest.raises(MeasureError):
+        post.compliance()
+
+
+def test_compliance_level_still_moving(compliance_dir):
+    # IBIAS 0.1 % off 10 us before the end of the top level has not settled
+    write_compliance(compliance_dir, 20e-9 * np.ones(post.COMPLIANCE_LEVELS))
+    record = np.loadtxt(compliance_dir / "compliance.txt")
+    end = post.COMPLIANCE_SETTLED + post.COMPLIANCE_LEVELS * post.COMPLIANCE_HOLD
+    early = (record[:, 0] > end - 12e-6) & (record[:, 0] < end - 8e-6)
+    record[early, 7] *= 1.001
+    np.savetxt(compliance_dir / "compliance.txt", record)
+    with pytest.raises(MeasureError):
+        post.compliance()
