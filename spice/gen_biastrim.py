@@ -89,7 +89,7 @@ o("")
 o("* gate line bypass")
 o("xcgb GB VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20")
 o("xcnb NB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20")
-o("xcgoc GOC VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10")
+o("xcgoc GOC VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20")
 o("")
 o("* wire loads")
 for net in nets:

@@ -176,7 +176,7 @@ xmcas IBO GOC UD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58
 * gate line bypass
 xcgb GB VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcnb NB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcgoc GOC VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcgoc GOC VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * wire loads
 cw_pp1 pp1 VSS 5f
