@@ -35,7 +35,7 @@ if v(vref) < 0.3 or v(vref) > 0.7 or idd < 50e-9 or idd > 600e-9
   let load_idd = -idd_late
   let load_ibias = ibias_late
   let load_voltage = voltage_late
-  let load_vref_early = vref_early
+  let load_drift = vref_late - vref_early
   let resolved = 1
 end
 echo "load_vref = $&load_vref" > compliance_load.txt
@@ -44,7 +44,7 @@ echo "load_ibias = $&load_ibias" >> compliance_load.txt
 echo "load_voltage = $&load_voltage" >> compliance_load.txt
 echo "resolved = $&resolved" >> compliance_load.txt
 if resolved > 0.5
-  echo "load_vref_early = $&load_vref_early" >> compliance_load.txt
+  echo "load_vref_drift = $&load_drift" >> compliance_load.txt
 end
 
 * build the staircase after a supply ramp: the load voltage up to 20 ms, then

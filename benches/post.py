@@ -262,9 +262,9 @@ def read_load_point(path):
     if resolved not in (0, 1):
         raise MeasureError(f"{path}: resolved is {resolved}, expected 0 or 1")
     if resolved:
-        if "load_vref_early" not in figures:
-            raise MeasureError(f"{path}: the supply ramp left no earlier VREF")
-        drift = abs(vref - figures["load_vref_early"])
+        if "load_vref_drift" not in figures:
+            raise MeasureError(f"{path}: the supply ramp left no VREF drift")
+        drift = abs(figures["load_vref_drift"])
         if drift > RAMP_SETTLED:
             raise MeasureError(f"load point: VREF still moves {drift * 1e6:.1f} uV at the end of the supply ramp")
         print("load point solved again from a supply ramp")

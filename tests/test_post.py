@@ -265,7 +265,7 @@ def test_compliance_cut_short(compliance_dir):
 def test_compliance_load_point_from_a_ramp(compliance_dir, capsys):
     write_compliance(compliance_dir, 20e-9 * np.ones(post.COMPLIANCE_LEVELS))
     path = compliance_dir / "compliance_load.txt"
-    path.write_text(path.read_text().replace("resolved = 0", "resolved = 1") + "load_vref_early = 0.500001\n")
+    path.write_text(path.read_text().replace("resolved = 0", "resolved = 1") + "load_vref_drift = 1e-06\n")
     post.compliance()
     assert figures(capsys)["ibias_change_pct"] == pytest.approx(0.0, abs=1e-6)
 
@@ -274,7 +274,7 @@ def test_compliance_ramp_still_moving(compliance_dir):
     # a load point from a supply ramp that still moves 50 uV is not settled
     write_compliance(compliance_dir, 20e-9 * np.ones(post.COMPLIANCE_LEVELS))
     path = compliance_dir / "compliance_load.txt"
-    path.write_text(path.read_text().replace("resolved = 0", "resolved = 1") + "load_vref_early = 0.49995\n")
+    path.write_text(path.read_text().replace("resolved = 0", "resolved = 1") + "load_vref_drift = -5e-05\n")
     with pytest.raises(MeasureError):
         post.compliance()
 
