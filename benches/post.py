@@ -412,11 +412,25 @@ def compliance():
 BENCHES = {"testmode": testmode, "startup": startup, "supply": supply, "ripple": ripple, "tc_trim": tc_trim, "loop": loop, "compliance": compliance}
 
 
+def check_control_parse(log):
+    """Fail a deck whose control section ngspice could not parse.
+
+    ngspice reads a malformed expression as false and goes on, and the sign-off does not
+    void such a run, so a skipped branch would pass unseen.
+    """
+    if not log.is_file():
+        raise MeasureError(f"no ngspice log at {log}")
+    for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
+        if line.startswith("PPerror"):
+            raise MeasureError(f"{log.name} line {number}: ngspice could not parse a control expression: {line}")
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: post.py {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     try:
+        check_control_parse(run_dir() / "run.log")
         BENCHES[argv[1]]()
     except MeasureError as error:
         print(f"error: {error}")

@@ -94,3 +94,64 @@ with the bench or row that covers it now or the step that brings it.
      - Not built yet. The trim procedure must read VREF with the b·IC copy switched out of
        ROUT through a spare TEST_SEL code, and the residual mirror error enters the TC budget
      - Pending: trim procedure (with the spare test code in the test multiplexer)
+   * - 12
+     - The tc bench restores 1.68 times the kit's resistor coefficient (tc1 = -2.47e-3 at every
+       corner), and the lone-segment check passes by construction
+     - high
+     - ``tc`` parses tc1, tc2 and var_mult from the kit's model files for the corner, checks
+       the lone segment against the head and body resistance computed apart from the parsed
+       values, and trims to the zero-TC VREF found again at tt (0.497327 V)
+     - ``tc`` at every corner (rows ``restored_segment``, ``ibias_restored_0c`` and
+       ``ibias_restored_70c``), ``tests/test_resistor.py``
+   * - 13
+     - Benches print from false DC points at sf, at ss 0 C 1.98 V and with the passives
+       crossed, and tc stops under mismatch with "out of range for ^"
+     - high
+     - Every point of tc, bias_trim, tc_trim, mismatch and compliance is checked for
+       conduction, and a false or crashed point is solved again from a supply ramp with gear.
+       psrr, loop and testmode fail on a false operating point but do not solve it again
+     - ``make crossings`` and ``make mismatch-tc``; ``tests/test_tc_trim.py`` (a sweep with one
+       false point). Pending: the re-solve in the AC and test-mode decks
+   * - 14
+     - The settled start-up record alternates from step to step under trapezoidal
+       integration, so the digits of ``error_10us_pct`` are noise
+     - medium
+     - The startup bench integrates with gear and fails a settled window that alternates
+     - ``startup`` at every corner; ``tests/test_post.py`` alternating and clean records
+   * - 15
+     - VREF reaches 1.1 to 1.9 V during a 10 us supply ramp because the injector opens every
+       PMOS copy
+     - medium
+     - The start-up injects 27 to 40 nA into MN1's diode NG and releases on a comparison of
+       IP/10 from GP with (IP + injection)/40 from MN1; an off lvt nfet leaks its sense node
+       low so that a dead core with the supply up is enabled again
+     - ``startup`` rows ``startup_vref_peak_10us``, ``startup_vref_peak_10ms`` (0.6 V) and
+       ``startup_settle_10us``, ``startup_settle_10ms`` (10 ms) at every corner; the planted
+       fault ``tests/faults/startup_disabled.patch`` fails ``startup_10us``
+   * - 16
+     - A charged TEST pad disturbs the core for milliseconds when the next tap is selected
+     - high
+     - TESTMUX_FIX
+     - ``testmode`` with the pad precharged to 0 V and to VDD before each code, row
+       ``testmode_select_error`` (1 mV 5 ms after any select)
+   * - 17
+     - The bias-trim switches never turn fully on, so IBIAS falls 1.8 % at 1.3 V (tt)
+     - medium
+     - Each switch sits in its unit's source with VSG = VDD; the units share one drain
+       under an lvt cascode on its own bias line. 14 fixed units put the range's high end at
+       1.379
+     - ``compliance`` at every corner, row ``ibias_compliance`` (1 %); ``bias_trim`` rows
+   * - 18
+     - A fixed-target 27 C trim fails under mismatch (2 of 10 samples over 75 ppm/C)
+     - high
+     - Not repaired in this step: the trim procedure must find each part's own zero-TC code
+       from 27 C readings. ``make mismatch-tc`` prints the fixed-target and own-code TC of
+       every sample
+     - Recorded mismatch run (Mismatch runs in the design notes). Pending: trim procedure
+   * - 19
+     - Weak-inversion copy errors carry a TC that 27 C readings can't see
+     - medium
+     - MN1 and the eight MN2 units are common-centroid with dummies, and MP1 with MP2 and MPB
+       with MPC share a centroid in one PMOS array in the drawn core
+     - Own-code TC of ``make mismatch-tc`` on the extracted core. Pending: the model's copy
+       errors as threshold offsets

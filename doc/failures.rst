@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry gives the failing run, its cause and the fix that is in the design now.
-Figures are from ngspice on the schematic.
+Each says whether its figures are from the schematic or from the extracted core. Entries
+before the drawn core are from the schematic.
 
 Start-up stuck behind closed cascodes
 -------------------------------------
@@ -141,3 +142,109 @@ Attempts to bring one corner under 3 minutes:
 
 A converged figure costs 13 to 22 minutes at one corner here, and the bench's
 time-out is set to 60 minutes.
+
+Resistor coefficient restored at 1.68 times the kit's
+-----------------------------------------------------
+
+The tc bench restored tc1 = -2.47e-3 at every corner. That value is what the kit's
+combined ``res_xhigh_po`` model writes, -1.47e-3 - 5e-7 x rs, with rs read as 2000. In the
+body model rs is var_mult x 2000, and var_mult is 0 at typical resistors and +-0.15 at res
+high and low, so tc1 is -1.47e-3, -1.62e-3 and -1.32e-3. The lone-segment check used the
+same constant as the restoring code, so it could not fail. The bench now parses the body and
+head coefficients and var_mult from the kit's model files for the corner
+(``weyref/resistor.py``), and the segment check computes the head and body resistance from the
+parsed values by a separate path. The zero-TC target found again at tt is 0.497327 V. With
+the kit's coefficient, ``signoff sim signoff/weyref.toml tc`` on the schematic reads 9.17,
+20.79 and 22.24 ppm/C at tt, ss_cold and ff_hot (codes 64, 68 and 61), where the wrong
+coefficient gave 8.3, 13.3 and 14.6. With the old target and the kit's coefficient tt read
+42.45 ppm/C.
+
+False DC points in the trim sweeps
+----------------------------------
+
+``signoff sim benches/crossings.toml tc_trim --corner sf_27`` on the schematic before the
+repair: one code of the sweep landed at VREF 1.79 V with 1.39 mA through the supply and VSUB
+at -2550 V, and the largest step read 1332.5 mV. Node hints do not prevent these points. Every
+point of the tc, bias_trim, tc_trim and mismatch benches is now checked for conduction (VREF
+0.3 to 0.7 V and supply current 50 to 600 nA, and in tc, bias_trim and tc_trim also VSUB and
+VPTAT from -0.05 to 0.8 V), and a false or
+crashed point is solved again from a supply ramp from zero, run 40 ms with gear and accepted
+only if VREF moves less than 5 uV over its last 4 ms. At code 42 the ramp gives 0.480893 V
+where a conducting DC point gives 0.480894 V (tt, extracted core, the sweep's loop forced to
+re-solve that code). The first version of the re-solve loop in the tc_trim deck kept its count
+in a vector, which the ramp's new plot hid, so the deck died on the first false point;
+the count is now a shell variable. An ngspice pseudo-transient operating point (``optran`` with
+a supply ramp) was tried instead of the ramp. At tt it landed on a false point (VREF 1.799 V),
+and a copy of the psrr deck with a 10 ms ramp did not finish in 9 minutes, so it is not used.
+
+Trapezoidal ringing in the re-solve ramps
+-----------------------------------------
+
+A forced re-solve of the mismatch deck's operating point with trapezoidal integration rang
+after the ramp: VREF drifted 13 to 29 uV over the last 4 ms and the supply current read 261
+against 215 nA. With gear the ramp gives 0.4969719 V against 0.496973 V from the operating
+point (schematic, tt). Every ramp re-solve and the start-up bench use gear.
+
+Ripple probes lost in the extracted core
+----------------------------------------
+
+The ripple bench took the MPC current from the drain-current probe of a core device.
+Extraction renumbers devices, so the probe no longer exists in the extracted netlist. The deck
+now takes the MPC current from the drop across R2 between the core's labelled nodes X and
+VSUB, and the IC copy from a device in the bias trim, which stays schematic.
+
+VREF at the rail during a fast supply ramp
+------------------------------------------
+
+``signoff sim signoff/weyref.toml startup`` with the first start-up (schematic start-up,
+extracted core): during the 10 us ramp VREF rose to 1.774, 1.142 and 1.944 V at tt, ss_cold
+and ff_hot, and to 0.748 V during the 10 ms ramp at ss_cold. The injector pulled the cascode
+line GPC low, which opened every PMOS copy, the VREF and IBIAS copies included. The start-up
+now injects 27 to 40 nA into MN1's diode NG and releases when IP/10 from the core mirror line
+GP outweighs (IP + injection)/40 from MN1. The same bench reads peaks of 0.4976, 0.4974 and
+0.4985 V after the 10 us ramp and 0.4984, 0.5026 and 0.4992 V during the 10 ms ramp.
+
+Start-up held off with the supply up
+------------------------------------
+
+In the first cut of the new start-up, the off GP copy of the release detector leaked the sense
+node SEN high, so a core that was dead with the supply already up never enabled the injector:
+SEN was still at 1.18 V after 100 ms (ss_cold, a deck started with ``uic``, schematic). An off
+lvt nfet now leaks SEN to VSS at about five times the detector's off current (11.6 against
+2.1 pA at tt, 205 against 39 pA at ff_hot), and the same run started the core after about
+60 ms. A pfet_01v8 of w=0.42 l=20 in the injector stopped ngspice at ss ("Pclm is not
+positive"), so the injector devices are w=0.5.
+
+Bias-trim switches never fully on
+---------------------------------
+
+``signoff sim signoff/weyref.toml compliance`` on the earlier bias trim (schematic): IBIAS
+changed by 1.77, 1.10 and 2.31 % over 0.2 V to VDD - 0.5 V at tt, ss_cold and ff_hot, worst
+near the top of the range. Each pfet_01v8 switch sat in series with its unit's drain at a VSG
+of 0.79 to 0.89 V, under its threshold of 1.07 to 1.12 V. Each switch now sits in its unit's
+source with its gate at VSS when on, so its VSG is the supply (1.62 V against a threshold of
+0.95 V at ss_cold) and it drops 16 to 21 uV. The units share one drain under an lvt output
+cascode, and the same bench reads 0.066, 0.055 and 0.075 %. The unit count is now 14 fixed
+units plus 1, 2, 4 and 8, so the high end of the range is 1.379 at every corner, against
+1.3628 before, and 1.375 at worst in a five-sample mismatch run at tt.
+
+Output cascode on the core's cascode line
+-----------------------------------------
+
+The first cut of the output cascode took its gate from GPC. GPC follows two core thresholds
+against the cascode's one, so the shared drain sat 0.104 V under VDD at ff_hot and 0.346 V at
+ss_cold, and at ff_hot the units left saturation (VSD 0.079 V against 0.049 V of saturation
+voltage) and the compliance bench read 0.59 %. The cascode line GOC is now set by its own
+dense lvt diode on a copy of the NMOS bias line NB, which keeps the drain 0.235 to 0.251 V
+under VDD at all three corners (schematic).
+
+Trapezoidal start-up step on a false point
+------------------------------------------
+
+With a 10 x 10 um bypass on GOC, a trapezoidal step at 6.77 ms of the 10 ms ramp (startup,
+tt, schematic) landed on a false point of the behavioural resistor: string nodes near 3 kV,
+the supply current at -8 mA, and VREF settled at 1.789 V. The same deck with gear started
+cleanly. The start-up bench now integrates with gear for this reason and for the ringing of a
+settled record under trapezoidal steps (a step-to-step swing of the supply current of up to
+31 % at tt after the 10 us ramp, 0.00002 % with gear). The bench fails a settled window that
+alternates from step to step. The bypass is 20 x 20 um.

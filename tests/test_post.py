@@ -436,3 +436,24 @@ def test_compliance_level_still_moving(compliance_dir):
     np.savetxt(compliance_dir / "compliance.txt", record)
     with pytest.raises(MeasureError):
         post.compliance()
+
+
+def test_control_parse_error_fails(tmp_path):
+    print("a deck log with a control expression that did not parse")
+    log = tmp_path / "run.log"
+    log.write_text("No. of Data Rows : 128\nPPerror: syntax error in line segment\n   code==42 or vref < 0.3\n")
+    with pytest.raises(post.MeasureError, match="line 2"):
+        post.check_control_parse(log)
+
+
+def test_control_parse_clean_log_passes(tmp_path):
+    print("a clean deck log")
+    log = tmp_path / "run.log"
+    log.write_text("No. of Data Rows : 128\nNote: Simulation executed from .control section\n")
+    post.check_control_parse(log)
+
+
+def test_control_parse_missing_log_fails(tmp_path):
+    print("no deck log")
+    with pytest.raises(post.MeasureError, match="no ngspice log"):
+        post.check_control_parse(tmp_path / "run.log")
