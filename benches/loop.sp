@@ -6,7 +6,7 @@ vsup vdd 0 dc {vdd}
 * the reference with its X node opened between MPC and the amplifier input
 xcore vdd 0 gp gpc gc ng xcore vsub vptat vref weyref_core
 xctat vdd 0 gp gpc ng gc xamp vbe weyref_ctat
-xstartup vdd 0 ng gpc weyref_startup
+xstartup vdd 0 gp ng weyref_startup
 xtctrim vdd 0 gp gpc vref vdd 0 0 0 0 0 0 weyref_tctrim
 xbiastrim vdd 0 gp gpc gc ibo 0 vdd vdd vdd weyref_biastrim
 xtestmux vdd 0 vbe vsub vptat vref ibo ibias test 0 0 0 weyref_testmux
