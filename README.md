@@ -2,7 +2,7 @@
 
 weyref is a nanowatt voltage and current reference, delivered as hard IP for the always-on
 domain of a SKY130 power-management chip. It gives a trimmed VREF of about 0.5 V into a 2 pF
-gate load and a 20 nA bias current IBIAS, on about 220 nA from a 1.62 to 1.98 V supply, over
+gate load and a 20 nA bias current IBIAS, on about 225 nA from a 1.62 to 1.98 V supply, over
 0 to 70 °C.
 
 One segmented `res_xhigh_po` string of 0.5 MOhm units does three jobs. Segments R1 and R3 set
@@ -21,7 +21,7 @@ is set by ratio matching:
            ┌──────┴─────┐ GP,GPC ┌┴────────────┐ GC ┌────────────┴┐  ┌─────────┴───┐
            │ weyref_    ├────────┤ weyref_core ├────┤ weyref_ctat │  │ weyref_     │
   NG ──────┤ startup    │  NG    │ MN1/MN2,     │ X  │ PNP, 5T amp │  │ biastrim    │── IBO
-           └────────────┘        │ PMOS mirrors,├────┤ Cc GC-VDD   │  │ 15+1+2+4+8  │
+           └────────────┘        │ PMOS mirrors,├────┤ Cc GC-VDD   │  │ 14+1+2+4+8  │
                                  │ R1 R2 R3 ROUT│    └─────┬───────┘  └─────────────┘
            ┌────────────┐  GP    │              │          │ VBE            │ IBO
 TC_TRIM ───┤ weyref_    ├────────┤              ├── VREF   │          ┌─────┴──────┐
@@ -80,9 +80,9 @@ unmet, and every part not built yet, are listed in `signoff/pending`.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VREF | output | about 0.5 V, source resistance 9 MOhm, for a gate load of up to 2 pF and no DC load |
-| IBIAS | output | 20 nA sourced into a grounded NMOS diode, from 0.2 V to VDD − 0.5 V |
+| IBIAS | output | 20 nA sourced into a grounded NMOS diode, from 0.2 V to VDD − 0.5 V, over which it moves at most 0.075 % (compliance bench, schematic bias trim with the extracted core, tt, ss_cold and ff_hot) |
 | TC_TRIM6..TC_TRIM0 | input | static, default 1000000; each code adds IP/244 to the ROUT current |
-| BIAS_TRIM3..BIAS_TRIM0 | input | static, default 0111; IBIAS = (15 + code)/22 of the code-7 current |
+| BIAS_TRIM3..BIAS_TRIM0 | input | static, default 0111; IBIAS = (14 + code)/21 of the code-7 current |
 | TEST_SEL2..TEST_SEL0 | input | static: 000 off, 001 VBE, 010 VSUB, 011 VPTAT, 100 VREF, 101 IBIAS steered to TEST, 110 and 111 off |
 | TEST | analog | voltages read with a meter of 10 GOhm or more; IBIAS read as a current with TEST held at the load's voltage |
 
@@ -98,6 +98,10 @@ discharged pad moves VREF by up to 90 mV for about a millisecond.
 | `make check` | runs the pytest tests, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make netlists` | types out the TC trim, bias trim and test multiplexer netlists again from their scripts |
 | `make tc-target` | finds the typical zero-TC VREF that the tc and bias_trim benches trim to, and writes `benches/tc_target.txt` |
+| `make layout` | draws the beta-multiplier core with Magic into `build/weyref_core.gds` |
+| `make layout-png` | draws the layout picture `doc/weyref_core_layout.png` with KLayout |
+| `make crossings` | runs the startup, psrr, tc_trim, supply and bias_trim benches once at the crossings of the specification's ranges, outside CI |
+| `make mismatch-tc` | runs tc and tc_trim on 30 fixed-seed mismatch samples at tt and 10 each at ss_cold and ff_hot, outside CI, and prints every sample's TC after the fixed-target trim and at its own least-TC code |
 
 CI runs `.ci/run`, which installs the packages and calls `make check`.
 
@@ -106,9 +110,12 @@ CI runs `.ci/run`, which installs the packages and calls `make check`.
 | Tool | Use |
 |---|---|
 | ngspice 45 | every simulation |
-| SKY130 (`$PDK_ROOT/sky130A`) | device models |
+| SKY130 (`$PDK_ROOT/sky130A`) | device models, Magic's device generators and rules, KLayout's DRC deck |
+| Magic 8.3 | draws the core from `layout/weyref_core.tcl`, and extracts it for LVS and simulation |
+| Netgen 1.5 | LVS of the drawn core |
+| KLayout 0.30 | DRC of the drawn core and the layout picture |
 | signoff | the project's sign-off: it runs the benches at the locked corners and holds each figure to the specification |
-| Python 3.11 with numpy and pytest | measurements, bench scripts and tests |
+| Python 3.11 with numpy and pytest | measurements, bench scripts and tests; CI installs numpy and pytest into a virtual environment in `build/venv` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 every failing item is listed in `signoff/pending`.
@@ -120,14 +127,32 @@ every failing item is listed in `signoff/pending`.
 | `spice/` | one block a file and the top `weyref.spice`; the core, CTAT stage and start-up are hand-written, the TC trim, bias trim and test multiplexer are typed out by the `gen_*.py` scripts beside them |
 | `benches/` | ngspice decks, the fixture `dut.spi`, the command benches `tc.py` and `bias_trim.py`, and `post.py`, which turns the decks' records into figures |
 | `weyref/measure.py` | the measurements (box TC, trim steps and spans, settled values, loop margins) |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
+| `layout/` | the Magic Tcl script of the core and the script of its picture |
+| `signoff/` | the configurations of the whole reference (`weyref.toml`) and of the drawn core (`weyref_core.toml`), the copies of the locked limits and the pending list |
 | `tests/` | pytest tests and the inputs in `tests/cases/` |
-| `doc/` | the design review table and the design failure notes |
+| `doc/` | the design review table, the design failure notes, the crossing and mismatch records and the layout picture |
 
 ## Resistor temperature coefficient
 
 ngspice drops the temperature coefficient of the kit's `res_xhigh_po` body. Ratios cancel it
 everywhere except in the PNP bias. The tc bench restores it by scaling each segment's body
-length by 1 + tc1·(T − 25) + tc2·(T − 25)² with the kit's tc1 and tc2 and re-parsing the circuit
-at every temperature, checks that a lone segment then follows the kit within 1 %, and prints the
-plain figure `tc_plain_ppm` beside `tc_ppm`.
+length by 1 + tc1·(T − 25) + tc2·(T − 25)² and re-parsing the circuit at every temperature.
+It reads the body's tc1 and tc2 and the corner's var_mult from the kit's model files at run time
+(tc1 is −1.47e-3 at typical resistors, −1.62e-3 at res high and −1.32e-3 at res low), checks
+that a lone segment then follows the head and body resistance computed apart from those values
+within 1 %, and prints the plain figure `tc_plain_ppm` beside `tc_ppm`. It also prints VREF and
+IBIAS at 0 and 70 °C with the coefficient restored, because the other benches run there without
+it.
+
+## Layout
+
+The beta-multiplier core is drawn by `layout/weyref_core.tcl` from the kit's Magic device
+generators: MN1 and the eight MN2 units in a 3 × 3 common centroid with dummies, the PMOS mirror
+units in one array in which MP1 with MP2 and MPB with MPC share a centroid, the whole string as
+one row of equal units with a dummy at each end and R1, R3, R2 and ROUT spread through it, and
+the gate-line MIM capacitors, inside guard rings. `make layout` writes `build/weyref_core.gds`,
+which `signoff/weyref_core.toml` checks (DRC, LVS) and `signoff/weyref.toml` extracts, so that
+every row of the whole reference simulates the extracted core with the other blocks as
+schematics.
+
+![weyref_core layout](doc/weyref_core_layout.png)
