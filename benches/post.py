@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from weyref.measure import (  # noqa: E402
@@ -195,6 +197,80 @@ def loop():
         print("gain margin: the phase never reaches -180 deg inside the sweep")
 
 
+# Select runs of the testmode deck: the code edge starts 11 us in, each run lasts 6 ms after it
+SELECT_TIME = 11e-6
+SELECT_RUN = 6e-3
+PAD_LEVELS = {0: "0 V", 1: "VDD"}
+# Settling bounds: VREF within 1 mV, TEST within its read-error row
+VREF_BOUND = 1e-3
+READ_BOUND = 1e-3
+IBIAS_READ_BOUND_PCT = 1.0
+TAPS = {1: "vbe", 2: "vsub", 3: "vptat", 4: "vref"}
+
+
+def settle_time(time, value, target, bound, start):
+    """Time from start until value stays within bound of target to the end of the record."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("settling needs time and value records of equal length")
+    if not (np.isfinite(time).all() and np.isfinite(value).all()):
+        raise MeasureError("settling record holds a value that is not finite")
+    if (np.diff(time) < 0).any():
+        raise MeasureError("settling record steps back in time")
+    if not bound > 0:
+        raise MeasureError(f"settling bound must be positive, got {bound!r}")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start!r} lies outside the record [{time[0]!r}, {time[-1]!r}]")
+
+    # find the last point outside the bound
+    excess = np.abs(value - target) - bound
+    if excess[-1] > 0:
+        raise MeasureError(f"still {abs(value[-1] - target):.4g} off at the end of the record, bound {bound:.4g}")
+    outside = np.flatnonzero((excess > 0) & (time >= start))
+    if outside.size == 0:
+        return 0.0
+
+    # interpolate its crossing into the bound
+    last = outside[-1]
+    t0, t1 = time[last], time[last + 1]
+    e0, e1 = excess[last], excess[last + 1]
+    return float(t0 + (t1 - t0) * e0 / (e0 - e1) - start)
+
+
+def worst_case(figures):
+    """Key and value of the largest figure in a mapping of cases."""
+    if not figures:
+        raise MeasureError("no cases to pick the worst from")
+    key = max(figures, key=lambda case: figures[case])
+    return key, figures[key]
+
+
+def read_select_runs(folder, codes):
+    """VREF error, excursion and waits of every select run, by (code, pad level)."""
+    runs = {}
+    for code in range(8):
+        for level in PAD_LEVELS:
+            table = read_wrdata(folder / f"testmode_select{code}_{level}", 6)
+            time, vref, test, tester = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
+            if time[-1] < (SELECT_TIME + SELECT_RUN) * (1 - 1e-9):
+                raise MeasureError(f"select of code {code} from the pad at {PAD_LEVELS[level]} ends at {time[-1]:.4g} s")
+            final = codes[code]["vref"]
+            run = dict(
+                table=table,
+                error=abs(value_at(time, vref, SELECT_TIME + 5e-3) - final),
+                excursion=float(np.abs(vref[time >= SELECT_TIME] - final).max()),
+                vref_wait=settle_time(time, vref, final, VREF_BOUND, SELECT_TIME),
+            )
+            if code in TAPS:
+                run["read_wait"] = settle_time(time, test, codes[code][TAPS[code]], READ_BOUND, SELECT_TIME)
+            elif code == 5:
+                ibias = codes[0]["ibias"]
+                run["read_wait"] = settle_time(time, tester, ibias, ibias * IBIAS_READ_BOUND_PCT / 100, SELECT_TIME)
+            runs[code, level] = run
+    return runs
+
+
 def testmode():
     folder = run_dir()
     codes = {}
@@ -209,7 +285,7 @@ def testmode():
         raise MeasureError("IBIAS flows the wrong way with the test mode off")
 
     # readings of the voltage taps through the 10 MOhm string units
-    for code, node in ((1, "vbe"), (2, "vsub"), (3, "vptat"), (4, "vref")):
+    for code, node in TAPS.items():
         print(f"read_error_{node}_mv = {abs(codes[code]['test'] - codes[code][node]) * 1e3:.4f}")
 
     # IBIAS steered to TEST
@@ -221,13 +297,31 @@ def testmode():
     print(f"vref_shift_mv = {vref_shift * 1e3:.4f}")
     print(f"ibias_shift_pct = {ibias_shift:.4f}")
 
+    # selects onto a pad left at 0 V and at VDD
+    runs = read_select_runs(folder, codes)
+    for (code, level), run in runs.items():
+        read = f", reading settled after {run['read_wait'] * 1e3:.3f} ms" if "read_wait" in run else ""
+        print(f"code {code:03b} from the pad at {PAD_LEVELS[level]}: VREF {run['error'] * 1e3:.4f} mV off at 5 ms, "
+              f"{run['excursion'] * 1e3:.3f} mV at most, within 1 mV after {run['vref_wait'] * 1e3:.3f} ms{read}")
+    (code, level), error = worst_case({case: run["error"] for case, run in runs.items()})
+    print(f"worst select: code {code:03b} from the pad at {PAD_LEVELS[level]}")
+    print(f"select_error_5ms_mv = {error * 1e3:.4f}")
+    _, excursion = worst_case({case: run["excursion"] for case, run in runs.items()})
+    print(f"select_excursion_mv = {excursion * 1e3:.4f}")
+    for code in range(8):
+        _, wait = worst_case({level: runs[code, level]["vref_wait"] for level in PAD_LEVELS})
+        print(f"vref_wait_code{code}_ms = {wait * 1e3:.4f}")
+    for code in range(1, 6):
+        _, wait = worst_case({level: runs[code, level]["read_wait"] for level in PAD_LEVELS})
+        print(f"read_wait_code{code}_ms = {wait * 1e3:.4f}")
+
     # recovery after selecting VPTAT onto a discharged pad
-    step = read_wrdata(folder / "testmode_step.txt", 2)
+    step = runs[3, 0]["table"]
     time, vref = step[:, 0], step[:, 1]
     final = codes[3]["vref"]
-    print(f"vptat_select_excursion_mv = {abs(vref - final).max() * 1e3:.4f}")
-    print(f"vptat_select_error_5ms_mv = {abs(value_at(time, vref, 5e-3) - final) * 1e3:.4f}")
-    print(f"vptat_select_ripple_mv = {drift_fraction(time, vref, 6e-3, 1e-3) * abs(final) * 1e3:.4f}")
+    print(f"vptat_select_excursion_mv = {runs[3, 0]['excursion'] * 1e3:.4f}")
+    print(f"vptat_select_error_5ms_mv = {runs[3, 0]['error'] * 1e3:.4f}")
+    print(f"vptat_select_ripple_mv = {drift_fraction(time, vref, SELECT_TIME + SELECT_RUN, 1e-3) * abs(final) * 1e3:.4f}")
 
 
 BENCHES = {"testmode": testmode, "startup": startup, "supply": supply, "ripple": ripple, "tc_trim": tc_trim, "loop": loop}

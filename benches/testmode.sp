@@ -1,16 +1,26 @@
 * weyref test modes with pad and meter on TEST
 .include spice/weyref.spice
 .include benches/dut.spi
-.options num_threads=1
+.options num_threads=1 method=gear
+* gear, because trapezoidal steps make the tester current through 1 Ohm into the
+* 50 pF pad alternate by 8 % from one time step to the next
 vsup vsup 0 {vdd}
-.ic v(test)=0
 
 * pad and tester capacitance, the meter is in the fixture
 cpad test 0 50p
 
 * tester source that holds TEST at the load voltage in the IBIAS mode
+.model tester_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15
 vtester tester_node 0 0.5
-rtester test tester_node 1e15
+vtester_on tester_on 0 0
+stester test tester_node tester_on 0 tester_switch
+
+* pad pre-charge to 0 V or VDD, released 1 ns before the select
+.model precharge_switch sw vt=0.5 vh=0.1 ron=100 roff=1e15
+vprecharge_level precharge_level 0 0
+bprecharge precharge_node 0 v = v(precharge_level) * v(vdd)
+vprecharge_on precharge_on 0 0
+sprecharge test precharge_node precharge_on 0 precharge_switch
 
 .control
 save vref ibias test i(vsup) i(vibias) i(vtester) xdut.vbe xdut.vsub xdut.vptat
@@ -19,9 +29,9 @@ save vref ibias test i(vsup) i(vibias) i(vtester) xdut.vbe xdut.vsub xdut.vptat
 foreach code 0 1 2 3 4 5 6 7
   alter vtest_code dc = $code
   if $code = 5
-    alter rtester = 1
+    alter vtester_on dc = 1
   else
-    alter rtester = 1e15
+    alter vtester_on dc = 0
   end
   op
   let idd = -i(vsup)
@@ -38,10 +48,41 @@ foreach code 0 1 2 3 4 5 6 7
   destroy all
 end
 
-* select VPTAT onto a discharged pad, then watch VREF recover
-alter vtest_code dc = 3
-alter rtester = 1e15
-tran 1u 6m 0 5u
-wrdata testmode_step.txt v(vref) v(test)
+* select each code from off with the pad left at 0 V and at VDD
+* code 000 is selected from 111, every other code from 000
+let select_stop = 6.011e-3
+foreach code 0 1 2 3 4 5 6 7
+  if $code = 0
+    let start = 7
+  else
+    let start = 0
+  end
+  alter vtest_code dc = $&start
+  alter vprecharge_on dc = 1
+  alter vtester_on dc = 0
+  alter @vtest_code[pwl] = [ 0 $&start 11e-6 $&start 11.001e-6 $code ]
+  alter @vprecharge_on[pwl] = [ 0 1 10.999e-6 1 11e-6 0 ]
+  if $code = 5
+    alter @vtester_on[pwl] = [ 0 0 11e-6 0 11.001e-6 1 ]
+  else
+    alter @vtester_on[pwl] = [ 0 0 1 0 ]
+  end
+  foreach level 0 1
+    alter vprecharge_level dc = $level
+    tran 10u $&select_stop 0 50u
+    let idd = -i(vsup)
+    if v(vref)[0] < 0.3 or v(vref)[0] > 0.7 or idd[0] < 50e-9 or idd[0] > 600e-9
+      echo "error: start of the code $code select from pad level $level outside the conducting window"
+      quit 1
+    end
+    let last_time = time[length(time) - 1]
+    if last_time < select_stop
+      echo "error: the code $code select from pad level $level stopped at $&last_time s"
+      quit 1
+    end
+    wrdata testmode_select{$code}_{$level} v(vref) v(test) i(vtester) v(xdut.vbe) v(xdut.vsub) v(xdut.vptat)
+    destroy all
+  end
+end
 .endc
 .end

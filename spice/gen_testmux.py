@@ -2,31 +2,49 @@
 
 from netlist_tools import NMOS as N
 from netlist_tools import PMOS as P
+from netlist_tools import PMOS_LVT as PL
 from netlist_tools import geometry as geo
 from netlist_tools import write
 
 LW = f"w=0.42 l=0.5 {geo(0.42)}"
 SW = f"w=0.42 l=0.5 {geo(0.42)}"
+UNIT = f"w=1 l=4 {geo(1)}"
+STRING = "sky130_fd_pr__res_xhigh_po w=0.35 l=271.82"
 out = []
 o = out.append
 nets = []
 
-def inv(name, y, a):
-    o(f"xm{name}p {y} {a} VDD VDD {P} {LW}")
-    o(f"xm{name}n {y} {a} VSS VSS {N} {LW}")
 
-def nand3(name, y, a, b, c):
-    o(f"xm{name}pa {y} {a} VDD VDD {P} {LW}")
-    o(f"xm{name}pb {y} {b} VDD VDD {P} {LW}")
-    o(f"xm{name}pc {y} {c} VDD VDD {P} {LW}")
-    o(f"xm{name}na {y} {a} {name}_1 VSS {N} {LW}")
-    o(f"xm{name}nb {name}_1 {b} {name}_2 VSS {N} {LW}")
-    o(f"xm{name}nc {name}_2 {c} VSS VSS {N} {LW}")
-    nets.extend([f"{name}_1", f"{name}_2"])
+def inv(name, y, a, size=LW):
+    o(f"xm{name}p {y} {a} VDD VDD {P} {size}")
+    o(f"xm{name}n {y} {a} VSS VSS {N} {size}")
+
+
+def nand(name, y, *ins):
+    for k, a in zip("abcd", ins):
+        o(f"xm{name}p{k} {y} {a} VDD VDD {P} {LW}")
+    top = y
+    for k, a in enumerate(ins, start=1):
+        bottom = "VSS" if k == len(ins) else f"{name}_{k}"
+        o(f"xm{name}n{'abcd'[k - 1]} {top} {a} {bottom} VSS {N} {LW}")
+        if bottom != "VSS":
+            nets.append(bottom)
+        top = bottom
+
 
 def tg(name, a, b, on, on_n):
     o(f"xm{name}n {a} {on} {b} VSS {N} {SW}")
     o(f"xm{name}p {a} {on_n} {b} VDD {P} {SW}")
+
+
+def string(name, top, bottom):
+    prev = top
+    for k in range(1, 6):
+        nxt = f"{name}_{k}" if k < 5 else bottom
+        o(f"xr{name}_{k} {prev} {nxt} VSS {STRING}")
+        nets.append(nxt)
+        prev = nxt
+
 
 o("* weyref test multiplexer")
 o("* typed out by spice/gen_testmux.py")
@@ -42,33 +60,111 @@ for k in (2, 1, 0):
 taps = [("vbe", "VBE", ("ts2_n", "ts1_n", "ts0_p")),
         ("vsub", "VSUB", ("ts2_n", "ts1_p", "ts0_n")),
         ("vptat", "VPTAT", ("ts2_n", "ts1_p", "ts0_p")),
-        ("vref", "VREF", ("ts2_p", "ts1_n", "ts0_n")),
-        ("ibo", "IBO", ("ts2_p", "ts1_n", "ts0_p"))]
-codes = {"vbe": "001", "vsub": "010", "vptat": "011", "vref": "100", "ibo": "101"}
+        ("vref", "VREF", ("ts2_p", "ts1_n", "ts0_n"))]
+decodes = [("off", "000 off, TEST discharged", ("ts2_n", "ts1_n", "ts0_n"))]
+decodes += [(name, f"{code} {port}", ins) for (name, port, ins), code in zip(taps, ("001", "010", "011", "100"))]
+decodes += [("ibo", "101 IBO to TEST", ("ts2_p", "ts1_n", "ts0_p"))]
 o("")
 o("* decode")
-for i, (name, _, ins) in enumerate(taps):
-    if i:
-        o("")
-    o(f"* {codes[name]} {name.upper() if name != 'ibo' else 'IBO to TEST'}")
-    nand3(f"dec{name}", f"{name}_on_n", *ins)
+o("* 110 is the VREF reading with the b*IC copy switched out, not built yet, so it")
+o("* decodes to nothing and behaves as 111, off with TEST left floating")
+for name, label, ins in decodes:
+    o("")
+    o(f"* {label}")
+    nand(f"dec{name}", f"{name}_on_n", *ins)
     inv(f"dr{name}", f"{name}_on", f"{name}_on_n")
     nets.extend([f"{name}_on_n", f"{name}_on"])
 
-for name, port, _ in taps[:4]:
+o("")
+o("* enables of the pre-charge bias and buffer")
+nand("entap", "tap_on", *(f"{name}_on_n" for name, _, _ in taps))
+inv("entap", "tap_on_n", "tap_on")
+nand("enbuf", "buf_on", "vbe_on_n", "vref_on_n")
+inv("enbuf", "buf_on_n", "buf_on")
+nets.extend(["tap_on", "tap_on_n", "buf_on", "buf_on_n"])
+
+o("")
+o("* pre-charge bias, about 100 nA from 10 MOhm of string units while a tap is selected")
+for k in range(1, 5):
+    o(f"xmbd{k} pb pb VDD VDD {P} {UNIT}")
+string("rb", "pb", "rb_s")
+o(f"xmben rb_s tap_on VSS VSS {N} {LW}")
+o(f"xmboff pb tap_on VDD VDD {P} {LW}")
+nets.append("pb")
+
+o("")
+o("* timers, one for each voltage tap")
+o("* a 1/40 copy of the bias charges 6 pF of gate for about 0.9 ms before the tap")
+o("* switch closes; the buffer slews the pad on four times the bias, so both track")
+for name, _, _ in taps:
+    t = f"{name}_t"
+    o("")
+    o(f"* {name.upper()} timer")
+    o(f"xm{name}ten {name}_tq {name}_on_n VDD VDD {P} {LW}")
+    prev = f"{name}_tq"
+    for k in range(1, 11):
+        nxt = t if k == 10 else f"{name}_tq{k}"
+        o(f"xm{name}ts{k} {nxt} pb {prev} VDD {P} {UNIT}")
+        nets.append(nxt)
+        prev = nxt
+    o(f"xm{name}tca VSS {t} VSS VSS {N} w=20 l=20 {geo(20)}")
+    o(f"xm{name}tcb VSS {t} VSS VSS {N} w=20 l=20 {geo(20)}")
+    o(f"xm{name}trs {t} {name}_on_n VSS VSS {N} {LW}")
+    inv(f"{name}tl", f"{name}_late_n", t, size=f"w=0.42 l=2 {geo(0.42)}")
+    o(f"xm{name}tfb {t} {name}_late_n VDD VDD {P} w=0.42 l=4 {geo(0.42)}")
+    inv(f"{name}tlb", f"{name}_late", f"{name}_late_n")
+    nand(f"{name}sw", f"{name}_sw_n", f"{name}_on", f"{name}_late")
+    inv(f"{name}sw", f"{name}_sw", f"{name}_sw_n")
+    nand(f"{name}pre", f"{name}_pre_n", f"{name}_on", f"{name}_late_n")
+    nets.extend([f"{name}_tq", f"{name}_late_n", f"{name}_late", f"{name}_sw_n", f"{name}_sw", f"{name}_pre_n"])
+
+o("")
+o("* pre-charge paths")
+o("* VBE and VREF are pre-charged by the buffer, VSUB and VPTAT by the discharge switch")
+nand("drive", "drive", "vbe_pre_n", "vref_pre_n")
+inv("drive", "drive_n", "drive")
+nand("dis", "dis", "off_on_n", "vsub_pre_n", "vptat_pre_n")
+nets.extend(["drive", "drive_n", "dis"])
+
+o("")
+o("* pre-charge buffer, PMOS-input follower on four times the bias while it drives TEST")
+o("* and half the bias while it only follows")
+o(f"xmbten buf_tq buf_on_n VDD VDD {P} w=0.42 l=0.5 {geo(0.42)}")
+o(f"xmbtpre buf_tp drive_n VDD VDD {P} w=4 l=0.5 {geo(4)}")
+for k in range(1, 17):
+    o(f"xmbt{k} buf_tail pb {'buf_tq' if k <= 2 else 'buf_tp'} VDD {P} {UNIT}")
+o(f"xmbi1 buf_d buf_in buf_tail VDD {PL} w=4 l=1 {geo(4)}")
+o(f"xmbi2 buf buf buf_tail VDD {PL} w=4 l=1 {geo(4)}")
+o(f"xmbl1 buf_d buf_d VSS VSS {N} w=2 l=4 {geo(2)}")
+o(f"xmbl2 buf buf_d VSS VSS {N} w=2 l=4 {geo(2)}")
+o("* keeps the output pole dominant while the pad is off the buffer")
+o("xcbuf buf VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10")
+nets.extend(["buf_tq", "buf_tp", "buf_tail", "buf_d", "buf", "buf_in"])
+
+o("")
+o("* buffer input from the tap behind its string")
+tg("bivbe", "buf_in", "vbe_s", "vbe_on", "vbe_on_n")
+tg("bivref", "buf_in", "vref_s", "vref_on", "vref_on_n")
+
+o("")
+o("* buffer to TEST")
+o("* the buffer keeps following its tap after the switch opens, so the open switch")
+o("* sees only the buffer offset and leaks nothing into the reading")
+tg("swdrive", "TEST", "buf", "drive", "drive_n")
+
+o("")
+o("* discharge of TEST, long so that a driven pad draws little")
+o(f"xmswdis TEST dis VSS VSS {N} w=0.42 l=4 {geo(0.42)}")
+
+for name, port, _ in taps:
     o("")
     o(f"* {port} tap")
     if name == "vbe":
         o("* 10 MOhm ahead of every tap switch keeps the 50 pF of pad and meter off the core's")
         o("* string, where it would raise the beta multiplier's loop gain")
         o("* five segments, each the body length of four string units, to keep transients quick")
-    prev = port
-    for k in range(1, 6):
-        nxt = f"{name}_{k}" if k < 5 else f"{name}_s"
-        o(f"xr{name}_{k} {prev} {nxt} VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271.82")
-        nets.append(nxt)
-        prev = nxt
-    tg(f"sw{name}", "TEST", f"{name}_s", f"{name}_on", f"{name}_on_n")
+    string(name, port, f"{name}_s")
+    tg(f"sw{name}", "TEST", f"{name}_s", f"{name}_sw", f"{name}_sw_n")
 
 o("")
 o("* bias current steering")

@@ -137,3 +137,138 @@ def test_ripple_cut_short(tmp_path, monkeypatch):
     write_ripple(tmp_path, time, 0.5 * flat, 0.5 * flat, 2e-9 * flat)
     with pytest.raises(MeasureError):
         post.ripple()
+
+
+TAP_NODES = {"vbe": 0.58, "vsub": 0.0125, "vptat": 0.063}
+
+
+def write_testmode(folder, vref_kicks=None, skip=None, end=None):
+    """DC points of every code and select runs that decay to them with a 1 ms time constant."""
+    # write the DC point of each code, VREF and each tap 0.5 mV from TEST
+    nodes = {1: "vbe", 2: "vsub", 3: "vptat", 4: "vref"}
+    for code in range(8):
+        vref = 0.5
+        test = {1: TAP_NODES["vbe"], 2: TAP_NODES["vsub"], 3: TAP_NODES["vptat"], 4: vref}.get(code, 0.0) - 0.5e-3
+        ibias, tester = (1e-12, 20.04e-9) if code == 5 else (20e-9, 0.0)
+        row = [vref, test, ibias, tester, TAP_NODES["vbe"], TAP_NODES["vsub"], TAP_NODES["vptat"]]
+        write_record(folder / f"testmode_code{code}", np.zeros(1), [np.array([value]) for value in row])
+
+    # write each select run, VREF kicked by 10 mV unless given
+    stop = end if end is not None else post.SELECT_TIME + post.SELECT_RUN
+    time = np.linspace(0, stop, 12001)
+    decay = np.where(time < post.SELECT_TIME, 0.0, np.exp(-(time - post.SELECT_TIME) / 1e-3))
+    for code in range(8):
+        for level in (0, 1):
+            if skip == (code, level):
+                continue
+            kick = (vref_kicks or {}).get((code, level), 10e-3)
+            vref = 0.5 + kick * decay
+            node = TAP_NODES.get(nodes.get(code), 0.5)
+            test = node + 0.1 * decay if code in nodes else 0.0 * time
+            tester = 20e-9 * (1 + 0.5 * decay) if code == 5 else 0.0 * time
+            flat = np.ones_like(time)
+            write_record(folder / f"testmode_select{code}_{level}", time,
+                         [vref, test, tester, TAP_NODES["vbe"] * flat, TAP_NODES["vsub"] * flat, TAP_NODES["vptat"] * flat])
+
+
+@pytest.fixture
+def testmode_dir(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def test_settle_time_of_a_decay():
+    # 100 mV decaying with 1 ms stays inside 1 mV after ln(100) ms
+    print("settle time of a known decay")
+    time = np.linspace(0, 10e-3, 10001)
+    value = 0.5 - 0.1 * np.exp(-time / 1e-3)
+    assert post.settle_time(time, value, 0.5, 1e-3, 0.0) == pytest.approx(1e-3 * np.log(100), rel=1e-3)
+
+
+def test_settle_time_from_a_later_start():
+    # the same decay counted from 2 ms in: the wait is 2 ms shorter
+    time = np.linspace(0, 10e-3, 10001)
+    value = 0.5 + 0.1 * np.exp(-time / 1e-3)
+    assert post.settle_time(time, value, 0.5, 1e-3, 2e-3) == pytest.approx(1e-3 * np.log(100) - 2e-3, rel=1e-3)
+
+
+def test_settle_time_already_settled():
+    time = np.linspace(0, 1e-3, 101)
+    assert post.settle_time(time, 0.5 + 1e-4 * np.ones_like(time), 0.5, 1e-3, 0.0) == 0.0
+
+
+def test_settle_time_never_settled():
+    # a swapped target leaves the record 1 V off at its end
+    print("unsettled record must fail")
+    time = np.linspace(0, 10e-3, 1001)
+    value = 0.5 - 0.1 * np.exp(-time / 1e-3)
+    with pytest.raises(MeasureError):
+        post.settle_time(time, value, -0.5, 1e-3, 0.0)
+
+
+def test_settle_time_garbled():
+    time = np.linspace(0, 10e-3, 1001)
+    value = np.ones_like(time)
+    value[500] = np.nan
+    with pytest.raises(MeasureError):
+        post.settle_time(time, value, 1.0, 1e-3, 0.0)
+    with pytest.raises(MeasureError):
+        post.settle_time(time, np.ones(10), 1.0, 1e-3, 0.0)
+    with pytest.raises(MeasureError):
+        post.settle_time(time, np.ones_like(time), 1.0, 1e-3, 20e-3)
+
+
+def test_worst_case_both_orders():
+    print("worst case in both orders")
+    assert post.worst_case({(1, 0): 1e-4, (4, 1): 3e-4}) == ((4, 1), 3e-4)
+    assert post.worst_case({(1, 0): 3e-4, (4, 1): 1e-4}) == ((1, 0), 3e-4)
+    with pytest.raises(MeasureError):
+        post.worst_case({})
+
+
+def test_testmode_select_error(testmode_dir, capsys):
+    # 100 mV kick on code 100 from VDD: 0.674 mV left at 5 ms, inside 1 mV after 4.6 ms
+    print("testmode figures from synthetic select runs")
+    write_testmode(testmode_dir, vref_kicks={(4, 1): 0.1})
+    post.testmode()
+    out = capsys.readouterr().out
+    result = post.read_figures(out)
+    assert result["select_error_5ms_mv"] == pytest.approx(100 * np.exp(-5), rel=1e-3)
+    assert "worst select: code 100 from the pad at VDD" in out
+    assert result["vref_wait_code4_ms"] == pytest.approx(np.log(100), rel=1e-3)
+    assert result["vref_wait_code1_ms"] == pytest.approx(np.log(10), rel=1e-3)
+    assert result["read_wait_code2_ms"] == pytest.approx(np.log(100), rel=1e-3)
+    assert result["read_wait_code5_ms"] == pytest.approx(np.log(50), rel=1e-3)
+    assert result["read_error_vbe_mv"] == pytest.approx(0.5, rel=1e-3)
+    assert result["vptat_select_error_5ms_mv"] == pytest.approx(10 * np.exp(-5), rel=1e-3)
+
+
+def test_testmode_select_worst_other_order(testmode_dir, capsys):
+    # the larger kick now on code 001 from 0 V, code 100 from VDD smaller
+    write_testmode(testmode_dir, vref_kicks={(1, 0): 0.1, (4, 1): 0.05})
+    post.testmode()
+    out = capsys.readouterr().out
+    assert post.read_figures(out)["select_error_5ms_mv"] == pytest.approx(100 * np.exp(-5), rel=1e-3)
+    assert "worst select: code 001 from the pad at 0 V" in out
+
+
+def test_testmode_missing_select_run(testmode_dir):
+    write_testmode(testmode_dir, skip=(6, 1))
+    with pytest.raises(MeasureError):
+        post.testmode()
+
+
+def test_testmode_cut_short_select_run(testmode_dir):
+    write_testmode(testmode_dir, end=4e-3)
+    with pytest.raises(MeasureError):
+        post.testmode()
+
+
+def test_testmode_garbled_select_run(testmode_dir):
+    write_testmode(testmode_dir)
+    path = testmode_dir / "testmode_select3_0"
+    lines = path.read_text().splitlines()
+    lines[100] = "1.0e-4 garbled"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        post.testmode()
