@@ -42,7 +42,8 @@ def string(name, top, bottom):
     for k in range(1, 6):
         nxt = f"{name}_{k}" if k < 5 else bottom
         o(f"xr{name}_{k} {prev} {nxt} VSS {STRING}")
-        nets.append(nxt)
+        if nxt != "VSS":
+            nets.append(nxt)
         prev = nxt
 
 
@@ -61,13 +62,12 @@ taps = [("vbe", "VBE", ("ts2_n", "ts1_n", "ts0_p")),
         ("vsub", "VSUB", ("ts2_n", "ts1_p", "ts0_n")),
         ("vptat", "VPTAT", ("ts2_n", "ts1_p", "ts0_p")),
         ("vref", "VREF", ("ts2_p", "ts1_n", "ts0_n"))]
-decodes = [("off", "000 off, TEST discharged", ("ts2_n", "ts1_n", "ts0_n"))]
-decodes += [(name, f"{code} {port}", ins) for (name, port, ins), code in zip(taps, ("001", "010", "011", "100"))]
+decodes = [(name, f"{code} {port}", ins) for (name, port, ins), code in zip(taps, ("001", "010", "011", "100"))]
 decodes += [("ibo", "101 IBO to TEST", ("ts2_p", "ts1_n", "ts0_p"))]
 o("")
 o("* decode")
 o("* 110 is the VREF reading with the b*IC copy switched out, not built yet, so it")
-o("* decodes to nothing and behaves as 111, off with TEST left floating")
+o("* decodes to nothing and behaves as 000 and 111, off with TEST discharged")
 for name, label, ins in decodes:
     o("")
     o(f"* {label}")
@@ -81,16 +81,18 @@ nand("entap", "tap_on", *(f"{name}_on_n" for name, _, _ in taps))
 inv("entap", "tap_on_n", "tap_on")
 nand("enbuf", "buf_on", "vbe_on_n", "vref_on_n")
 inv("enbuf", "buf_on_n", "buf_on")
-nets.extend(["tap_on", "tap_on_n", "buf_on", "buf_on_n"])
+nand("enoff", "off_n", "tap_on_n", "ibo_on_n")
+nets.extend(["tap_on", "tap_on_n", "buf_on", "buf_on_n", "off_n"])
 
 o("")
 o("* pre-charge bias, about 100 nA from 10 MOhm of string units while a tap is selected")
+o("* the switch sits above the diode, so the string rests at VSS when it is off; every")
+o("* copy of pb has its own switch")
+o(f"xmben pb_s tap_on_n VDD VDD {P} w=1 l=0.5 {geo(1)}")
 for k in range(1, 5):
-    o(f"xmbd{k} pb pb VDD VDD {P} {UNIT}")
-string("rb", "pb", "rb_s")
-o(f"xmben rb_s tap_on VSS VSS {N} {LW}")
-o(f"xmboff pb tap_on VDD VDD {P} {LW}")
-nets.append("pb")
+    o(f"xmbd{k} pb pb pb_s VDD {P} {UNIT}")
+string("rb", "pb", "VSS")
+nets.extend(["pb_s", "pb"])
 
 o("")
 o("* timers, one for each voltage tap")
@@ -123,7 +125,7 @@ o("* pre-charge paths")
 o("* VBE and VREF are pre-charged by the buffer, VSUB and VPTAT by the discharge switch")
 nand("drive", "drive", "vbe_pre_n", "vref_pre_n")
 inv("drive", "drive_n", "drive")
-nand("dis", "dis", "off_on_n", "vsub_pre_n", "vptat_pre_n")
+nand("dis", "dis", "off_n", "vsub_pre_n", "vptat_pre_n")
 nets.extend(["drive", "drive_n", "dis"])
 
 o("")
@@ -153,7 +155,7 @@ o("* sees only the buffer offset and leaks nothing into the reading")
 tg("swdrive", "TEST", "buf", "drive", "drive_n")
 
 o("")
-o("* discharge of TEST, long so that a driven pad draws little")
+o("* discharge of TEST in the off codes, long so that a driven pad draws little")
 o(f"xmswdis TEST dis VSS VSS {N} w=0.42 l=4 {geo(0.42)}")
 
 for name, port, _ in taps:

@@ -19,17 +19,7 @@ xmibp0n ts0_p ts0_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 
 * decode
 * 110 is the VREF reading with the b*IC copy switched out, not built yet, so it
-* decodes to nothing and behaves as 111, off with TEST left floating
-
-* 000 off, TEST discharged
-xmdecoffpa off_on_n ts2_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdecoffpb off_on_n ts1_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdecoffpc off_on_n ts0_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdecoffna off_on_n ts2_n decoff_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdecoffnb decoff_1 ts1_n decoff_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdecoffnc decoff_2 ts0_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdroffp off_on off_on_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdroffn off_on off_on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* decodes to nothing and behaves as 000 and 111, off with TEST discharged
 
 * 001 VBE
 xmdecvbepa vbe_on_n ts2_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -98,19 +88,24 @@ xmenbufna buf_on vbe_on_n enbuf_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.
 xmenbufnb enbuf_1 vref_on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmenbufp buf_on_n buf_on VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmenbufn buf_on_n buf_on VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmenoffpa off_n tap_on_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmenoffpb off_n ibo_on_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmenoffna off_n tap_on_n enoff_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmenoffnb enoff_1 ibo_on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pre-charge bias, about 100 nA from 10 MOhm of string units while a tap is selected
-xmbd1 pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbd2 pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbd3 pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbd4 pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the switch sits above the diode, so the string rests at VSS when it is off; every
+* copy of pb has its own switch
+xmben pb_s tap_on_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbd1 pb pb pb_s VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbd2 pb pb pb_s VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbd3 pb pb pb_s VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbd4 pb pb pb_s VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrrb_1 pb rb_1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271.82
 xrrb_2 rb_1 rb_2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271.82
 xrrb_3 rb_2 rb_3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271.82
 xrrb_4 rb_3 rb_4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271.82
-xrrb_5 rb_4 rb_s VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271.82
-xmben rb_s tap_on VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmboff pb tap_on VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrrb_5 rb_4 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271.82
 
 * timers, one for each voltage tap
 * a 1/40 copy of the bias charges 6 pF of gate for about 0.9 ms before the tap
@@ -248,10 +243,10 @@ xmdrivena drive vbe_pre_n drive_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.
 xmdrivenb drive_1 vref_pre_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdrivep drive_n drive VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdriven drive_n drive VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdispa dis off_on_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdispa dis off_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdispb dis vsub_pre_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdispc dis vptat_pre_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdisna dis off_on_n dis_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdisna dis off_n dis_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdisnb dis_1 vsub_pre_n dis_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdisnc dis_2 vptat_pre_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -294,7 +289,7 @@ xmbivrefp buf_in vref_on_n vref_s VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.
 xmswdriven TEST drive buf VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmswdrivep TEST drive_n buf VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* discharge of TEST, long so that a driven pad draws little
+* discharge of TEST in the off codes, long so that a driven pad draws little
 xmswdis TEST dis VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * VBE tap
@@ -350,10 +345,6 @@ cw_ts1_n ts1_n VSS 5f
 cw_ts1_p ts1_p VSS 5f
 cw_ts0_n ts0_n VSS 5f
 cw_ts0_p ts0_p VSS 5f
-cw_decoff_1 decoff_1 VSS 5f
-cw_decoff_2 decoff_2 VSS 5f
-cw_off_on_n off_on_n VSS 5f
-cw_off_on off_on VSS 5f
 cw_decvbe_1 decvbe_1 VSS 5f
 cw_decvbe_2 decvbe_2 VSS 5f
 cw_vbe_on_n vbe_on_n VSS 5f
@@ -378,15 +369,17 @@ cw_entap_1 entap_1 VSS 5f
 cw_entap_2 entap_2 VSS 5f
 cw_entap_3 entap_3 VSS 5f
 cw_enbuf_1 enbuf_1 VSS 5f
+cw_enoff_1 enoff_1 VSS 5f
 cw_tap_on tap_on VSS 5f
 cw_tap_on_n tap_on_n VSS 5f
 cw_buf_on buf_on VSS 5f
 cw_buf_on_n buf_on_n VSS 5f
+cw_off_n off_n VSS 5f
 cw_rb_1 rb_1 VSS 5f
 cw_rb_2 rb_2 VSS 5f
 cw_rb_3 rb_3 VSS 5f
 cw_rb_4 rb_4 VSS 5f
-cw_rb_s rb_s VSS 5f
+cw_pb_s pb_s VSS 5f
 cw_pb pb VSS 5f
 cw_vbe_tq1 vbe_tq1 VSS 5f
 cw_vbe_tq2 vbe_tq2 VSS 5f
