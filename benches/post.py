@@ -197,25 +197,19 @@ def loop():
         print("gain margin: the phase never reaches -180 deg inside the sweep")
 
 
-# Select schedule of the testmode deck: case k selects code k // 2 at 15 ms + 8 ms * k, from
-# 111 for code 000 and from 000 otherwise, with the pad left at 0 V (even k) or VDD (odd k)
-SELECT_FIRST = 15e-3
-SELECT_PERIOD = 8e-3
+# Select runs of the testmode deck: the code edge starts 11 us in, each run lasts 6 ms after it
+SELECT_TIME = 11e-6
 SELECT_RUN = 6e-3
 PAD_LEVELS = {0: "0 V", 1: "VDD"}
 # Settling bounds: VREF within 1 mV, TEST within its read-error row
 VREF_BOUND = 1e-3
 READ_BOUND = 1e-3
 IBIAS_READ_BOUND_PCT = 1.0
-# Largest VREF offset from the start code's DC point at a select, so that each case starts settled
+# Largest VREF offset from the start code's DC point at a select, so that each run starts settled
 START_BOUND = 0.1e-3
 TAPS = {1: "vbe", 2: "vsub", 3: "vptat", 4: "vref"}
 # Largest node voltage magnitude of a physical select record
 PHYSICAL_LIMIT = 2.2
-
-
-def select_time(code, level):
-    return SELECT_FIRST + SELECT_PERIOD * (2 * code + level)
 
 
 def settle_time(time, value, target, bound, start):
@@ -257,46 +251,36 @@ def worst_case(figures):
 
 
 def read_select_runs(folder, codes):
-    """VREF error, excursion and waits of every select, by (code, pad level)."""
-    table = read_wrdata(folder / "testmode_select.txt", 6)
-    time = table[:, 0]
-    stop = select_time(7, 1) + SELECT_RUN
-    if time[-1] < stop * (1 - 1e-9):
-        raise MeasureError(f"the selects end at {time[-1]:.4g} s, before {stop:.4g} s")
-
-    if np.abs(table[:, [1, 2, 4, 5, 6]]).max() > PHYSICAL_LIMIT:
-        raise MeasureError(f"a node voltage of the selects leaves +-{PHYSICAL_LIMIT} V, a false solution")
-
+    """VREF error, excursion and waits of every select run, by (code, pad level)."""
     runs = {}
     for code in range(8):
         for level in PAD_LEVELS:
-            # cut the case out of the record
-            start = select_time(code, level)
-            # stop 1 us short of the return edge, which the record resolves in sub-ns steps
-            inside = (time >= start - (SELECT_PERIOD - SELECT_RUN)) & (time <= start + SELECT_RUN - 1e-6)
-            case_time, vref, test, tester = (table[inside, column] for column in range(4))
             label = f"code {code:03b} from the pad at {PAD_LEVELS[level]}"
+            table = read_wrdata(folder / f"testmode_select{code}_{level}", 6)
+            time, vref, test, tester = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
+            if time[-1] < (SELECT_TIME + SELECT_RUN) * (1 - 1e-9):
+                raise MeasureError(f"{label}: the run ends at {time[-1]:.4g} s")
+            if np.abs(table[:, [1, 2, 4, 5, 6]]).max() > PHYSICAL_LIMIT:
+                raise MeasureError(f"{label}: a node voltage leaves +-{PHYSICAL_LIMIT} V, a false solution")
             before = codes[7 if code == 0 else 0]["vref"]
-            ahead = value_at(case_time, vref, start - 20e-6)
-            if abs(ahead - before) > START_BOUND:
-                raise MeasureError(f"{label}: VREF {ahead:.6f} V just before the select, "
-                                   f"{before:.6f} V at DC, so the case did not start settled")
+            if abs(vref[0] - before) > START_BOUND:
+                raise MeasureError(f"{label}: VREF {vref[0]:.6f} V at the start, {before:.6f} V at DC")
 
             # measure VREF against the new code's DC point
             final = codes[code]["vref"]
             run = dict(
-                start=start,
-                error=abs(value_at(case_time, vref, start + 5e-3) - final),
-                excursion=float(np.abs(vref[case_time >= start] - final).max()),
-                vref_wait=settle_time(case_time, vref, final, VREF_BOUND, start),
+                table=table,
+                error=abs(value_at(time, vref, SELECT_TIME + 5e-3) - final),
+                excursion=float(np.abs(vref[time >= SELECT_TIME] - final).max()),
+                vref_wait=settle_time(time, vref, final, VREF_BOUND, SELECT_TIME),
             )
             if code in TAPS:
-                run["read_wait"] = settle_time(case_time, test, codes[code][TAPS[code]], READ_BOUND, start)
+                run["read_wait"] = settle_time(time, test, codes[code][TAPS[code]], READ_BOUND, SELECT_TIME)
             elif code == 5:
                 ibias = codes[0]["ibias"]
-                run["read_wait"] = settle_time(case_time, tester, ibias, ibias * IBIAS_READ_BOUND_PCT / 100, start)
+                run["read_wait"] = settle_time(time, tester, ibias, ibias * IBIAS_READ_BOUND_PCT / 100, SELECT_TIME)
             runs[code, level] = run
-    return table, runs
+    return runs
 
 
 def testmode():
@@ -326,7 +310,7 @@ def testmode():
     print(f"ibias_shift_pct = {ibias_shift:.4f}")
 
     # selects onto a pad left at 0 V and at VDD
-    table, runs = read_select_runs(folder, codes)
+    runs = read_select_runs(folder, codes)
     for (code, level), run in runs.items():
         read = f", reading settled after {run['read_wait'] * 1e3:.3f} ms" if "read_wait" in run else ""
         print(f"code {code:03b} from the pad at {PAD_LEVELS[level]}: VREF {run['error'] * 1e3:.4f} mV off at 5 ms, "
@@ -345,7 +329,8 @@ def testmode():
 
     # recovery after selecting VPTAT onto a discharged pad
     vptat = runs[3, 0]
-    ripple = drift_fraction(table[:, 0], table[:, 1], vptat["start"] + SELECT_RUN, 1e-3) * abs(codes[3]["vref"])
+    step = vptat["table"]
+    ripple = drift_fraction(step[:, 0], step[:, 1], SELECT_TIME + SELECT_RUN, 1e-3) * abs(codes[3]["vref"])
     print(f"vptat_select_excursion_mv = {vptat['excursion'] * 1e3:.4f}")
     print(f"vptat_select_error_5ms_mv = {vptat['error'] * 1e3:.4f}")
     print(f"vptat_select_ripple_mv = {ripple * 1e3:.4f}")

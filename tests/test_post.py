@@ -142,8 +142,8 @@ def test_ripple_cut_short(tmp_path, monkeypatch):
 TAP_NODES = {"vbe": 0.58, "vsub": 0.0125, "vptat": 0.063}
 
 
-def write_testmode(folder, vref_kicks=None, end=None, early=None):
-    """DC points of every code and one select record that decays to them with a 1 ms time constant."""
+def write_testmode(folder, vref_kicks=None, skip=None, end=None, start_offset=0.0):
+    """DC points of every code and select runs that decay to them with a 1 ms time constant."""
     # write the DC point of each code, each tap 0.5 mV from TEST
     nodes = {1: "vbe", 2: "vsub", 3: "vptat", 4: "vref"}
     for code in range(8):
@@ -153,28 +153,22 @@ def write_testmode(folder, vref_kicks=None, end=None, early=None):
         row = [vref, test, ibias, tester, TAP_NODES["vbe"], TAP_NODES["vsub"], TAP_NODES["vptat"]]
         write_record(folder / f"testmode_code{code}", np.zeros(1), [np.array([value]) for value in row])
 
-    # write the selects, VREF kicked by 10 mV at each unless given
-    stop = end if end is not None else post.select_time(7, 1) + post.SELECT_RUN
-    time = np.linspace(0, stop, 141001)
-    vref = 0.5 * np.ones_like(time)
-    test = np.zeros_like(time)
-    tester = np.zeros_like(time)
+    # write each select run, VREF kicked by 10 mV unless given
+    stop = end if end is not None else post.SELECT_TIME + post.SELECT_RUN
+    time = np.linspace(0, stop, 6001)
+    decay = np.where(time < post.SELECT_TIME, 0.0, np.exp(-(time - post.SELECT_TIME) / 1e-3))
     for code in range(8):
         for level in (0, 1):
-            start = post.select_time(code, level)
-            inside = (time >= start) & (time <= start + post.SELECT_RUN + 1e-12)
-            decay = np.exp(-(time[inside] - start) / 1e-3)
-            vref[inside] += (vref_kicks or {}).get((code, level), 10e-3) * decay
-            if code in nodes:
-                test[inside] = TAP_NODES.get(nodes[code], 0.5) + 0.1 * decay
-            if code == 5:
-                tester[inside] = 20e-9 * (1 + 0.5 * decay)
-    if early is not None:
-        # a case that starts 1 mV off its DC point
-        vref[(time > post.select_time(*early) - 1e-3) & (time < post.select_time(*early))] += 1e-3
-    flat = np.ones_like(time)
-    write_record(folder / "testmode_select.txt", time,
-                 [vref, test, tester, TAP_NODES["vbe"] * flat, TAP_NODES["vsub"] * flat, TAP_NODES["vptat"] * flat])
+            if skip == (code, level):
+                continue
+            kick = (vref_kicks or {}).get((code, level), 10e-3)
+            vref = 0.5 + kick * decay + np.where(time < post.SELECT_TIME, start_offset, 0.0)
+            node = TAP_NODES.get(nodes.get(code), 0.5)
+            test = node + 0.1 * decay if code in nodes else 0.0 * time
+            tester = 20e-9 * (1 + 0.5 * decay) if code == 5 else 0.0 * time
+            flat = np.ones_like(time)
+            write_record(folder / f"testmode_select{code}_{level}", time,
+                         [vref, test, tester, TAP_NODES["vbe"] * flat, TAP_NODES["vsub"] * flat, TAP_NODES["vptat"] * flat])
 
 
 @pytest.fixture
@@ -258,29 +252,28 @@ def test_testmode_select_worst_other_order(testmode_dir, capsys):
     assert "worst select: code 001 from the pad at 0 V" in out
 
 
-def test_testmode_missing_select_record(testmode_dir):
-    write_testmode(testmode_dir)
-    (testmode_dir / "testmode_select.txt").unlink()
+def test_testmode_missing_select_run(testmode_dir):
+    write_testmode(testmode_dir, skip=(6, 1))
     with pytest.raises(MeasureError):
         post.testmode()
 
 
 def test_testmode_unsettled_start(testmode_dir):
-    # code 100 from VDD starts 1 mV off: its error would not be the select's own
-    write_testmode(testmode_dir, early=(4, 1))
+    # every run starts 1 mV off its DC point: its error would not be the select's own
+    write_testmode(testmode_dir, start_offset=1e-3)
     with pytest.raises(MeasureError):
         post.testmode()
 
 
-def test_testmode_cut_short_selects(testmode_dir):
-    write_testmode(testmode_dir, end=139e-3)
+def test_testmode_cut_short_select_run(testmode_dir):
+    write_testmode(testmode_dir, end=4e-3)
     with pytest.raises(MeasureError):
         post.testmode()
 
 
 def test_testmode_garbled_select_run(testmode_dir):
     write_testmode(testmode_dir)
-    path = testmode_dir / "testmode_select.txt"
+    path = testmode_dir / "testmode_select3_0"
     lines = path.read_text().splitlines()
     lines[100] = "1.0e-4 garbled"
     path.write_text("\n".join(lines) + "\n")
@@ -291,9 +284,9 @@ def test_testmode_garbled_select_run(testmode_dir):
 def test_testmode_false_solution(testmode_dir):
     # VSUB at kV for one point: a false solution of the behavioural resistors, never a figure
     write_testmode(testmode_dir)
-    path = testmode_dir / "testmode_select.txt"
+    path = testmode_dir / "testmode_select1_1"
     table = np.loadtxt(path)
-    table[70000, 9] = 4377.0
+    table[3000, 9] = 4377.0
     np.savetxt(path, table)
     with pytest.raises(MeasureError):
         post.testmode()
