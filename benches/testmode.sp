@@ -39,15 +39,45 @@ foreach code 0 1 2 3 4 5 6 7
   op
   let idd = -i(vsup)
   if v(vref) < 0.3 or v(vref) > 0.7 or idd < 50e-9 or idd > 600e-9
-    echo "error: operating point at test code $code outside the conducting window"
-    quit 1
+    if $code = 0
+      echo "error: operating point at test code 0 outside the conducting window"
+      quit 1
+    end
+
+    * solve a false point again from the code 000 point, 20 ms after selecting the code
+    echo "false point at test code $code: VREF $&v(vref) V, supply $&idd A, solved again from code 000"
+    destroy all
+    alter vtest_code dc = 0
+    alter @vtest_code[pwl] = [ 0 0 11e-6 0 11.001e-6 $code ]
+    tran 10u 20.011m 0 50u
+    let last = length(time) - 1
+    let idd = -i(vsup)
+    meas tran early_vref find v(vref) at=16.011m
+    if time[last] < 20e-3 or v(vref)[0] < 0.3 or v(vref)[0] > 0.7 or idd[0] < 50e-9 or idd[0] > 600e-9
+      echo "error: the run that solves test code $code again failed"
+      quit 1
+    end
+    if v(vref)[last] < 0.3 or v(vref)[last] > 0.7 or idd[last] < 50e-9 or idd[last] > 600e-9 or abs(v(vref)[last] - early_vref) > 5e-6
+      echo "error: test code $code solved again is outside the conducting window or still moving"
+      quit 1
+    end
+    let vref_end = v(vref)[last]
+    let test_end = v(test)[last]
+    let ibias_end = i(vibias)[last]
+    let tester_end = i(vtester)[last]
+    let vbe_end = v(xdut.vbe)[last]
+    let vsub_end = v(xdut.vsub)[last]
+    let vptat_end = v(xdut.vptat)[last]
+    echo "code$code vref $&vref_end test $&test_end ibias $&ibias_end tester $&tester_end vbe $&vbe_end vsub $&vsub_end vptat $&vptat_end"
+    echo "0 $&vref_end 0 $&test_end 0 $&ibias_end 0 $&tester_end 0 $&vbe_end 0 $&vsub_end 0 $&vptat_end" > testmode_code$code
+  else
+    if $code = 0
+      let load = v(ibias)
+      alter vtester dc = $&load
+    end
+    echo "code$code vref $&v(vref) test $&v(test) ibias $&i(vibias) tester $&i(vtester) vbe $&v(xdut.vbe) vsub $&v(xdut.vsub) vptat $&v(xdut.vptat)"
+    wrdata testmode_code$code v(vref) v(test) i(vibias) i(vtester) v(xdut.vbe) v(xdut.vsub) v(xdut.vptat)
   end
-  if $code = 0
-    let load = v(ibias)
-    alter vtester dc = $&load
-  end
-  echo "code$code vref $&v(vref) test $&v(test) ibias $&i(vibias) tester $&i(vtester) vbe $&v(xdut.vbe) vsub $&v(xdut.vsub) vptat $&v(xdut.vptat)"
-  wrdata testmode_code$code v(vref) v(test) i(vibias) i(vtester) v(xdut.vbe) v(xdut.vsub) v(xdut.vptat)
   destroy all
 end
 
