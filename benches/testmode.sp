@@ -52,12 +52,13 @@ foreach code 0 1 2 3 4 5 6 7
     tran 10u 20.011m 0 50u
     let last = length(time) - 1
     let idd = -i(vsup)
-    meas tran early_vref find v(vref) at=16.011m
+    let late = time ge 16.011e-3
+    let drift = vecmax(abs(v(vref) - v(vref)[last]) * late)
     if time[last] < 20e-3 or v(vref)[0] < 0.3 or v(vref)[0] > 0.7 or idd[0] < 50e-9 or idd[0] > 600e-9
       echo "error: the run that solves test code $code again failed"
       quit 1
     end
-    if v(vref)[last] < 0.3 or v(vref)[last] > 0.7 or idd[last] < 50e-9 or idd[last] > 600e-9 or abs(v(vref)[last] - early_vref) > 5e-6
+    if v(vref)[last] < 0.3 or v(vref)[last] > 0.7 or idd[last] < 50e-9 or idd[last] > 600e-9 or drift > 5e-6
       echo "error: test code $code solved again is outside the conducting window or still moving"
       quit 1
     end
