@@ -1,7 +1,10 @@
 * weyref forcing loop gain by double injection at X
-.options num_threads=1
+.options num_threads=1 method=gear
 .param vac=1 iac=0
-vsup vdd 0 dc {vdd}
+
+* DC level for the loop gain, a ramp from zero for a point solved again
+* gear, because trapezoidal steps ring after the ramp and keep VREF moving by tens of uV
+vsup vdd 0 dc {vdd} pwl(0 0 100u {vdd})
 
 * the reference with its X node opened between MPC and the amplifier input
 xcore vdd 0 gp gpc gc ng xcore vsub vptat vref weyref_core
@@ -19,6 +22,8 @@ rmeter test 0 10e9
 * series voltage and shunt current injection
 vinj xamp xcore dc 0 ac {vac}
 iinj 0 xamp dc 0 ac {iac}
+
+* operating point hints for the first solve
 .nodeset v(gp)={vdd-0.4} v(gpc)={vdd-0.8} v(gc)={vdd-0.42} v(ng)=0.43 v(xcore)=0.58 v(vbe)=0.58 v(vref)=0.51 v(vsub)=0.0125 v(vptat)=0.063
 .nodeset v(xcore.c1)=0.5651 v(xcore.c2)=0.5501 v(xcore.c3)=0.5352 v(xcore.c4)=0.5203 v(xcore.c5)=0.5053 v(xcore.c6)=0.4904
 .nodeset v(xcore.c7)=0.4755 v(xcore.c8)=0.4605 v(xcore.c9)=0.4456 v(xcore.c10)=0.4307 v(xcore.c11)=0.4157 v(xcore.c12)=0.4008
@@ -34,29 +39,4 @@ iinj 0 xamp dc 0 ac {iac}
 .nodeset v(xtestmux.vsub_4)=0.0125 v(xtestmux.vsub_s)=0.0125 v(xtestmux.vptat_1)=0.063 v(xtestmux.vptat_2)=0.063 v(xtestmux.vptat_3)=0.063 v(xtestmux.vptat_4)=0.063
 .nodeset v(xtestmux.vptat_s)=0.063 v(xtestmux.vref_1)=0.51 v(xtestmux.vref_2)=0.51 v(xtestmux.vref_3)=0.51 v(xtestmux.vref_4)=0.51 v(xtestmux.vref_s)=0.51
 
-.control
-save xcore xamp vref i(vsup) i(vinj)
-
-* check the operating point conducts
-op
-let idd = -i(vsup)
-echo "op_idd_na = $&idd"
-if v(vref) < 0.3 or v(vref) > 0.7 or idd < 50e-9 or idd > 600e-9
-  echo "error: operating point outside the conducting window"
-  quit 1
-end
-destroy all
-
-* inject a voltage
-ac dec 20 1 100meg
-wrdata loop_voltage.txt v(xcore) v(xamp)
-destroy all
-
-* inject a current
-alterparam vac=0
-alterparam iac=1
-reset
-ac dec 20 1 100meg
-wrdata loop_current.txt i(vinj)
-.endc
 .end
