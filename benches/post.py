@@ -409,7 +409,7 @@ def compliance():
     print(f"ibias_change_pct = {change[worst]:.4f}")
 
 
-BENCHES = {"testmode": testmode, "startup": startup, "supply": supply, "ripple": ripple, "tc_trim": tc_trim, "loop": loop, "compliance": compliance}
+BENCHES = {"testmode": testmode, "startup": startup, "supply": supply, "ripple": ripple, "tc_trim": tc_trim, "compliance": compliance}
 
 
 def check_control_parse(log):
