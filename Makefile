@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := startup supply psrr ripple mismatch loop tc_trim tc bias_trim testmode
+BENCHES := startup supply psrr ripple mismatch loop tc_trim tc bias_trim testmode compliance
 
 .PHONY: sim check test signoff netlists tc-target crossings mismatch-tc layout layout-png
 
