@@ -107,11 +107,13 @@ with the bench or row that covers it now or the step that brings it.
      - Benches print from false DC points at sf, at ss 0 C 1.98 V and with the passives
        crossed, and tc stops under mismatch with "out of range for ^"
      - high
-     - Every point of tc, bias_trim, tc_trim, mismatch and compliance is checked for
-       conduction, and a false or crashed point is solved again from a supply ramp with gear.
-       psrr, loop and testmode fail on a false operating point but do not solve it again
+     - Every point of tc, bias_trim, tc_trim, mismatch, compliance, psrr and loop is checked
+       for conduction, and a false or crashed point is solved again from a supply ramp with
+       gear. psrr and loop then set every node of the ramp's end as a nodeset for their
+       operating point and AC runs. testmode solves a false point again from the checked
+       code-000 point
      - ``make crossings`` and ``make mismatch-tc``; ``tests/test_tc_trim.py`` (a sweep with one
-       false point). Pending: the re-solve in the AC and test-mode decks
+       false point), ``tests/test_ac.py``
    * - 14
      - The settled start-up record alternates from step to step under trapezoidal
        integration, so the digits of ``error_10us_pct`` are noise
@@ -131,7 +133,9 @@ with the bench or row that covers it now or the step that brings it.
    * - 16
      - A charged TEST pad disturbs the core for milliseconds when the next tap is selected
      - high
-     - TESTMUX_FIX
+     - When a tap is selected, the tap switch is held open for about 0.8 ms while a follower
+       drives TEST to VBE or VREF, or the discharge switch pulls it to 0 V for VSUB and VPTAT.
+       Codes 000, 110 and 111 discharge TEST. The README gives the wait after each code
      - ``testmode`` with the pad precharged to 0 V and to VDD before each code, row
        ``testmode_select_error`` (1 mV 5 ms after any select)
    * - 17

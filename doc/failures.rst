@@ -248,3 +248,51 @@ cleanly. The start-up bench now integrates with gear for this reason and for the
 settled record under trapezoidal steps (a step-to-step swing of the supply current of up to
 31 % at tt after the 10 us ramp, 0.00002 % with gear). The bench fails a settled window that
 alternates from step to step. The bypass is 20 x 20 um.
+
+Charged TEST pad drives the core
+--------------------------------
+
+The earlier test multiplexer charged the 50 pF pad only through each tap's 10 MOhm of string.
+On the testmode bench with the pad precharged before each select (schematic, tt), selecting
+VREF with the pad left at VDD drove VREF 592 mV off and left it 3.34 mV off at 5 ms; from 0 V
+it was 1.26 mV off, and VPTAT from VDD 1.41 mV. When a voltage tap is selected, the multiplexer
+now holds the tap switch open for about 0.8 ms at tt while it prepares the pad: a PMOS-input
+follower drives TEST to VBE or VREF, and for VSUB and VPTAT the discharge switch pulls TEST to
+0 V. The follower keeps following after its switch opens, so that the switch leaks nothing into
+the reading. Codes 000, 110 and 111 discharge TEST through a long NMOS. The worst VREF error
+5 ms after any select is now 0.0187, 0.0683 and 0.0038 mV at tt, ss_cold and ff_hot.
+
+The first timer, a 1/24 copy of the test-mode bias onto 3 pF, fired after 0.29 ms at tt while
+the pad coming down from VDD was still at 0.64 V. VREF then rose 67 mV and was 0.50 mV off at
+5 ms. The timer is now a 1/40 copy onto 6 pF, and the follower's bias is raised four times
+while it drives. With that raise kept on, code 001 drew 637 nA at tt, so the follower drops to
+half its bias once it only follows.
+
+False points with TEST floating
+-------------------------------
+
+At ss_cold code 110 landed at VREF 1.617 V with 132 uA through the supply and X at -1528 V,
+while TEST and the follower's input floated. Codes 110 and 111 now discharge TEST as 000 does,
+and the test-mode bias string rests at VSS when no tap is selected.
+
+Test-mode bench: start state and false transients
+-------------------------------------------------
+
+ngspice takes a source's DC value, not its PWL value at t = 0, for a transient's operating
+point, so the first select runs started in code 111; the deck now sets both together. With
+trapezoidal steps the tester current alternated between 18.0 and 19.7 nA from step to step,
+so the deck uses gear. The behavioural resistor gave false starting points at tt and ff_hot, a
+false DC point at ss 0 C 1.98 V, and in one long transient a jump at the VBE hand-off with VSUB
+at 4 kV. Every select now starts from the checked code-000 point, a false DC point is solved
+again from code 000, and a run that leaves the supply range is run again with a 40 us step.
+
+False operating point in the supply-rejection bench
+---------------------------------------------------
+
+``signoff sim benches/crossings.toml psrr --corner ss_0_1v98`` (extracted core): the hinted
+operating point landed at VREF 1.293 V with -2.24 mA through the supply, and the deck stopped.
+psrr and loop are now command benches (``benches/ac.py``). A false point is solved from a 40 ms
+supply ramp with gear, every node voltage of the ramp's settled end is set as a nodeset, and
+the operating point and AC runs are repeated about it. At ss 0 C 1.98 V the ramp ends at
+0.497300 V and 191.0 nA and the bench reads 52.87 dB. Forcing the re-solve at tt gives
+53.1199 dB against 53.1198 dB from the hinted point, and the same loop margins.

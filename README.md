@@ -83,12 +83,25 @@ unmet, and every part not built yet, are listed in `signoff/pending`.
 | IBIAS | output | 20 nA sourced into a grounded NMOS diode, from 0.2 V to VDD − 0.5 V, over which it moves at most 0.075 % (compliance bench, schematic bias trim with the extracted core, tt, ss_cold and ff_hot) |
 | TC_TRIM6..TC_TRIM0 | input | static, default 1000000; each code adds IP/244 to the ROUT current |
 | BIAS_TRIM3..BIAS_TRIM0 | input | static, default 0111; IBIAS = (14 + code)/21 of the code-7 current |
-| TEST_SEL2..TEST_SEL0 | input | static: 000 off, 001 VBE, 010 VSUB, 011 VPTAT, 100 VREF, 101 IBIAS steered to TEST, 110 and 111 off |
+| TEST_SEL2..TEST_SEL0 | input | static: 000 off with TEST discharged, 001 VBE, 010 VSUB, 011 VPTAT, 100 VREF, 101 IBIAS steered to TEST, 110 and 111 off with TEST discharged (110 is kept for a VREF reading with the b·IC copy switched out) |
 | TEST | analog | voltages read with a meter of 10 GOhm or more; IBIAS read as a current with TEST held at the load's voltage |
 
 Digital inputs are 1.8 V CMOS levels from the same supply. Each voltage tap reaches TEST
-through 10 MOhm, so allow 5 ms after selecting a tap before you read it; selecting VPTAT onto a
-discharged pad moves VREF by up to 90 mV for about a millisecond.
+through 10 MOhm. When you select a tap, the multiplexer first prepares the pad for about
+0.8 ms (a follower copies VBE or VREF onto it, and for VSUB and VPTAT it is discharged) and then
+connects the tap, so a pad left anywhere from 0 V to VDD disturbs the core no more than a
+discharged one. Wait at least the times below before you read TEST or rely on VREF. They are
+the worst of the pad at 0 V and at VDD over tt, ss_cold, ff_hot, ss 0 °C 1.98 V and ff 70 °C
+1.62 V (testmode bench, schematic test multiplexer with the extracted core).
+
+| Code | VREF within 1 mV (ms) | TEST within its reading error (ms) |
+|---|---|---|
+| 000, 110, 111 | 0 | – |
+| 001 VBE | 0 | 1.16 |
+| 010 VSUB | 1.23 | 2.36 |
+| 011 VPTAT | 3.52 | 3.16 |
+| 100 VREF | 1.53 | 1.93 |
+| 101 IBIAS | 0 | 0 |
 
 ## Commands
 
