@@ -2,8 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design by reading and hand calculation, and a second reading of
-the plan added two cases. The table keeps each finding that held, in the terms of this design,
-with the bench or row that covers it now or the step that brings it.
+the plan added two cases (findings 1 to 11). The first landing was then run outside its three
+corners and under mismatch, and read again (findings 12 to 19). The changes that repaired it in
+the start-up, the test multiplexer and the bias-trim switches alter the architecture, so they
+were read by a reviewer with no part in them before they landed (findings from 20). The table
+keeps each finding that held, in the terms of this design, with the bench or row that covers it
+now or the step that brings it.
 
 .. list-table::
    :header-rows: 1
