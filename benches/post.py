@@ -369,6 +369,20 @@ def read_select_runs(folder, codes):
     return runs
 
 
+def charged_pad_excess(runs):
+    """Code and amount by which a select from a pad at VDD moves VREF further than from 0 V.
+
+    A discharged pad is the reference case; an excess under zero reads zero.
+    """
+    excess = {}
+    for code in sorted({code for code, _ in runs}):
+        if (code, 0) not in runs or (code, 1) not in runs:
+            raise MeasureError(f"code {code:03b} lacks a select from the pad at 0 V or at VDD")
+        excess[code] = runs[code, 1]["excursion"] - runs[code, 0]["excursion"]
+    code, worst = worst_case(excess)
+    return code, max(worst, 0.0)
+
+
 def testmode():
     folder = run_dir()
     codes = {}
@@ -406,6 +420,9 @@ def testmode():
     print(f"select_error_5ms_mv = {error * 1e3:.4f}")
     _, excursion = worst_case({case: run["excursion"] for case, run in runs.items()})
     print(f"select_excursion_mv = {excursion * 1e3:.4f}")
+    code, excess = charged_pad_excess(runs)
+    print(f"largest excess over a discharged pad: code {code:03b}")
+    print(f"charged_pad_excess_mv = {excess * 1e3:.4f}")
     for code in range(8):
         _, wait = worst_case({level: runs[code, level]["vref_wait"] for level in PAD_LEVELS})
         print(f"vref_wait_code{code}_ms = {wait * 1e3:.4f}")
@@ -516,17 +533,20 @@ def compliance():
 BENCHES = {"testmode": testmode, "startup": startup, "supply": supply, "ripple": ripple, "tc_trim": tc_trim, "compliance": compliance}
 
 
-def check_control_parse(log):
-    """Fail a deck whose control section ngspice could not parse.
+def check_deck_log(log):
+    """Fail a deck whose control section did not parse or whose operating point fell back.
 
     ngspice reads a malformed expression as false and goes on, and the sign-off does not
-    void such a run, so a skipped branch would pass unseen.
+    void such a run, so a skipped branch would pass unseen. An operating point that falls
+    back to a transient one can land inside the conducting window on a false state.
     """
     if not log.is_file():
         raise MeasureError(f"no ngspice log at {log}")
     for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
         if line.startswith("PPerror"):
             raise MeasureError(f"{log.name} line {number}: ngspice could not parse a control expression: {line}")
+        if "Transient op started" in line:
+            raise MeasureError(f"{log.name} line {number}: an operating point fell back to a transient one")
 
 
 def main(argv):
@@ -534,7 +554,7 @@ def main(argv):
         print(f"usage: post.py {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     try:
-        check_control_parse(run_dir() / "run.log")
+        check_deck_log(run_dir() / "run.log")
         BENCHES[argv[1]]()
     except MeasureError as error:
         print(f"error: {error}")

@@ -163,3 +163,36 @@ now or the step that brings it.
        with MPC share a centroid in one PMOS array in the drawn core
      - Own-code TC of ``make mismatch-tc`` on the extracted core. Pending: the model's copy
        errors as threshold offsets
+   * - 20
+     - testmode and compliance would pass an operating point that fell back to a transient
+       one, if it landed inside the conducting window
+     - low
+     - ``post.py`` fails a deck log in which an operating point fell back to a transient one
+     - ``tests/test_post.py`` (a log with the fallback)
+   * - 21
+     - ``testmode_select_error`` passes a broken pad pre-charge: the first timer left VREF
+       67 mV off during the select and 0.50 mV off at 5 ms
+     - low
+     - testmode prints how much further VREF moves after a select from a pad at VDD than from
+       a discharged pad, over every code
+     - Row ``testmode_charged_pad`` (1 mV) at every corner
+   * - 22
+     - Every select runs from code 000, so a circuit whose timer did not reset on a change from
+       one tap to another, or out of 101, would pass
+     - low
+     - Not built: live selects from another tap and from 101 cost about 15 s each on a bench
+       already over its time aim
+     - Pending: ``testmode_live_select``
+   * - 23
+     - A TC_TRIM step with TEST_SEL at 100 gets no pre-charge; the pad follows through about
+       19 MOhm into 50 pF (about 1 ms), about 7 ms to a tenth of a trim step from code 0 to 127
+     - low
+     - The wait is stated in the README; the trim procedure must allow it or select 000 and
+       100 again
+     - Pending: trim procedure
+   * - 24
+     - 13 to 21 pA flow from the multiplexer into the pad, so VSUB reads 0.12 to 0.20 mV high
+       (1.1 to 1.6 %)
+     - low
+     - Stated in the README; the trim procedure must weigh the VSUB reading for it
+     - ``testmode`` read-error rows; pending: trim procedure

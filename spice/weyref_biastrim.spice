@@ -4,7 +4,7 @@
 .subckt weyref_biastrim VDD VSS GP GPC GC IBO BT3 BT2 BT1 BT0
 
 * IP copy
-* four core units in series for about IP/4
+* four core units in series, for a fraction of IP
 xmpp1 pp1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpp2 pp2 GP pp1 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpp3 pp3 GP pp2 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -481,20 +481,20 @@ def test_control_parse_error_fails(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("No. of Data Rows : 128\nPPerror: syntax error in line segment\n   code==42 or vref < 0.3\n")
     with pytest.raises(post.MeasureError, match="line 2"):
-        post.check_control_parse(log)
+        post.check_deck_log(log)
 
 
 def test_control_parse_clean_log_passes(tmp_path):
     print("a clean deck log")
     log = tmp_path / "run.log"
     log.write_text("No. of Data Rows : 128\nNote: Simulation executed from .control section\n")
-    post.check_control_parse(log)
+    post.check_deck_log(log)
 
 
 def test_control_parse_missing_log_fails(tmp_path):
     print("no deck log")
     with pytest.raises(post.MeasureError, match="no ngspice log"):
-        post.check_control_parse(tmp_path / "run.log")
+        post.check_deck_log(tmp_path / "run.log")
 
 
 def test_settle_time_of_a_decay():
@@ -610,3 +610,42 @@ def test_testmode_false_solution(testmode_dir):
     np.savetxt(path, table)
     with pytest.raises(MeasureError):
         post.testmode()
+
+
+def test_operating_point_fallback_fails(tmp_path):
+    print("a deck log with an operating point that fell back to a transient one")
+    log = tmp_path / "run.log"
+    log.write_text("Using SPARSE 1.3 as Direct Linear Solver\nNote: Transient op started\nNote: Transient op finished successfully\n")
+    with pytest.raises(post.MeasureError, match="fell back"):
+        post.check_deck_log(log)
+
+
+def select_runs(excursions):
+    return {(code, level): {"excursion": value} for (code, level), value in excursions.items()}
+
+
+def test_charged_pad_excess_known_answer():
+    print("a charged pad that moves VREF 63 mV further on code 100")
+    runs = select_runs({(1, 0): 0.1e-3, (1, 1): 0.15e-3, (4, 0): 4e-3, (4, 1): 67e-3})
+    code, excess = post.charged_pad_excess(runs)
+    assert code == 4
+    assert excess == pytest.approx(63e-3)
+
+
+def test_charged_pad_excess_worst_in_both_orders():
+    print("the larger excess first, then last")
+    first = select_runs({(1, 0): 1e-3, (1, 1): 3e-3, (4, 0): 1e-3, (4, 1): 1.5e-3})
+    last = select_runs({(1, 0): 1e-3, (1, 1): 1.5e-3, (4, 0): 1e-3, (4, 1): 3e-3})
+    assert post.charged_pad_excess(first) == (1, pytest.approx(2e-3))
+    assert post.charged_pad_excess(last) == (4, pytest.approx(2e-3))
+
+
+def test_charged_pad_excess_under_zero_reads_zero():
+    print("a charged pad that disturbs less than a discharged one")
+    assert post.charged_pad_excess(select_runs({(4, 0): 4e-3, (4, 1): 3e-3})) == (4, 0.0)
+
+
+def test_charged_pad_excess_missing_level_fails():
+    print("a code selected only from the pad at 0 V")
+    with pytest.raises(post.MeasureError, match="lacks"):
+        post.charged_pad_excess(select_runs({(4, 0): 4e-3, (1, 0): 1e-3, (1, 1): 1e-3}))

@@ -103,6 +103,14 @@ the worst of the pad at 0 V and at VDD over tt, ss_cold, ff_hot, ss 0 °C 1.98 V
 | 100 VREF | 1.53 | 1.93 |
 | 101 IBIAS | 0 | 0 |
 
+A TC_TRIM change while TEST_SEL holds 100 gets no pre-charge: the pad follows VREF through
+about 19 MOhm (the tap string and VREF's own source resistance) into 50 pF, a time constant of
+about 1 ms, so a step from code 0 to 127 needs about 7 ms to come within a tenth of a trim step
+(estimated from the tt operating point). Selecting 000 and then 100 again has the follower
+re-copy VREF, after which the wait above applies. A current of 13 to 21 pA flows from the
+multiplexer into the pad over the corners, so VSUB reads about 0.12 to 0.20 mV high and VPTAT
+about 0.07 mV high through the tap's 10 MOhm (testmode operating points, schematic).
+
 ## Commands
 
 | Command | What it does |
