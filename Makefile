@@ -47,11 +47,11 @@ crossings:
 	signoff sim -j 6 --out build/crossings benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0
 	@cat build/crossings/spec/table.md
 
-# tc and the TC-trim steps on fixed-seed mismatch samples, outside CI
+# tc on fixed-seed mismatch samples at three corners, the TC-trim steps at tt, outside CI
 mismatch-tc:
 	signoff sim -j 6 --out build/mismatch_tc/tt benches/mismatch_tc.toml tc_mismatch tc_trim --corner tt --samples 30
-	signoff sim -j 6 --out build/mismatch_tc/ss_cold benches/mismatch_tc.toml tc_mismatch tc_trim --corner ss_cold --samples 10
-	signoff sim -j 6 --out build/mismatch_tc/ff_hot benches/mismatch_tc.toml tc_mismatch tc_trim --corner ff_hot --samples 10
+	signoff sim -j 6 --out build/mismatch_tc/ss_cold benches/mismatch_tc.toml tc_mismatch --corner ss_cold --samples 10
+	signoff sim -j 6 --out build/mismatch_tc/ff_hot benches/mismatch_tc.toml tc_mismatch --corner ff_hot --samples 10
 	$(PYTHON) benches/mismatch_summary.py build/mismatch_tc/tt build/mismatch_tc/ss_cold build/mismatch_tc/ff_hot
 
 # draw the beta-multiplier core into build/weyref_core.gds

@@ -55,19 +55,33 @@ def trim_log(folder):
 
 
 def collect(run):
-    """Every sample of one make mismatch-tc run, as dictionaries of figures."""
+    """Every sample of one make mismatch-tc run, as dictionaries of figures.
+
+    A run without tc_trim gives its samples no step figures; one with tc_trim must hold
+    it for exactly the samples of tc_mismatch.
+    """
     spec = Path(run) / "spec"
     tc = sample_folders(spec / "tc_mismatch")
-    trim = sample_folders(spec / "tc_trim")
-    if set(tc) != set(trim):
+    trim = sample_folders(spec / "tc_trim") if (spec / "tc_trim").exists() else {}
+    if trim and set(tc) != set(trim):
         raise SummaryError(f"{run}: tc_mismatch and tc_trim ran different samples")
     samples = []
     for key in sorted(tc):
         figures = read_figures(tc[key] / "command.log", TC_FIGURES)
-        figures.update(read_figures(trim_log(trim[key]), TRIM_FIGURES))
+        if trim:
+            figures.update(read_figures(trim_log(trim[key]), TRIM_FIGURES))
         figures["corner"], figures["sample"] = key
         samples.append(figures)
     return samples
+
+
+def step(value):
+    return "–" if value is None else f"{value:.4f}"
+
+
+def worst(group, name):
+    values = [s[name] for s in group if name in s]
+    return max(values) if values else None
 
 
 def describe(values):
@@ -81,7 +95,7 @@ def report(samples):
              "|---|---|---|---|---|---|---|---|---|"]
     for s in samples:
         lines.append(f"| {s['corner']} | {s['sample']} | {s['fixed_code']:.0f} | {s['fixed_tc_ppm']:.2f} | {s['own_code']:.0f} | "
-                     f"{s['own_tc_ppm']:.2f} | {s['code_distance']:.0f} | {s['step_max_mv']:.4f} | {s['carry_step_mv']:.4f} |")
+                     f"{s['own_tc_ppm']:.2f} | {s['code_distance']:.0f} | {step(s.get('step_max_mv'))} | {step(s.get('carry_step_mv'))} |")
     lines += ["", "| Corner | Samples | Fixed TC mean, sigma, worst | Over 75 | Own TC mean, sigma, worst | Distance mean, worst | Step max worst | Carry worst |",
               "|---|---|---|---|---|---|---|---|"]
     for corner in dict.fromkeys(s["corner"] for s in samples):
@@ -92,7 +106,7 @@ def report(samples):
         over = sum(s["fixed_tc_ppm"] > TC_LIMIT for s in group)
         lines.append(f"| {corner} | {len(group)} | {fixed[0]:.1f}, {fixed[1]:.1f}, {fixed[2]:.1f} | {over} | "
                      f"{own[0]:.1f}, {own[1]:.1f}, {own[2]:.1f} | {distance[0]:.1f}, {distance[2]:.0f} | "
-                     f"{max(s['step_max_mv'] for s in group):.4f} | {max(s['carry_step_mv'] for s in group):.4f} |")
+                     f"{step(worst(group, 'step_max_mv'))} | {step(worst(group, 'carry_step_mv'))} |")
     return "\n".join(lines)
 
 

@@ -70,3 +70,13 @@ def test_summary_missing_bench_fails(tmp_path):
         path.unlink() if path.is_file() else path.rmdir()
     with pytest.raises(summary.SummaryError, match="no sample runs"):
         summary.collect(tmp_path)
+
+
+def test_summary_without_trim_steps(tmp_path):
+    print("a corner run with tc alone")
+    write_sample(tmp_path, "ss_cold", 1, 20.0, 6.0, 0.76, 0.75)
+    for path in sorted((tmp_path / "spec" / "tc_trim").rglob("*"), reverse=True):
+        path.unlink() if path.is_file() else path.rmdir()
+    (tmp_path / "spec" / "tc_trim").rmdir()
+    text = summary.report(summary.collect(tmp_path))
+    assert text.splitlines()[-1].endswith("| – | – |")
