@@ -5,7 +5,8 @@ The plan was reviewed before design by reading and hand calculation, and a secon
 the plan added two cases (findings 1 to 11). The first landing was then run outside its three
 corners and under mismatch, and read again (findings 12 to 19). The changes that repaired it in
 the start-up, the test multiplexer and the bias-trim switches alter the architecture, so they
-were read by a reviewer with no part in them before they landed (findings from 20). The table
+were read by a reviewer with no part in them before they landed (findings 20 to 24), and the
+crossing runs added finding 25. The table
 keeps each finding that held, in the terms of this design, with the bench or row that covers it
 now or the step that brings it.
 
@@ -196,3 +197,11 @@ now or the step that brings it.
      - low
      - Stated in the README; the trim procedure must weigh the VSUB reading for it
      - ``testmode`` read-error rows; pending: trim procedure
+   * - 25
+     - At fs 27 C the core stays dead for 16 ms after a 10 ms ramp: the start-up's sense node
+       sits between two off devices, and the PMOS leak wins
+     - high
+     - A chain of diodes from VDD holds the sense node toward injection with 33 pA to 4.4 nA,
+       which a full unit copy of IP on GP overcomes once the core conducts
+     - ``make crossings`` (startup at fs_27); ``startup`` at every corner. Pending: the
+       start-up current after release, over 1 nA at ff_hot

@@ -296,3 +296,34 @@ supply ramp with gear, every node voltage of the ramp's settled end is set as a 
 the operating point and AC runs are repeated about it. At ss 0 C 1.98 V the ramp ends at
 0.497300 V and 191.0 nA and the bench reads 52.87 dB. Forcing the re-solve at tt gives
 53.1199 dB against 53.1198 dB from the hinted point, and the same loop margins.
+
+Start-up held off by leakage at fast PMOS and slow NMOS
+-------------------------------------------------------
+
+``signoff sim benches/crossings.toml startup --corner fs_27`` (schematic start-up, extracted
+core): after the 10 ms ramp the core stayed dead until about 26 ms, so the bench read
+``error_10ms_pct`` 99.43 and ``settle_10ms_ms`` 17.7. With the core dead, the sense node SEN
+lay between the detector's off PMOS and the off lvt nfet leaker, and at fs the PMOS leaked
+more, so SEN stayed high and the injector never turned on. With the supply held up and the
+core dead (a development deck with SEN starting at VDD), the core started on its own leakage
+after 29.6 ms at fs_27 and 56.0 ms at ss_cold.
+
+SEN is now pulled down by a deliberate current: three copies of the bottom of a chain of
+diodes from VDD (one pfet_01v8 and two nfet_01v8, each five w=0.5 l=20 in series), which sink
+0.45 nA at tt, 33 pA at ss_cold and 4.4 nA at ff_hot. The detector is a full unit copy of IP
+on GP, against (IP + injection)/80 from MN1. The hold current is at least 3.0 times the
+detector's off current (ff, 70 C, 1.62 V) and IP is about 4.3 times the current pulling SEN
+down at ff_hot. The bench now reads ``error_10ms_pct`` 0 and ``settle_10ms_ms`` 3.08 at fs_27,
+and starts with the supply up take 2.07 ms at fs_27 and 6.56 ms at ss_cold. The chain's
+current follows the supply and temperature, so the start-up draws 0.87 nA after release at tt
+but 6.1 nA at ff_hot, over the 1 nA of the design rules (listed as pending).
+
+False resistor points in the start-up ramp
+------------------------------------------
+
+With the new start-up and a 20 us maximum step, two runs of the 10 us ramp hit false points
+of the string: at ss 0 C 1.98 V a 0.38 us step 3.2 us into the ramp landed at VSUB 2.8 kV, VREF
+2.07 V and -2.2 mA, and at ss_cold X jumped to -466 V at 155 us and ngspice stopped on "Timestep
+too small". The kit's ``res_xhigh_po`` body resistance turns negative at some hundreds of volts
+across a segment, so a Newton step that overshoots can find a solution there. The bench now
+writes each ramp as ten collinear PWL segments, each a breakpoint, with a 10 us maximum step.
