@@ -351,6 +351,7 @@ class Runner:
         raw.unlink(missing_ok=True)
         ramp_body = (
             "save allv i(vsup)\n"
+            "alter vsup dc = 0\n"
             f"tran 10u {RAMP_STOP:g} {RAMP_KEPT:g} 20u\n"
             "set filetype=ascii\n"
             f"write {raw.name}"

@@ -66,6 +66,7 @@ destroy all
 
 * step the held node through 1 Ohm
 alter rhold = 1
+alter vsup dc = 0
 alter @vhold[pwl] = [ $points ]
 tran 10u 21.15m 0 10u
 wrdata compliance.txt v(hold) v(vref) i(vsup) i(vibias) v(ibias_meter) v(vsup)

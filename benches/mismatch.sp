@@ -16,6 +16,8 @@ let vref_op = v(vref)
 if v(vref) < 0.3 or v(vref) > 0.7 or idd < 50e-9 or idd > 600e-9 or v(xdut.vsub) < -0.05 or v(xdut.vsub) > 0.8
   * solve the false point again from a supply ramp
   echo "false operating point: VREF $&vref_op V, supply $&idd A; solving it from a supply ramp"
+  * start from a zero supply, since a transient begins at the operating point of the DC value
+  alter vsup dc = 0
   tran 10u 40m 0 20u
   meas tran ramp_early find v(vref) at=36m
   meas tran ramp_vref find v(vref) at=40m

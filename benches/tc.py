@@ -184,7 +184,7 @@ class Simulator:
             f"meas tran vptat_late find v(xdut.vptat) at={stop:g}\n"
             f"meas tran x_late find v(xdut.x) at={stop:g}"
         )
-        figures = self.run(name, body, f"vsup vsup 0 dc {self.vdd} pwl(0 0 {RAMP_TIME:g} {self.vdd})")
+        figures = self.run(name, body, f"vsup vsup 0 dc 0 pwl(0 0 {RAMP_TIME:g} {self.vdd})")
         for field in ("vref_early", "vref_late", "idd_late", "ibias_late", "vsub_late", "vptat_late", "x_late"):
             if field not in figures:
                 raise MeasureError(f"{name}: measure {field} found no value")

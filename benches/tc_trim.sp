@@ -28,6 +28,8 @@ while code < 128
     set point = "$&code"
     echo "false point at code $point: VREF $&vref_point V, supply $&idd_point A"
     alter vtc_code dc = $point
+    * start from a zero supply, since a transient begins at the operating point of the DC value
+    alter vsup dc = 0
     tran 10u 40m 0 20u
     meas tran ramp_early find v(vref) at=36m
     meas tran ramp_vref find v(vref) at=40m
