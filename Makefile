@@ -47,12 +47,13 @@ crossings:
 	signoff sim -j 6 --out build/crossings benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0
 	@cat build/crossings/spec/table.md
 
-# tc on fixed-seed mismatch samples at three corners, the TC-trim steps at tt, outside CI
+# tc on fixed-seed mismatch samples at three corners, the TC-trim steps on ten of them, outside CI
 mismatch-tc:
-	signoff sim -j 6 --out build/mismatch_tc/tt benches/mismatch_tc.toml tc_mismatch tc_trim --corner tt --samples 30
+	signoff sim -j 6 --out build/mismatch_tc/tt benches/mismatch_tc.toml tc_mismatch --corner tt --samples 30
 	signoff sim -j 6 --out build/mismatch_tc/ss_cold benches/mismatch_tc.toml tc_mismatch --corner ss_cold --samples 10
 	signoff sim -j 6 --out build/mismatch_tc/ff_hot benches/mismatch_tc.toml tc_mismatch --corner ff_hot --samples 10
-	$(PYTHON) benches/mismatch_summary.py build/mismatch_tc/tt build/mismatch_tc/ss_cold build/mismatch_tc/ff_hot
+	signoff sim -j 6 --out build/mismatch_tc/tt_steps benches/mismatch_tc.toml tc_trim --corner tt --samples 10
+	$(PYTHON) benches/mismatch_summary.py build/mismatch_tc/tt build/mismatch_tc/ss_cold build/mismatch_tc/ff_hot build/mismatch_tc/tt_steps
 
 # draw the beta-multiplier core into build/weyref_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -8,7 +8,7 @@ from pathlib import Path
 TC_FIGURES = ("fixed_code", "fixed_tc_ppm", "own_code", "own_tc_ppm", "code_distance")
 TRIM_FIGURES = ("step_max_mv", "carry_step_mv")
 TC_LIMIT = 75
-SAMPLE = re.compile(r"^(?P<corner>.+)_sample_(?P<sample>\d+)$")
+SAMPLE = re.compile(r"^(?P<corner>.+?)(?:_temp_\d+)?_sample_(?P<sample>\d+)$")
 FIGURE = re.compile(r"^(?P<name>[a-z0-9_]+) = (?P<value>\S+)$")
 
 
@@ -54,21 +54,33 @@ def trim_log(folder):
     raise SummaryError(f"{folder} holds no log with the tc_trim figures")
 
 
-def collect(run):
-    """Every sample of one make mismatch-tc run, as dictionaries of figures.
+def bench_samples(runs, bench):
+    """Sample run folders of one bench over every given run, keyed by (corner, sample)."""
+    folders = {}
+    for run in runs:
+        bench_folder = Path(run) / "spec" / bench
+        if bench_folder.exists():
+            folders.update(sample_folders(bench_folder))
+    return folders
 
-    A run without tc_trim gives its samples no step figures; one with tc_trim must hold
-    it for exactly the samples of tc_mismatch.
+
+def collect(*runs):
+    """Every tc_mismatch sample of the given make mismatch-tc runs, as dictionaries of figures.
+
+    A sample that tc_trim also ran carries its step figures; a tc_trim sample without its
+    tc_mismatch run is an error.
     """
-    spec = Path(run) / "spec"
-    tc = sample_folders(spec / "tc_mismatch")
-    trim = sample_folders(spec / "tc_trim") if (spec / "tc_trim").exists() else {}
-    if trim and set(tc) != set(trim):
-        raise SummaryError(f"{run}: tc_mismatch and tc_trim ran different samples")
+    tc = bench_samples(runs, "tc_mismatch")
+    if not tc:
+        raise SummaryError(f"{', '.join(map(str, runs))} hold no tc_mismatch sample runs")
+    trim = bench_samples(runs, "tc_trim")
+    stray = sorted(set(trim) - set(tc))
+    if stray:
+        raise SummaryError(f"tc_trim ran samples that tc_mismatch did not: {stray}")
     samples = []
     for key in sorted(tc):
         figures = read_figures(tc[key] / "command.log", TC_FIGURES)
-        if trim:
+        if key in trim:
             figures.update(read_figures(trim_log(trim[key]), TRIM_FIGURES))
         figures["corner"], figures["sample"] = key
         samples.append(figures)
@@ -115,7 +127,7 @@ def main(runs):
         print("usage: mismatch_summary.py RUN_FOLDER...")
         return 2
     try:
-        samples = [s for run in runs for s in collect(run)]
+        samples = collect(*runs)
     except SummaryError as error:
         print(f"error: {error}")
         return 1

@@ -12,7 +12,7 @@ import mismatch_summary as summary  # noqa: E402
 
 def write_sample(run, corner, sample, fixed_tc, own_tc, step, carry, trim_log="post.log"):
     tc = run / "spec" / "tc_mismatch" / f"{corner}_sample_{sample}"
-    trim = run / "spec" / "tc_trim" / f"{corner}_sample_{sample}"
+    trim = run / "spec" / "tc_trim" / f"{corner}_temp_27_sample_{sample}"
     tc.mkdir(parents=True)
     trim.mkdir(parents=True)
     (tc / "command.log").write_text(
@@ -63,12 +63,26 @@ def test_summary_garbled_value_fails(tmp_path):
         summary.collect(tmp_path)
 
 
-def test_summary_missing_bench_fails(tmp_path):
+def test_summary_without_tc_trim(tmp_path):
     print("tc_trim never ran")
     write_sample(tmp_path, "tt", 1, 20.0, 6.0, 0.76, 0.75)
     for path in sorted((tmp_path / "spec" / "tc_trim").rglob("*"), reverse=True):
         path.unlink() if path.is_file() else path.rmdir()
-    with pytest.raises(summary.SummaryError, match="no sample runs"):
+    (tmp_path / "spec" / "tc_trim").rmdir()
+    assert "step_max_mv" not in summary.collect(tmp_path)[0]
+
+
+def test_summary_stray_trim_sample_fails(tmp_path):
+    print("tc_trim ran a sample that tc never ran")
+    write_sample(tmp_path, "tt", 1, 20.0, 6.0, 0.76, 0.75)
+    (tmp_path / "spec" / "tc_trim" / "tt_temp_27_sample_2").mkdir()
+    with pytest.raises(summary.SummaryError, match="did not"):
+        summary.collect(tmp_path)
+
+
+def test_summary_no_tc_runs_fails(tmp_path):
+    print("no tc_mismatch runs at all")
+    with pytest.raises(summary.SummaryError, match="no tc_mismatch"):
         summary.collect(tmp_path)
 
 
