@@ -311,7 +311,7 @@ class Runner:
         )
         output = result.stdout + result.stderr
         log.write_text(output)
-        post.check_control_parse(log)
+        post.check_deck_log(log)
         if result.returncode != 0 or re.search(r"^\s*error", output, re.I | re.M):
             raise MeasureError(f"ngspice failed on {deck.name}; see {log}")
         return output

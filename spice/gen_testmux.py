@@ -92,6 +92,9 @@ o(f"xmben pb_s tap_on_n VDD VDD {P} w=1 l=0.5 {geo(1)}")
 for k in range(1, 5):
     o(f"xmbd{k} pb pb pb_s VDD {P} {UNIT}")
 string("rb", "pb", "VSS")
+o("* clamp the top of the string to VSS when off; a string left between two off devices")
+o("* sends the kit's behavioural resistor out of range in the DC solves")
+o(f"xmbclamp pb tap_on_n VSS VSS {N} w=0.42 l=0.5 {geo(0.42)}")
 nets.extend(["pb_s", "pb"])
 
 o("")

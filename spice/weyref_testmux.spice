@@ -106,6 +106,9 @@ xrrb_2 rb_1 rb_2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271.82
 xrrb_3 rb_2 rb_3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271.82
 xrrb_4 rb_3 rb_4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271.82
 xrrb_5 rb_4 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271.82
+* clamp the top of the string to VSS when off; a string left between two off devices
+* sends the kit's behavioural resistor out of range in the DC solves
+xmbclamp pb tap_on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * timers, one for each voltage tap
 * a 1/40 copy of the bias charges 6 pF of gate for about 0.9 ms before the tap
