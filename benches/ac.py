@@ -14,20 +14,22 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import post  # noqa: E402
-from weyref.measure import MeasureError, read_figures, read_wrdata_complex  # noqa: E402
+from tc import BLOCKS  # noqa: E402
+from weyref.measure import (  # noqa: E402
+    IDD_WINDOW,
+    RAMP_SETTLED,
+    STRING_WINDOW,
+    VREF_WINDOW,
+    MeasureError,
+    read_figures,
+    read_wrdata_complex,
+)
 
-BLOCKS = ["weyref_core", "weyref_ctat", "weyref_tctrim", "weyref_biastrim", "weyref_startup", "weyref_testmux"]
-
-# Conducting window of the whole reference
-VREF_WINDOW = (0.3, 0.7)
-IDD_WINDOW = (50e-9, 600e-9)
-STRING_WINDOW = (-0.05, 0.8)
 
 # Supply ramp that re-solves a false DC point
 RAMP_STOP = 40e-3
 RAMP_KEPT = 35.9e-3
 RAMP_WINDOW = 4e-3
-RAMP_SETTLED = 5e-6
 RAMP_TOLERANCE = 1e-9
 
 # Largest VREF difference between the re-solved operating point and the ramp's end

@@ -9,6 +9,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from weyref.measure import (  # noqa: E402
+    IDD_WINDOW,
+    RAMP_SETTLED,
+    STRING_WINDOW,
+    VREF_WINDOW,
     read_figures,
     MeasureError,
     drift_fraction,
@@ -23,12 +27,6 @@ from weyref.measure import (  # noqa: E402
     value_at,
 )
 
-# Conducting window of the whole reference
-VREF_WINDOW = (0.3, 0.7)
-IDD_WINDOW = (50e-9, 600e-9)
-STRING_WINDOW = (-0.05, 0.8)
-# Largest VREF movement in the last 4 ms of a supply ramp that re-solves a DC point
-RAMP_SETTLED = 5e-6
 SETTLED_DRIFT = 1e-3
 DRIFT_WINDOW = 10e-3
 # Largest median step-to-step swing in a settled start-up window, as a share of the settled value

@@ -10,7 +10,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from weyref.measure import MeasureError, box_tc_ppm, least_tc_code, read_figures  # noqa: E402
+from weyref.measure import (  # noqa: E402
+    IDD_WINDOW,
+    RAMP_SETTLED,
+    STRING_WINDOW,
+    VREF_WINDOW,
+    MeasureError,
+    box_tc_ppm,
+    least_tc_code,
+    read_figures,
+)
 from weyref.resistor import kit_coefficients  # noqa: E402
 
 TEMPERATURES = list(range(0, 71, 5))
@@ -18,15 +27,9 @@ BLOCKS = ["weyref_core", "weyref_ctat", "weyref_tctrim", "weyref_biastrim", "wey
 TARGET_FILE = ROOT / "benches" / "tc_target.txt"
 UNIT_WIDTH, UNIT_LENGTH = 0.35, 68.0
 
-# Conducting window of the whole reference
-VREF_WINDOW = (0.3, 0.7)
-IDD_WINDOW = (50e-9, 600e-9)
-STRING_WINDOW = (-0.05, 0.8)
-
 # Supply ramp that re-solves a false DC point
 RAMP_TIME = 100e-6
 RAMP_STOP = 40e-3
-RAMP_SETTLED = 5e-6
 
 
 class Point:

@@ -9,6 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
+# Conducting window of the whole reference
+VREF_WINDOW = (0.3, 0.7)
+IDD_WINDOW = (50e-9, 600e-9)
+STRING_WINDOW = (-0.05, 0.8)
+# Largest VREF movement over the last 4 ms of a supply ramp that solves a DC point again
+RAMP_SETTLED = 5e-6
+
 TC_CODES = 128
 TC_DEFAULT_CODE = 64
 BIAS_CODES = 16
