@@ -327,3 +327,15 @@ of the string: at ss 0 C 1.98 V a 0.38 us step 3.2 us into the ramp landed at VS
 too small". The kit's ``res_xhigh_po`` body resistance turns negative at some hundreds of volts
 across a segment, so a Newton step that overshoots can find a solution there. The bench now
 writes each ramp as ten collinear PWL segments, each a breakpoint, with a 10 us maximum step.
+
+Test-mode bias string out of range
+----------------------------------
+
+``make crossings`` (second run, schematic test multiplexer, extracted core): tc_trim stopped
+at five of the six crossings on "out of range for ^" inside the test multiplexer's bias string,
+five string units between the diode-connected PMOS and VSS that carry no current while the test
+mode is off. During the gmin steps of the code sweep the nodes of that string ran off to
+hundreds of volts. Clamping the top of the string to VSS when off cleared ff 70 C 1.62 V but
+not ss 0 C 1.98 V with the passives low. The bias now flows through one long unit of the same
+length, clamped to VSS when off, and tc_trim at ss 0 C 1.98 V with the passives low reads a
+largest step of 0.773 mV with no error.

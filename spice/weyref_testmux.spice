@@ -93,7 +93,7 @@ xmenoffpb off_n ibo_on_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 
 xmenoffna off_n tap_on_n enoff_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmenoffnb enoff_1 ibo_on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* pre-charge bias, about 100 nA from 10 MOhm of string units while a tap is selected
+* pre-charge bias, about 100 nA from 10 MOhm of string while a tap is selected
 * the switch sits above the diode, so the string rests at VSS when it is off; every
 * copy of pb has its own switch
 xmben pb_s tap_on_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -101,13 +101,9 @@ xmbd1 pb pb pb_s VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 xmbd2 pb pb pb_s VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbd3 pb pb pb_s VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbd4 pb pb pb_s VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrrb_1 pb rb_1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271.82
-xrrb_2 rb_1 rb_2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271.82
-xrrb_3 rb_2 rb_3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271.82
-xrrb_4 rb_3 rb_4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271.82
-xrrb_5 rb_4 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271.82
-* clamp the top of the string to VSS when off; a string left between two off devices
-* sends the kit's behavioural resistor out of range in the DC solves
+* one long unit, clamped to VSS when off: a string of five units left between two off
+* devices sent the kit's behavioural resistor out of range in the DC solves
+xrrb pb VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1359.10
 xmbclamp pb tap_on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * timers, one for each voltage tap
@@ -378,10 +374,6 @@ cw_tap_on_n tap_on_n VSS 5f
 cw_buf_on buf_on VSS 5f
 cw_buf_on_n buf_on_n VSS 5f
 cw_off_n off_n VSS 5f
-cw_rb_1 rb_1 VSS 5f
-cw_rb_2 rb_2 VSS 5f
-cw_rb_3 rb_3 VSS 5f
-cw_rb_4 rb_4 VSS 5f
 cw_pb_s pb_s VSS 5f
 cw_pb pb VSS 5f
 cw_vbe_tq1 vbe_tq1 VSS 5f

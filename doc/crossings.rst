@@ -1,0 +1,58 @@
+Crossing runs
+=============
+
+``make crossings`` runs the startup, psrr, tc_trim, supply and bias_trim benches once at the
+crossings of the specification's ranges, outside CI: fast and hot at low supply (ff, 70 C,
+1.62 V), slow and cold at high supply (ss, 0 C, 1.98 V), the skewed corners sf and fs at 27 C,
+and the passives against the transistors (ff, 70 C, 1.62 V with res and cap high; ss, 0 C,
+1.98 V with res and cap low). The corners are defined in ``benches/crossings.toml``. Every run
+simulates the extracted core with the other blocks as schematics. The rows named typical
+(``vref_typical``, ``ibias_typical``, ``supply_current``) apply at tt alone and are not judged
+here.
+
+First run
+---------
+
+``signoff sim -j 5 --out build/crossings benches/crossings.toml startup psrr tc_trim supply
+bias_trim --corner ...`` on the design with the new bias trim and the first new start-up,
+before the test multiplexer repair. Two cases failed:
+
+- startup at fs 27 C: after the 10 ms ramp the core stayed dead until 16 ms after the ramp
+  (``error_10ms_pct`` 99.43, ``settle_10ms_ms`` 17.7). Mended in the start-up (design failure
+  note "Start-up held off by leakage at fast PMOS and slow NMOS").
+- psrr at ss 0 C 1.98 V: the operating point landed at VREF 1.293 V with -2.24 mA, and the
+  deck stopped. Mended in the bench (design failure note "False operating point in the
+  supply-rejection bench").
+
+tc_trim at sf 27 C met its rows after one code (42) was solved again from a supply ramp.
+
+Second run
+----------
+
+The same command on the design with the repaired start-up and the new test multiplexer. Every
+startup and bias_trim row was met at all six crossings. Three cases failed:
+
+- psrr at all six: the bench called a deck-log check by an old name and stopped
+  (``AttributeError``). Mended in ``benches/ac.py``.
+- supply at sf 27 C: the 10 us ramp settled on a false point of the string (VREF 1.80 V).
+  The supply bench now ramps as the start-up bench does (gear, ten collinear segments, a 10 us
+  maximum step).
+- tc_trim at five of six: ngspice stopped on "out of range for ^" inside the test-mode bias
+  string of the test multiplexer, which sat between two off devices, during the gmin steps of
+  the code sweep. The top of that string is now clamped to VSS when the test mode is off.
+
+| Figure | ff 70 C 1.62 V | ss 0 C 1.98 V | sf 27 C | fs 27 C | ff 70 C 1.62 V, passives high | ss 0 C 1.98 V, passives low |
+|---|---|---|---|---|---|---|
+| VREF (V) | 0.4977 | 0.4973 | 0.4977 | 0.4970 | 0.4949 | 0.5000 |
+| IBIAS (nA) | 21.87 | 17.53 | 19.35 | 19.50 | 16.45 | 23.38 |
+| VREF error 10 ms after the 10 us / 10 ms ramp (%) | 0.00001 / 0.00014 | 0.00001 / 0 | 0.00001 / 0 | 0.00001 / 0.00001 | 0.00002 / 0.00019 | 0 / 0 |
+| VREF peak, 10 us / 10 ms ramp (V) | 0.4977 / 0.4984 | 0.5020 / 0.5070 | 0.4977 / 0.4984 | 0.4970 / 0.4970 | 0.4949 / 0.4957 | 0.5000 / 0.5008 |
+| Time to 1 %, 10 us / 10 ms ramp (ms) | 3.05 / 0 | 3.87 / 0 | 3.10 / 0 | 2.80 / 3.08 | 3.05 / 0 | 2.92 / 0 |
+| Start-up off current (pA) | 0.29 | 0.42 | 0.23 | 0.42 | 0.29 | 0.42 |
+| IBIAS error after trim (%) | 1.42 | 1.43 | 1.62 | 2.21 | 0.18 | 1.20 |
+| Largest bias-trim step (%) | 4.74 | 4.74 | 4.74 | 4.74 | 4.79 | 4.75 |
+| Bias-trim range | 0.668 to 1.379 | 0.668 to 1.379 | 0.668 to 1.379 | 0.668 to 1.379 | 0.668 to 1.378 | 0.668 to 1.379 |
+| Supply current (nA) | 277.4 | 191.8 | failed | 224.8 | 204.9 | 259.8 |
+
+The run took 31 min 38 s with -j 3 beside other runs; the code sweeps of tc_trim needed gmin
+steps at every code and took about 16 minutes each.
