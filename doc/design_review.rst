@@ -162,8 +162,9 @@ now or the step that brings it.
      - medium
      - MN1 and the eight MN2 units are common-centroid with dummies, and MP1 with MP2 and MPB
        with MPC share a centroid in one PMOS array in the drawn core
-     - Own-code TC of ``make mismatch-tc`` on the extracted core. Pending: the model's copy
-       errors as threshold offsets
+     - Own-code TC of ``make mismatch-tc`` on the extracted core: 4.2 to 7.4 ppm/C on the 13
+       tt samples that finished (mismatch runs in the design notes). Pending: a complete run,
+       and the model's copy errors as threshold offsets
    * - 20
      - testmode and compliance would pass an operating point that fell back to a transient
        one, if it landed inside the conducting window

@@ -34,42 +34,56 @@ TC_TRIM ───┤ weyref_    ├────────┤              ├�
 
 ## Results
 
-Every figure below comes from ngspice on the schematic, with the kit's models at each corner
-(tt: 1.8 V, 27 °C; ss_cold: ss, 1.62 V, 0 °C, high R and C; ff_hot: ff, 1.98 V, 70 °C, low R
-and C), from `signoff run signoff/weyref.toml`. TC trim and bias trim figures are at 27 °C at
-each corner. No layout is drawn yet, so nothing here is from an extracted netlist.
+Every figure below comes from ngspice with the kit's models at each corner (tt: 1.8 V, 27 °C;
+ss_cold: ss, 1.62 V, 0 °C, high R and C; ff_hot: ff, 1.98 V, 70 °C, low R and C) and simulates
+the extracted layout of the core (`build/weyref_core.gds`, extracted by Magic) with the other
+blocks as schematics. TC trim and bias trim figures are at 27 °C at each corner.
 
-Run: `signoff run signoff/weyref.toml` of 2026-12-25 in CI on a clean clone (spec check
-1393 s on 8 cores), schematic. A dash marks a row judged at typical alone.
+Run: `signoff run signoff/weyref.toml` called by `.ci/run` on a clean clone of commit 5c78fa9
+with an empty HOME, 2026-12-25 (extracted core). The whole CI run took 35 min 56 s on 8 cores
+and the spec check 2019 s; for its first 29 minutes other simulations of the project shared the
+machine. It ended SIGNOFF OPEN with `model_agreement` the only failing item, and
+`signoff run signoff/weyref_core.toml` ended SIGNOFF PASS (DRC clean in KLayout and Magic, LVS
+match, core area 21,516 µm²). A dash marks a row judged at typical alone. signoff's own table
+labels the deck rows "met on the schematic" although the core is extracted in each run.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| VREF, default codes (V) | 0.4970 | 0.4955 | 0.4983 | 0.475 to 0.525 at tt, 0.45 to 0.55 |
-| IBIAS, default codes (nA) | 18.72 | 16.09 | 21.94 | 17 to 23 at tt, 14 to 29 |
-| TC after one 27 °C trim, box 0 to 70 °C (ppm/°C) | 8.3 | 13.3 | 14.6 | at most 75 (stretch 40) |
-| Supply current, test mode off (nA) | 214.8 | – | – | at most 300 |
-| VREF error 10 ms after a 10 µs ramp (%) | 0.0019 | 0.00001 | 0.0005 | at most 1 |
-| VREF error 10 ms after a 10 ms ramp (%) | 0.0 | 0.0 | 0.0 | at most 1 |
-| Supply rejection at 10 Hz (dB) | 53.3 | 51.8 | 53.9 | at least 35 |
-| Mean VREF shift, 100 mVpp 1 MHz ripple (mV) | 0.006 | 0.009 | 0.004 | at most 5 (stretch 2) |
-| Untrimmed VREF sigma over mean, 30 samples | 0.0126 | – | – | at most 0.02 |
-| IBIAS error after trim (%) | 1.68 | 1.26 | 2.36 | at most 5 |
-| Largest bias-trim step (% of untrimmed) | 4.54 | 4.53 | 4.54 | at most 6 |
-| Largest TC-trim step (mV) | 0.754 | 0.743 | 0.765 | at most 0.8 |
-| TC-trim step 63 to 64 (mV) | 0.752 | 0.741 | 0.762 | at most 0.8 |
-| TC-trim span down / up from code 64 (mV) | 48.2 / 47.3 | 47.5 / 46.6 | 48.9 / 47.9 | at least 45 each |
-| VBE loop phase / gain margin (°, dB) | 60.9 / 30.1 | 60.3 / 29.6 | 63.0 / 31.0 | at least 45 / 10 |
-| Start-up injector current after release (pA) | 0.03 | 0.002 | 0.69 | at most 20 |
+| VREF, default codes (V) | 0.4976 | 0.4964 | 0.4985 | 0.475 to 0.525 at tt, 0.45 to 0.55 |
+| IBIAS, default codes (nA) | 19.42 | 16.91 | 22.51 | 17 to 23 at tt, 14 to 29 |
+| TC after one 27 °C trim, box 0 to 70 °C (ppm/°C) | 7.5 | 11.3 | 22.7 | at most 75 (stretch 40) |
+| IBIAS at 0 / 70 °C with the resistor coefficient restored (nA) | 19.04 / 20.11 | 16.24 / 17.39 | 22.70 / 23.74 | 14 to 29 |
+| Supply current, test mode off (nA) | 225.8 | – | – | at most 300 at tt |
+| VREF error 10 ms after a 10 µs ramp (%) | 1e-05 | 2e-05 | 1e-05 | at most 1 |
+| VREF error 10 ms after a 10 ms ramp (%) | 0.0 | 1e-05 | 3e-05 | at most 1 |
+| VREF peak during a 10 µs / 10 ms ramp (V) | 0.4976 / 0.4985 | 0.5040 / 0.5057 | 0.4985 / 0.4993 | at most 0.6 |
+| Time to within 1 % after a 10 µs / 10 ms ramp (ms) | 2.93 / 0.00 | 3.99 / 0.93 | 1.94 / 0.00 | at most 10 |
+| Start-up injector current after release (pA) | 0.308 | 0.277 | 0.390 | at most 20 |
+| Supply rejection at 10 Hz (dB) | 53.1 | 51.5 | 53.7 | at least 35 |
+| Mean VREF shift, 100 mVpp 1 MHz ripple (mV) | 0.050 | 0.039 | 0.005 | at most 5 (stretch 2) |
+| IC copy ratio shift under ripple (%) | 0.00143 | 0.00012 | 0.00024 | at most 0.4 |
+| Untrimmed VREF sigma over mean, 30 samples | 0.0115 | – | – | at most 0.02 |
+| IBIAS error after trim (%) | 2.02 | 0.69 | 0.75 | at most 5 |
+| Largest bias-trim step (% of untrimmed) | 4.81 | 4.75 | 4.74 | at most 6 |
+| Bias-trim range (of untrimmed) | 0.6681 / 1.3795 | 0.6682 / 1.3788 | 0.6681 / 1.3787 | 0.70 or less to 1.35 or more |
+| IBIAS change from 0.2 V to VDD − 0.5 V (%) | 0.066 | 0.055 | 0.077 | at most 1 |
+| Largest TC-trim step (mV) | 0.762 | 0.756 | 0.769 | at most 0.8 |
+| TC-trim step 63 to 64 (mV) | 0.759 | 0.753 | 0.765 | at most 0.8 |
+| TC-trim span down / up from code 64 (mV) | 48.7 / 47.8 | 48.3 / 47.4 | 49.0 / 48.1 | at least 45 each |
+| VBE loop phase / gain margin (°, dB) | 61.3 / 29.2 | 60.7 / 28.8 | 63.3 / 30.1 | at least 45 / 10 |
+| Worst VREF error 5 ms after any TEST_SEL change (mV) | 0.0175 | 0.0685 | 0.0039 | at most 1 |
+| Charged pad against a discharged one, VREF excursion (mV) | 0.182 | 0.119 | 0.470 | at most 1 |
 | Model against transistors (mV) | not measured | | | at most 2; no model yet |
 
-The ripple deck runs at reltol 1e-5 (gear, trtol 50). The shift is a few µV and uncertain by
+The ripple deck runs at reltol 1e-5 (gear, trtol 50). The shift is tens of µV and uncertain by
 about 0.01 mV; at ngspice's default tolerance the same circuit read about 1 mV, which was solver
-error (see the design failure notes). The IC copy's current ratio moved by at most 1.1e-5 %
-under the ripple in the same run.
+error (see the design failure notes).
 
-The tc bench trims to the zero-TC
-VREF found at typical and restores the kit's resistor coefficient, which ngspice drops; without
-it the same circuit reads 102, 92 and 115 ppm/°C at tt, ss_cold and ff_hot (`tc_plain_ppm`).
+The tc bench trims to the zero-TC VREF found at typical and restores the kit's resistor
+coefficient, which ngspice drops; without it the same circuit reads 59.7, 55.6 and 75.6 ppm/°C
+at tt, ss_cold and ff_hot (`tc_plain_ppm`). Under mismatch a trim to that fixed VREF is not
+good enough: see the mismatch runs in `doc/mismatch.rst`, and the crossings of the supply,
+process and temperature ranges in `doc/crossings.rst`.
 
 The full table of the last run is written to `build/signoff/weyref/spec/table.md`. Rows still
 unmet, and every part not built yet, are listed in `signoff/pending`.
@@ -80,7 +94,7 @@ unmet, and every part not built yet, are listed in `signoff/pending`.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VREF | output | about 0.5 V, source resistance 9 MOhm, for a gate load of up to 2 pF and no DC load |
-| IBIAS | output | 20 nA sourced into a grounded NMOS diode, from 0.2 V to VDD − 0.5 V, over which it moves at most 0.075 % (compliance bench, schematic bias trim with the extracted core, tt, ss_cold and ff_hot) |
+| IBIAS | output | 20 nA sourced into a grounded NMOS diode, from 0.2 V to VDD − 0.5 V, over which it moves at most 0.077 % (compliance bench in the CI run above, tt, ss_cold and ff_hot, extracted core) |
 | TC_TRIM6..TC_TRIM0 | input | static, default 1000000; each code adds IP/244 to the ROUT current |
 | BIAS_TRIM3..BIAS_TRIM0 | input | static, default 0111; IBIAS = (14 + code)/21 of the code-7 current |
 | TEST_SEL2..TEST_SEL0 | input | static: 000 off with TEST discharged, 001 VBE, 010 VSUB, 011 VPTAT, 100 VREF, 101 IBIAS steered to TEST, 110 and 111 off with TEST discharged (110 is kept for a VREF reading with the b·IC copy switched out) |
