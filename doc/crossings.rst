@@ -65,8 +65,11 @@ stopped after 29 minutes to leave the machine to CI, when every startup, psrr, s
 bias_trim run and tc_trim at ff 70 C 1.62 V had finished. Every row judged there was met.
 tc_trim at ss 0 C 1.98 V with the passives low was run alone on the same circuits
 (``signoff sim benches/crossings.toml tc_trim --corner ss_0_1v98_passives_low``) and met its
-rows. tc_trim at ss 0 C 1.98 V, sf 27 C, fs 27 C and ff 70 C 1.62 V with the passives high was
-not run on this design; it stays on the pending list.
+rows. tc_trim at the other four was then run on the same commit
+(``signoff sim -j 4 --out build/x4 benches/crossings.toml tc_trim --corner
+ss_0_1v98,sf_27,fs_27,ff_70_1v62_passives_high``, 17 min 9 s) and met its rows at each; one
+code at sf 27 C (102) and one at fs 27 C (86) landed on false DC points and were solved again
+from a supply ramp.
 
 | Figure | ff 70 C 1.62 V | ss 0 C 1.98 V | sf 27 C | fs 27 C | ff 70 C 1.62 V, passives high | ss 0 C 1.98 V, passives low |
 |---|---|---|---|---|---|---|
@@ -81,9 +84,9 @@ not run on this design; it stays on the pending list.
 | IBIAS error after trim (%) | 1.42 | 1.43 | 1.62 | 2.21 | 0.18 | 1.20 |
 | Largest bias-trim step (%) | 4.74 | 4.74 | 4.74 | 4.74 | 4.79 | 4.75 |
 | Bias-trim range | 0.668 to 1.379 | 0.668 to 1.379 | 0.668 to 1.379 | 0.668 to 1.379 | 0.668 to 1.378 | 0.668 to 1.379 |
-| Largest TC-trim step (mV) | 0.762 | not run | not run | not run | not run | 0.773 |
-| TC-trim span down / up (mV) | 48.6 / 47.7 | not run | not run | not run | not run | 49.4 / 48.4 |
-| TC-trim step 63 to 64 (mV) | 0.758 | not run | not run | not run | not run | 0.770 |
+| Largest TC-trim step (mV) | 0.762 | 0.765 | 0.769 | 0.763 | 0.757 | 0.773 |
+| TC-trim span down / up (mV) | 48.6 / 47.7 | 48.9 / 47.9 | 49.1 / 48.2 | 48.3 / 47.4 | 48.0 / 47.1 | 49.4 / 48.4 |
+| TC-trim step 63 to 64 (mV) | 0.758 | 0.763 | 0.766 | 0.753 | 0.749 | 0.770 |
 
 No psrr operating point in this run was false, so none was solved again; the re-solve itself
 is shown at ss 0 C 1.98 V in the design failure note "False operating point in the
