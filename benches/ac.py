@@ -28,6 +28,7 @@ from weyref.measure import (  # noqa: E402
 
 # Supply ramp that re-solves a false DC point
 RAMP_STOP = 40e-3
+RAMP_STEP = 10e-6  # as in the start-up bench; 20 us steps ended on false states under mismatch
 RAMP_KEPT = 35.9e-3
 RAMP_WINDOW = 4e-3
 RAMP_TOLERANCE = 1e-9
@@ -354,7 +355,7 @@ class Runner:
         ramp_body = (
             "save allv i(vsup)\n"
             "alter vsup dc = 0\n"
-            f"tran 10u {RAMP_STOP:g} {RAMP_KEPT:g} 20u\n"
+            f"tran 10u {RAMP_STOP:g} {RAMP_KEPT:g} {RAMP_STEP:g}\n"
             "set filetype=ascii\n"
             f"write {raw.name}"
         )

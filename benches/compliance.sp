@@ -2,7 +2,10 @@
 .include spice/weyref.spice
 .include benches/dut.spi
 .options num_threads=1 method=gear
-vsup vsup 0 dc {vdd} pwl(0 0 100u {vdd})
+
+* supply ramp from zero in ten 10 us segments, as in the start-up bench: one 100 us segment ended
+* on false states (string nodes at kV) under mismatch
+vsup vsup 0 dc {vdd} pwl(0 0 10u {0.1*vdd} 20u {0.2*vdd} 30u {0.3*vdd} 40u {0.4*vdd} 50u {0.5*vdd} 60u {0.6*vdd} 70u {0.7*vdd} 80u {0.8*vdd} 90u {0.9*vdd} 100u {vdd})
 
 * holding source on the IBIAS node, left open for the load point
 vhold hold 0 dc 0 pwl(0 0 100u 0)
@@ -25,7 +28,7 @@ set supply = "$&v(vsup)"
 if v(vref) < 0.3 or v(vref) > 0.7 or idd < 50e-9 or idd > 600e-9
   echo "false DC point with the load alone (VREF $&load_vref V, supply $&load_idd A); solving it from a supply ramp"
   destroy all
-  tran 10u 40m 0 20u
+  tran 10u 40m 0 10u
   meas tran vref_early find v(vref) at=36m
   meas tran vref_late find v(vref) at=40m
   meas tran idd_late find i(vsup) at=40m

@@ -4,8 +4,10 @@
 .options num_threads=1 method=gear
 
 * DC level for the operating point, a ramp from zero for a point solved again
+* the ramp rises in ten 10 us segments and the re-solve steps at most 10 us, as in the start-up bench:
+* one 100 us segment with 20 us steps ended on false states (string nodes at kV) under mismatch
 * gear, because trapezoidal steps ring after the ramp and keep VREF moving by tens of uV
-vsup vsup 0 dc {vdd} pwl(0 0 100u {vdd})
+vsup vsup 0 dc {vdd} pwl(0 0 10u {0.1*vdd} 20u {0.2*vdd} 30u {0.3*vdd} 40u {0.4*vdd} 50u {0.5*vdd} 60u {0.6*vdd} 70u {0.7*vdd} 80u {0.8*vdd} 90u {0.9*vdd} 100u {vdd})
 
 .control
 save vref i(vsup) xdut.vsub xdut.vptat
@@ -18,7 +20,7 @@ if v(vref) < 0.3 or v(vref) > 0.7 or idd < 50e-9 or idd > 600e-9 or v(xdut.vsub)
   echo "false operating point: VREF $&vref_op V, supply $&idd A; solving it from a supply ramp"
   * start from a zero supply, since a transient begins at the operating point of the DC value
   alter vsup dc = 0
-  tran 10u 40m 0 20u
+  tran 10u 40m 0 10u
   meas tran ramp_early find v(vref) at=36m
   meas tran ramp_vref find v(vref) at=40m
   meas tran ramp_idd find i(vsup) at=40m

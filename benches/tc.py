@@ -27,8 +27,11 @@ BLOCKS = ["weyref_core", "weyref_ctat", "weyref_tctrim", "weyref_biastrim", "wey
 TARGET_FILE = ROOT / "benches" / "tc_target.txt"
 UNIT_WIDTH, UNIT_LENGTH = 0.35, 68.0
 
-# Supply ramp that re-solves a false DC point
+# Supply ramp that re-solves a false DC point: ten 10 us segments and 10 us steps, as in the
+# start-up bench, since one 100 us segment with 20 us steps ended on false states under mismatch
 RAMP_TIME = 100e-6
+RAMP_SEGMENTS = 10
+RAMP_STEP = 10e-6
 RAMP_STOP = 40e-3
 
 
@@ -178,7 +181,7 @@ class Simulator:
         stop = RAMP_STOP
         body = (
             f"save vref i(vsup) i(vibias) xdut.vsub xdut.vptat xdut.x\n{point.setup()}\n"
-            f"tran 10u {stop:g} 0 20u\n"
+            f"tran 10u {stop:g} 0 {RAMP_STEP:g}\n"
             f"meas tran vref_early find v(vref) at={stop - 4e-3:g}\n"
             f"meas tran vref_late find v(vref) at={stop:g}\n"
             f"meas tran idd_late find i(vsup) at={stop:g}\n"
@@ -187,7 +190,10 @@ class Simulator:
             f"meas tran vptat_late find v(xdut.vptat) at={stop:g}\n"
             f"meas tran x_late find v(xdut.x) at={stop:g}"
         )
-        figures = self.run(name, body, f"vsup vsup 0 dc 0 pwl(0 0 {RAMP_TIME:g} {self.vdd})")
+        corners = " ".join(
+            f"{RAMP_TIME * k / RAMP_SEGMENTS:g} {self.vdd * k / RAMP_SEGMENTS:g}" for k in range(1, RAMP_SEGMENTS + 1)
+        )
+        figures = self.run(name, body, f"vsup vsup 0 dc 0 pwl(0 0 {corners})")
         for field in ("vref_early", "vref_late", "idd_late", "ibias_late", "vsub_late", "vptat_late", "x_late"):
             if field not in figures:
                 raise MeasureError(f"{name}: measure {field} found no value")
