@@ -339,3 +339,34 @@ hundreds of volts. Clamping the top of the string to VSS when off cleared ff 70 
 not ss 0 C 1.98 V with the passives low. The bias now flows through one long unit of the same
 length, clamped to VSS when off, and tc_trim at ss 0 C 1.98 V with the passives low reads a
 largest step of 0.773 mV with no error.
+
+Re-solve ramp ending on false points
+------------------------------------
+
+``make mismatch-tc`` at tt (commit f38883f, extracted core): 11 of 24 samples stopped because
+the supply ramp that re-solves a false DC point also ended on a false state, for example
+sample 3 at 35 C with VREF 1.1 mV, 2.6 mA through the supply and VSUB near 6 kV after 40 ms.
+The ramp was one 100 us segment with a 20 us maximum step, the form that had already landed
+the start-up bench on false points. Run by hand on that sample's deck (35 C, code 54), the same
+ramp ends at VSUB 396 V, and a ramp of ten 10 us segments with a 10 us maximum step ends in the
+conducting state (VREF 0.4835 V, 228 nA). Every re-solve ramp (tc, bias_trim, tc_trim,
+mismatch, compliance, psrr and loop) now takes that form. The next tt run (commit 08b3896)
+re-solved 51 points of 30 samples with none ending on a false state.
+
+Floating test buffer and gmin steps
+-----------------------------------
+
+The tc_trim code sweep took gmin steps at 103 of 128 codes at tt in the clean-clone CI run
+of 2026-12-25 (extracted core), 16 min 44 s alone for the sweep. A plain ngspice run of the
+same deck takes one gmin step and 22 s; under signoff's ``ngbehavior=hsa`` most DC points
+fail their Newton iterations, even for 1 mV supply steps. With the test multiplexer replaced
+by a fixed IBO level there were none, and tying the powered-down pre-charge buffer's input,
+its tail nodes or its output nodes to VSS through 1 GOhm each removed them: while the test
+mode is off, all of them rest on leakage alone. A reset NMOS now holds the buffer output at
+VSS while the buffer is off. By hand under hsa, the sweep then takes one gmin step (at the
+first point) and reads VREF within 0.65 uV of the CI run's sweep at every code; ``signoff sim``
+of tc_trim at tt takes no gmin step and 7 min 15 s with the machine shared (schematic test
+multiplexer, extracted core), and of testmode at tt meets every row (select error 0.0175 mV,
+charged pad 0.171 mV). Under hsa the sweep still needs about twelve times the Newton
+iterations of a plain run (4191 against 351 for the operating point and the first 16 codes),
+which is listed as pending.
