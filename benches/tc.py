@@ -27,11 +27,12 @@ BLOCKS = ["weyref_core", "weyref_ctat", "weyref_tctrim", "weyref_biastrim", "wey
 TARGET_FILE = ROOT / "benches" / "tc_target.txt"
 UNIT_WIDTH, UNIT_LENGTH = 0.35, 68.0
 
-# Supply ramp that re-solves a false DC point: ten 10 us segments and 10 us steps, as in the
-# start-up bench, since one 100 us segment with 20 us steps ended on false states under mismatch
-RAMP_TIME = 100e-6
+# Supply ramps that re-solve a false DC point, tried in turn: (ramp time, maximum step). Each
+# rises in ten segments, as in the start-up bench, since one 100 us segment with 20 us steps
+# ended on false states under mismatch; a 100 us ramp with 10 us steps still ran away to VSUB
+# at -2 kV on one sample, where a 1 ms ramp settled.
+RAMP_ATTEMPTS = ((100e-6, 10e-6), (1e-3, 10e-6), (1e-3, 2.5e-6))
 RAMP_SEGMENTS = 10
-RAMP_STEP = 10e-6
 RAMP_STOP = 40e-3
 
 
@@ -177,11 +178,27 @@ class Simulator:
         self.hints = read_node_voltages(self.folder / "hints_all.txt")
 
     def ramp_solve(self, name, point, with_ibias):
-        """A DC point taken from the settled end of a supply ramp from zero."""
+        """A DC point taken from the settled end of a supply ramp from zero.
+
+        The ramps of RAMP_ATTEMPTS are tried in turn; the first that ends settled in the
+        conducting window gives the point, and if none does the point fails.
+        """
+        errors = []
+        for attempt, (ramp_time, step) in enumerate(RAMP_ATTEMPTS, start=1):
+            deck = name if attempt == 1 else f"{name}_try{attempt}"
+            try:
+                return self.ramp_point(deck, point, with_ibias, ramp_time, step)
+            except MeasureError as error:
+                errors.append(f"{ramp_time * 1e6:g} us ramp, {step * 1e6:g} us steps: {error}")
+                print(f"{deck}: {error}")
+        raise MeasureError(f"{name}: no supply ramp settled ({'; '.join(errors)})")
+
+    def ramp_point(self, name, point, with_ibias, ramp_time, step):
+        """The settled end of one supply ramp from zero, checked for conduction."""
         stop = RAMP_STOP
         body = (
             f"save vref i(vsup) i(vibias) xdut.vsub xdut.vptat xdut.x\n{point.setup()}\n"
-            f"tran 10u {stop:g} 0 {RAMP_STEP:g}\n"
+            f"tran 10u {stop:g} 0 {step:g}\n"
             f"meas tran vref_early find v(vref) at={stop - 4e-3:g}\n"
             f"meas tran vref_late find v(vref) at={stop:g}\n"
             f"meas tran idd_late find i(vsup) at={stop:g}\n"
@@ -191,7 +208,7 @@ class Simulator:
             f"meas tran x_late find v(xdut.x) at={stop:g}"
         )
         corners = " ".join(
-            f"{RAMP_TIME * k / RAMP_SEGMENTS:g} {self.vdd * k / RAMP_SEGMENTS:g}" for k in range(1, RAMP_SEGMENTS + 1)
+            f"{ramp_time * k / RAMP_SEGMENTS:g} {self.vdd * k / RAMP_SEGMENTS:g}" for k in range(1, RAMP_SEGMENTS + 1)
         )
         figures = self.run(name, body, f"vsup vsup 0 dc 0 pwl(0 0 {corners})")
         for field in ("vref_early", "vref_late", "idd_late", "ibias_late", "vsub_late", "vptat_late", "x_late"):

@@ -6,9 +6,9 @@ the plan added two cases (findings 1 to 11). The first landing was then run outs
 corners and under mismatch, and read again (findings 12 to 19). The changes that repaired it in
 the start-up, the test multiplexer and the bias-trim switches alter the architecture, so they
 were read by a reviewer with no part in them before they landed (findings 20 to 24), and the
-crossing runs added finding 25. The table
-keeps each finding that held, in the terms of this design, with the bench or row that covers it
-now or the step that brings it.
+crossing runs added finding 25 and the logs of a CI run finding 26. The table keeps each
+finding that held, in the terms of this design, with the bench or row that covers it now or the
+step that brings it.
 
 .. list-table::
    :header-rows: 1
@@ -206,3 +206,11 @@ now or the step that brings it.
        which a full unit copy of IP on GP overcomes once the core conducts
      - ``make crossings`` (startup at fs_27); ``startup`` at every corner. Pending: the
        start-up current after release, over 1 nA at ff_hot
+   * - 26
+     - Under signoff's hsa mode the DC points of every bench fall back to gmin stepping
+       (tc_trim at 103 of 128 codes at tt), because the powered-down pre-charge buffer rests
+       on leakage alone
+     - medium
+     - A reset NMOS holds the buffer output at VSS while the buffer is off
+     - ``tc_trim`` and ``testmode`` at tt (design failure notes, floating test buffer). Pending:
+       the sweep still needs about twelve times the Newton iterations of a plain run

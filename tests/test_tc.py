@@ -67,3 +67,48 @@ def test_point_outside_window_raises(vref, idd):
 def test_missing_point_raises():
     with pytest.raises(MeasureError, match="no operating point"):
         tc.check_conducting({"vref_5": 0.4938}, 5)
+
+
+class RampStub(tc.Simulator):
+    """A simulator whose decks are not run: each ramp deck answers from a list in turn."""
+
+    def __init__(self, answers):
+        self.vdd = 1.8
+        self.answers = list(answers)
+        self.supplies = []
+
+    def run(self, name, body, supply=""):
+        self.supplies.append((name, supply, body.split("tran ")[1].split("\n")[0]))
+        answer = self.answers.pop(0)
+        if isinstance(answer, Exception):
+            raise answer
+        return answer
+
+
+SETTLED = {
+    "vref_early": 0.4973,
+    "vref_late": 0.4973,
+    "idd_late": -228e-9,
+    "ibias_late": 19e-9,
+    "vsub_late": 0.0125,
+    "vptat_late": 0.063,
+    "x_late": 0.57,
+}
+RUNAWAY = dict(SETTLED, vref_early=-0.75, vref_late=-0.75, idd_late=3.7e-4, vsub_late=-1.8e9)
+
+
+def test_ramp_retries_a_runaway_with_the_next_ramp():
+    stub = RampStub([RUNAWAY, SETTLED])
+    solved = stub.ramp_solve("t5", tc.Point("t5", 5, 1.0, 58), with_ibias=True)
+    assert solved["vref_t5"] == pytest.approx(0.4973)
+    assert [name for name, _, _ in stub.supplies] == ["t5", "t5_try2"]
+    # the second ramp is ten times slower and reaches VDD at 1 ms
+    assert stub.supplies[1][1].endswith("0.001 1.8)")
+    assert stub.supplies[0][1].endswith("0.0001 1.8)")
+
+
+def test_ramp_fails_when_no_ramp_settles():
+    stub = RampStub([MeasureError("ngspice failed on t5.sp"), RUNAWAY, RUNAWAY])
+    with pytest.raises(MeasureError, match="no supply ramp settled"):
+        stub.ramp_solve("t5", tc.Point("t5", 5, 1.0, 58), with_ibias=False)
+    assert [step for _, _, step in stub.supplies] == ["10u 0.04 0 1e-05", "10u 0.04 0 1e-05", "10u 0.04 0 2.5e-06"]
