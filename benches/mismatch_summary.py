@@ -47,11 +47,22 @@ def sample_folders(bench_folder):
 
 
 def trim_log(folder):
-    """The log that holds the tc_trim post-processing figures."""
+    """The log that holds the tc_trim post-processing figures, or None if the run gave none."""
     for log in sorted(folder.glob("*.log")):
         if "step_max_mv = " in log.read_text():
             return log
-    raise SummaryError(f"{folder} holds no log with the tc_trim figures")
+    return None
+
+
+def trim_failure(folder):
+    """Why a tc_trim sample run gave no figures: the first ngspice error of its log."""
+    log = folder / "run.log"
+    if not log.is_file():
+        return "no ngspice log"
+    for line in log.read_text(errors="replace").splitlines():
+        if line.startswith("Error"):
+            return line.strip()
+    return "no figures and no ngspice error in run.log"
 
 
 def bench_samples(runs, bench):
@@ -67,8 +78,8 @@ def bench_samples(runs, bench):
 def collect(*runs):
     """Every tc_mismatch sample of the given make mismatch-tc runs, as dictionaries of figures.
 
-    A sample that tc_trim also ran carries its step figures; a tc_trim sample without its
-    tc_mismatch run is an error.
+    A sample that tc_trim also ran carries its step figures, or, where that run gave none,
+    the reason under "trim_failed"; a tc_trim sample without its tc_mismatch run is an error.
     """
     tc = bench_samples(runs, "tc_mismatch")
     if not tc:
@@ -81,13 +92,19 @@ def collect(*runs):
     for key in sorted(tc):
         figures = read_figures(tc[key] / "command.log", TC_FIGURES)
         if key in trim:
-            figures.update(read_figures(trim_log(trim[key]), TRIM_FIGURES))
+            log = trim_log(trim[key])
+            if log is None:
+                figures["trim_failed"] = trim_failure(trim[key])
+            else:
+                figures.update(read_figures(log, TRIM_FIGURES))
         figures["corner"], figures["sample"] = key
         samples.append(figures)
     return samples
 
 
-def step(value):
+def step(value, failed=False):
+    if failed:
+        return "failed"
     return "–" if value is None else f"{value:.4f}"
 
 
@@ -107,9 +124,10 @@ def report(samples):
              "|---|---|---|---|---|---|---|---|---|"]
     for s in samples:
         lines.append(f"| {s['corner']} | {s['sample']} | {s['fixed_code']:.0f} | {s['fixed_tc_ppm']:.2f} | {s['own_code']:.0f} | "
-                     f"{s['own_tc_ppm']:.2f} | {s['code_distance']:.0f} | {step(s.get('step_max_mv'))} | {step(s.get('carry_step_mv'))} |")
-    lines += ["", "| Corner | Samples | Fixed TC mean, sigma, worst | Over 75 | Own TC mean, sigma, worst | Distance mean, worst | Step max worst | Carry worst |",
-              "|---|---|---|---|---|---|---|---|"]
+                     f"{s['own_tc_ppm']:.2f} | {s['code_distance']:.0f} | {step(s.get('step_max_mv'), 'trim_failed' in s)} | "
+                     f"{step(s.get('carry_step_mv'), 'trim_failed' in s)} |")
+    lines += ["", "| Corner | Samples | Fixed TC mean, sigma, worst | Over 75 | Own TC mean, sigma, worst | Distance mean, worst | Step max worst | Carry worst | Step runs failed |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for corner in dict.fromkeys(s["corner"] for s in samples):
         group = [s for s in samples if s["corner"] == corner]
         fixed = describe([s["fixed_tc_ppm"] for s in group])
@@ -118,7 +136,12 @@ def report(samples):
         over = sum(s["fixed_tc_ppm"] > TC_LIMIT for s in group)
         lines.append(f"| {corner} | {len(group)} | {fixed[0]:.1f}, {fixed[1]:.1f}, {fixed[2]:.1f} | {over} | "
                      f"{own[0]:.1f}, {own[1]:.1f}, {own[2]:.1f} | {distance[0]:.1f}, {distance[2]:.0f} | "
-                     f"{step(worst(group, 'step_max_mv'))} | {step(worst(group, 'carry_step_mv'))} |")
+                     f"{step(worst(group, 'step_max_mv'))} | {step(worst(group, 'carry_step_mv'))} | "
+                     f"{sum('trim_failed' in s for s in group)} |")
+    failed = [s for s in samples if "trim_failed" in s]
+    if failed:
+        lines += ["", "tc_trim runs that gave no figures (listed misses):"]
+        lines += [f"- {s['corner']} sample {s['sample']}: {s['trim_failed']}" for s in failed]
     return "\n".join(lines)
 
 
@@ -132,7 +155,8 @@ def main(runs):
         print(f"error: {error}")
         return 1
     print(report(samples))
-    return 0
+    # a sample whose step run failed is printed above, and the summary does not pass
+    return 1 if any("trim_failed" in s for s in samples) else 0
 
 
 if __name__ == "__main__":

@@ -60,7 +60,8 @@ steps at every code and took about 16 minutes each.
 Third run
 ---------
 
-The same command at commit 5c78fa9, the design described in the README, with -j 3. It was
+The same command at commit 5c78fa9, before the reset NMOS of the powered-down test buffer
+(design failure note "Floating test buffer and gmin steps"), with -j 3. It was
 stopped after 29 minutes to leave the machine to CI, when every startup, psrr, supply and
 bias_trim run and tc_trim at ff 70 C 1.62 V had finished. Every row judged there was met.
 tc_trim at ss 0 C 1.98 V with the passives low was run alone on the same circuits
@@ -91,3 +92,35 @@ from a supply ramp.
 No psrr operating point in this run was false, so none was solved again; the re-solve itself
 is shown at ss 0 C 1.98 V in the design failure note "False operating point in the
 supply-rejection bench".
+
+Fourth run
+----------
+
+The same command at commit 487898d, the design described in the README, with -j 3 beside the
+mismatch runs (``signoff sim -j 3 --out build/crossings benches/crossings.toml startup psrr
+tc_trim supply bias_trim --corner ff_70_1v62,ss_0_1v98,sf_27,fs_27,ff_70_1v62_passives_high,
+ss_0_1v98_passives_low --samples 0``, 25 min 1 s). Every bench finished at all six crossings
+and every row judged there was met; the command ends with status 1 only on ``ibias_typical``,
+a row of tt alone (16.45 nA with the passives high). No point of tc_trim, psrr or the other
+benches was false, so none was solved again from a supply ramp. The tc_trim code sweeps still
+took dynamic gmin steps under signoff's hsa mode at some codes: 4 at ff 70 C 1.62 V, 66 at ss
+0 C 1.98 V, all 128 at sf 27 C, 9 at fs 27 C, 7 at ff 70 C 1.62 V with the passives high and
+50 at ss 0 C 1.98 V with the passives low (counted in each run's ngspice log); each still
+landed on the conducting state.
+
+| Figure | ff 70 C 1.62 V | ss 0 C 1.98 V | sf 27 C | fs 27 C | ff 70 C 1.62 V, passives high | ss 0 C 1.98 V, passives low |
+|---|---|---|---|---|---|---|
+| VREF (V) | 0.4977 | 0.4973 | 0.4977 | 0.4970 | 0.4949 | 0.5000 |
+| IBIAS (nA) | 21.87 | 17.53 | 19.35 | 19.50 | 16.45 | 23.38 |
+| VREF error 10 ms after the 10 us / 10 ms ramp (%) | 0.00001 / 0.00014 | 0 / 0 | 0 / 0 | 0 / 0.00001 | 0.00002 / 0.00019 | 0 / 0 |
+| VREF peak, 10 us / 10 ms ramp (V) | 0.4977 / 0.4984 | 0.5018 / 0.5070 | 0.4977 / 0.4984 | 0.4970 / 0.4970 | 0.4949 / 0.4957 | 0.5000 / 0.5008 |
+| Time to 1 %, 10 us / 10 ms ramp (ms) | 3.06 / 0 | 3.87 / 0 | 3.10 / 0 | 2.80 / 3.08 | 3.05 / 0 | 2.93 / 0 |
+| Start-up off current (pA) | 0.29 | 0.42 | 0.23 | 0.42 | 0.29 | 0.42 |
+| Supply rejection at 10 Hz (dB) | 53.08 | 52.81 | 52.79 | 53.09 | 52.22 | 53.52 |
+| Supply current (nA) | 277.4 | 191.9 | 226.8 | 224.8 | 204.9 | 259.8 |
+| IBIAS error after trim (%) | 1.42 | 1.43 | 1.62 | 2.21 | 0.18 | 1.20 |
+| Largest bias-trim step (%) | 4.74 | 4.74 | 4.74 | 4.74 | 4.79 | 4.75 |
+| Bias-trim range | 0.668 to 1.379 | 0.668 to 1.379 | 0.668 to 1.379 | 0.668 to 1.379 | 0.668 to 1.378 | 0.668 to 1.379 |
+| Largest TC-trim step (mV) | 0.760 | 0.765 | 0.769 | 0.763 | 0.757 | 0.773 |
+| TC-trim span down / up (mV) | 48.6 / 47.7 | 48.9 / 47.9 | 49.1 / 48.2 | 48.3 / 47.4 | 48.0 / 47.1 | 49.4 / 48.4 |
+| TC-trim step 63 to 64 (mV) | 0.756 | 0.762 | 0.766 | 0.753 | 0.749 | 0.770 |

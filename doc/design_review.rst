@@ -6,7 +6,8 @@ the plan added two cases (findings 1 to 11). The first landing was then run outs
 corners and under mismatch, and read again (findings 12 to 19). The changes that repaired it in
 the start-up, the test multiplexer and the bias-trim switches alter the architecture, so they
 were read by a reviewer with no part in them before they landed (findings 20 to 24), and the
-crossing runs added finding 25 and the logs of a CI run finding 26. The table keeps each
+crossing runs added finding 25, the logs of a CI run finding 26 and the complete mismatch run
+finding 27. The table keeps each
 finding that held, in the terms of this design, with the bench or row that covers it now or the
 step that brings it.
 
@@ -114,11 +115,13 @@ step that brings it.
      - high
      - Every point of tc, bias_trim, tc_trim, mismatch, compliance, psrr and loop is checked
        for conduction, and a false or crashed point is solved again from a supply ramp with
-       gear. psrr and loop then set every node of the ramp's end as a nodeset for their
+       gear, in ten 10 us segments with a 10 us maximum step, tried again as a 1 ms ramp and
+       then with a 2.5 us step if it does not settle. psrr and loop then set every node of the ramp's end as a nodeset for their
        operating point and AC runs. testmode solves a false point again from the checked
        code-000 point
-     - ``make crossings`` and ``make mismatch-tc``; ``tests/test_tc_trim.py`` (a sweep with one
-       false point), ``tests/test_ac.py``
+     - ``make crossings`` and ``make mismatch-tc`` (46 points re-solved in 50 samples, all
+       conducting); ``tests/test_tc_trim.py`` (a sweep with one false point),
+       ``tests/test_tc.py`` (ramp attempts), ``tests/test_ac.py``
    * - 14
      - The settled start-up record alternates from step to step under trapezoidal
        integration, so the digits of ``error_10us_pct`` are noise
@@ -156,15 +159,17 @@ step that brings it.
      - Not repaired in this step: the trim procedure must find each part's own zero-TC code
        from 27 C readings. ``make mismatch-tc`` prints the fixed-target and own-code TC of
        every sample
-     - Recorded mismatch run (Mismatch runs in the design notes). Pending: trim procedure
+     - ``make mismatch-tc`` on the extracted core: after the fixed-target trim 7 of 30 tt
+       samples (198 ppm/C worst) and 1 of 10 ss_cold samples are over 75 ppm/C (mismatch runs
+       in the design notes). Pending: trim procedure
    * - 19
      - Weak-inversion copy errors carry a TC that 27 C readings can't see
      - medium
      - MN1 and the eight MN2 units are common-centroid with dummies, and MP1 with MP2 and MPB
        with MPC share a centroid in one PMOS array in the drawn core
-     - Own-code TC of ``make mismatch-tc`` on the extracted core: 4.2 to 7.4 ppm/C on the 13
-       tt samples that finished (mismatch runs in the design notes). Pending: a complete run,
-       and the model's copy errors as threshold offsets
+     - Own-code TC of ``make mismatch-tc`` on the extracted core: 3.9 to 7.9 ppm/C on 30 tt
+       samples, 5.0 to 8.6 on 10 ss_cold and 3.4 to 6.4 on 10 ff_hot (mismatch runs in the
+       design notes). Pending: the model's copy errors as threshold offsets
    * - 20
      - testmode and compliance would pass an operating point that fell back to a transient
        one, if it landed inside the conducting window
@@ -213,4 +218,15 @@ step that brings it.
      - medium
      - A reset NMOS holds the buffer output at VSS while the buffer is off
      - ``tc_trim`` and ``testmode`` at tt (design failure notes, floating test buffer). Pending:
-       the sweep still needs about twelve times the Newton iterations of a plain run
+       the sweep still needs about twelve times the Newton iterations of a plain run, and
+       takes gmin steps at 4 to 128 codes at the crossings (crossing runs in the design notes)
+   * - 27
+     - Under mismatch the TC trim steps by 0.81 to 1.11 mV at the carries of the binary array
+       (8 of 8 tt samples over 0.8 mV)
+     - high
+     - Not repaired in this step: with seven bits and a ±45 mV span the nominal step can't go
+       below 0.709 mV, so the unit and gain errors need a finer step (an eighth bit, or
+       thermometer-coded upper bits), which changes the TC_TRIM port and needs the architecture
+       review
+     - ``make mismatch-tc`` (tc_trim on 10 tt samples, design failure note "TC trim steps under
+       mismatch"). Pending: ``mismatch_tc_trim_step``

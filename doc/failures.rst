@@ -353,6 +353,14 @@ conducting state (VREF 0.4835 V, 228 nA). Every re-solve ramp (tc, bias_trim, tc
 mismatch, compliance, psrr and loop) now takes that form. The next tt run (commit 08b3896)
 re-solved 51 points of 30 samples with none ending on a false state.
 
+In the run after that (commit 1b5c5f6), sample 18 at 5 C and code 58 ran away on this ramp too
+(VSUB at -2 kV after 50 us, then "Timestep too small" at 35.5 ms), while a ramp of 1 ms, or
+the 100 us ramp with a 5 us maximum step, settled at VREF 0.48362 V. A ramp that does not
+settle is now tried again as a 1 ms ramp with a 10 us step, then a 1 ms ramp with a 2.5 us
+step, and the point fails if none settles. In the complete run of ``make mismatch-tc`` (commit
+487898d, mismatch runs in the design notes) that point settled on the second attempt, and all
+46 re-solved points of the 50 samples ended conducting.
+
 Floating test buffer and gmin steps
 -----------------------------------
 
@@ -369,4 +377,34 @@ of tc_trim at tt takes no gmin step and 7 min 15 s with the machine shared (sche
 multiplexer, extracted core), and of testmode at tt meets every row (select error 0.0175 mV,
 charged pad 0.171 mV). Under hsa the sweep still needs about twelve times the Newton
 iterations of a plain run (4191 against 351 for the operating point and the first 16 codes),
-which is listed as pending.
+which is listed as pending. At the crossings (fourth crossing run, commit 487898d) the sweeps
+still take gmin steps at 4 to 128 of the 128 codes, all landing on the conducting state.
+
+TC trim steps under mismatch
+----------------------------
+
+``make mismatch-tc`` (commit 487898d, extracted core, tc_trim on 10 tt samples): the largest
+TC-trim step is 0.81 to 1.11 mV in all 8 samples with figures, against 0.8 mV in the
+specification and 0.7625 mV without mismatch. The binary array switches whole groups of unit
+copies at each carry, so the 63 to 64 step compares 64 units with 63 others, and its spread
+(about 0.2 mV sigma over these samples, 0.43 to 1.11 mV) follows the square root of the 127
+units involved, about 2.5 % for each unit copy. The mean step also moves by -3 to +5 % with the
+ratio of the trim gate line to the array. With seven bits and a ±45 mV span the nominal step
+can't be below 0.709 mV, so the 0.8 mV limit leaves no room for either error. Not repaired in
+this step: the way out is a finer step, so that an error of one step still stays under 0.8 mV
+(an eighth bit at about 0.38 mV, or thermometer-coded upper bits with a smaller unit), which
+changes the TC_TRIM port and the trim procedure and so needs the architecture review first. The
+figure stays on the pending list.
+
+Gmin steps of the TC-trim sweep under mismatch
+----------------------------------------------
+
+``make mismatch-tc`` (commit 487898d): tc_trim gave no figures for tt samples 1 and 7. Under
+signoff's hsa mode the code sweep of every mismatch sample fell back to gmin stepping at 25 to
+93 codes, and in these two one gmin step drove a string node so far (about 1e161 V) that the
+square in a segment's body overflowed ("out of range for ^"). ngspice went on and finished the
+sweep, but the sign-off takes a log with an error as a failed run. By hand under hsa, sample 1
+fails the same way (27 gmin steps, 509 s). Raising the DC sweep's iteration limit (itl2) to 200
+removed the error from sample 7 but not from sample 1 (33 gmin steps, 664 s), and 1000 gave
+more errors in both, so neither is used. Not repaired: the sweep must stop falling back to
+gmin steps under mismatch, which is the same open cause as the tc_trim bench's time.

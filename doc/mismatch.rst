@@ -13,41 +13,107 @@ restored, on the extracted core with the other blocks as schematics.
 Run on the extracted core
 -------------------------
 
-``signoff sim -j 4 --out build/mismatch_tc/tt benches/mismatch_tc.toml tc_mismatch --corner tt
---samples 30`` at commit f38883f. That commit differs from the one described in the README
-only in the test-mode bias resistor of the test multiplexer (five units in place of one long
-unit, both clamped to VSS and carrying no current while the test mode is off). The run was
-stopped after 55 minutes to leave the machine to CI, so it is incomplete: of the 30 samples,
-13 finished, 11 stopped on an error and 6 had not finished. ss_cold, ff_hot and the TC-trim
-steps under mismatch were not run.
+``make mismatch-tc`` at commit 487898d, run as its four ``signoff sim`` commands in parallel
+on one machine with -j 4 for tt and -j 2 for the others, and then
+``benches/mismatch_summary.py`` on the four run folders. tc took 26 min 54 s for the 30 tt
+samples, 10 min 32 s for ss_cold and 22 min 4 s for ff_hot, and tc_trim took 47 min 10 s for
+its 10 tt samples (the machine shared by every run). Every tc sample finished. Two of the ten
+tc_trim sample runs gave no figures: ngspice reported "out of range for ^" in the body of a
+string segment during the gmin steps of the code sweep (samples 1 and 7), and the sign-off
+takes a log with an error as a failed run. They are kept below as failed cases.
 
-| Sample | Fixed-target code | TC (ppm/C) | Own code | TC (ppm/C) | Codes apart |
-|---|---|---|---|---|---|
-| 2 | 61 | 48.08 | 69 | 6.41 | 8 |
-| 5 | 62 | 41.30 | 69 | 6.57 | 7 |
-| 9 | 65 | 49.57 | 73 | 6.28 | 8 |
-| 10 | 66 | 6.60 | 66 | 6.60 | 0 |
-| 13 | 55 | 69.67 | 66 | 5.76 | 11 |
-| 14 | 63 | 34.22 | 69 | 6.60 | 6 |
-| 16 | 72 | 63.49 | 62 | 5.11 | 10 |
-| 17 | 62 | 58.20 | 72 | 7.39 | 10 |
-| 20 | 65 | 28.03 | 61 | 4.16 | 4 |
-| 23 | 51 | 129.03 | 71 | 6.11 | 20 |
-| 24 | 79 | 188.32 | 51 | 5.47 | 28 |
-| 25 | 62 | 27.12 | 58 | 4.48 | 4 |
-| 28 | 60 | 15.02 | 62 | 4.64 | 2 |
+| Corner | Sample | Fixed code | Fixed TC (ppm/C) | Own code | Own TC (ppm/C) | Distance | Step max (mV) | Carry (mV) |
+|---|---|---|---|---|---|---|---|---|
+| ff_hot | 1 | 63 | 55.86 | 72 | 6.03 | 9 | – | – |
+| ff_hot | 2 | 57 | 68.55 | 68 | 5.14 | 11 | – | – |
+| ff_hot | 3 | 52 | 43.20 | 59 | 4.15 | 7 | – | – |
+| ff_hot | 4 | 65 | 16.17 | 67 | 6.36 | 2 | – | – |
+| ff_hot | 5 | 59 | 68.37 | 70 | 5.39 | 11 | – | – |
+| ff_hot | 6 | 54 | 71.10 | 65 | 5.90 | 11 | – | – |
+| ff_hot | 7 | 67 | 52.92 | 59 | 3.37 | 8 | – | – |
+| ff_hot | 8 | 65 | 39.82 | 71 | 4.89 | 6 | – | – |
+| ff_hot | 9 | 67 | 22.50 | 70 | 5.24 | 3 | – | – |
+| ff_hot | 10 | 66 | 7.55 | 67 | 5.71 | 1 | – | – |
+| ss_cold | 1 | 69 | 22.94 | 72 | 8.57 | 3 | – | – |
+| ss_cold | 2 | 62 | 36.57 | 68 | 7.11 | 6 | – | – |
+| ss_cold | 3 | 57 | 7.44 | 58 | 5.05 | 1 | – | – |
+| ss_cold | 4 | 71 | 24.28 | 68 | 7.21 | 3 | – | – |
+| ss_cold | 5 | 64 | 36.19 | 70 | 7.38 | 6 | – | – |
+| ss_cold | 6 | 59 | 38.50 | 65 | 6.38 | 6 | – | – |
+| ss_cold | 7 | 72 | 89.11 | 59 | 5.28 | 13 | – | – |
+| ss_cold | 8 | 71 | 10.77 | 72 | 8.17 | 1 | – | – |
+| ss_cold | 9 | 73 | 15.05 | 71 | 7.43 | 2 | – | – |
+| ss_cold | 10 | 72 | 35.38 | 67 | 6.91 | 5 | – | – |
+| tt | 1 | 66 | 37.85 | 72 | 6.97 | 6 | failed | failed |
+| tt | 2 | 59 | 54.45 | 68 | 6.46 | 9 | 0.8165 | 0.7901 |
+| tt | 3 | 54 | 26.05 | 58 | 3.91 | 4 | 1.0676 | 1.0676 |
+| tt | 4 | 68 | 6.72 | 68 | 6.72 | 0 | 1.1062 | 1.1062 |
+| tt | 5 | 62 | 47.39 | 69 | 6.25 | 7 | 0.8479 | 0.7379 |
+| tt | 6 | 56 | 56.86 | 65 | 7.71 | 9 | 0.9270 | 0.7089 |
+| tt | 7 | 69 | 69.12 | 59 | 4.20 | 10 | failed | failed |
+| tt | 8 | 68 | 24.15 | 72 | 7.93 | 4 | 0.8706 | 0.4346 |
+| tt | 9 | 70 | 7.09 | 70 | 7.09 | 0 | 0.8100 | 0.5919 |
+| tt | 10 | 69 | 17.08 | 67 | 6.51 | 2 | 0.9030 | 0.7216 |
+| tt | 11 | 55 | 77.92 | 67 | 6.18 | 12 | – | – |
+| tt | 12 | 81 | 157.01 | 57 | 4.14 | 24 | – | – |
+| tt | 13 | 55 | 74.47 | 67 | 6.18 | 12 | – | – |
+| tt | 14 | 64 | 33.43 | 70 | 6.80 | 6 | – | – |
+| tt | 15 | 60 | 13.26 | 58 | 4.20 | 2 | – | – |
+| tt | 16 | 72 | 70.60 | 61 | 4.73 | 11 | – | – |
+| tt | 17 | 61 | 70.54 | 73 | 7.48 | 12 | – | – |
+| tt | 18 | 76 | 123.66 | 57 | 4.02 | 19 | – | – |
+| tt | 19 | 63 | 48.99 | 71 | 6.59 | 8 | – | – |
+| tt | 20 | 66 | 40.23 | 60 | 4.41 | 6 | – | – |
+| tt | 21 | 75 | 94.17 | 61 | 4.63 | 14 | – | – |
+| tt | 22 | 76 | 33.75 | 71 | 6.19 | 5 | – | – |
+| tt | 23 | 50 | 119.47 | 68 | 7.38 | 18 | – | – |
+| tt | 24 | 78 | 198.35 | 48 | 4.67 | 30 | – | – |
+| tt | 25 | 61 | 10.74 | 60 | 5.06 | 1 | – | – |
+| tt | 26 | 73 | 22.12 | 70 | 6.20 | 3 | – | – |
+| tt | 27 | 77 | 69.59 | 67 | 6.12 | 10 | – | – |
+| tt | 28 | 60 | 21.61 | 63 | 4.89 | 3 | – | – |
+| tt | 29 | 62 | 7.58 | 63 | 4.47 | 1 | – | – |
+| tt | 30 | 73 | 116.43 | 55 | 5.50 | 18 | – | – |
 
-Over these 13 samples the fixed-target trim gives 58.4 ppm/C mean (sigma 49.6) and 188.3
-worst, with 2 of 13 over the 75 ppm/C of the specification, and each part's own code gives 4.2
-to 7.4 ppm/C (mean 5.8). The own code lies 0 to 28 codes from the fixed-target code (mean 9).
-The own-code figure is what the trim procedure must reach. For comparison, a 10-sample run of
-the first landing on the schematic gave 47.7 ppm/C mean and 109 worst after the fixed-target
-trim and 7.4 to 12.0 at the own code (the design review, finding 18).
+| Corner | Samples | Fixed TC mean, sigma, worst | Over 75 | Own TC mean, sigma, worst | Distance mean, worst | Step max worst | Carry worst | Step runs failed |
+|---|---|---|---|---|---|---|---|---|
+| ff_hot | 10 | 44.6, 22.9, 71.1 | 0 | 5.2, 0.9, 6.4 | 6.9, 11 | – | – | 0 |
+| ss_cold | 10 | 31.6, 23.2, 89.1 | 1 | 6.9, 1.1, 8.6 | 4.6, 13 | – | – | 0 |
+| tt | 30 | 58.4, 47.0, 198.3 | 7 | 5.8, 1.2, 7.9 | 8.9, 30 | 1.1062 | 1.1062 | 2 |
 
-The 11 samples that stopped (3, 4, 7, 8, 11, 12, 15, 18, 19, 21, 22) each had a DC point that
-landed on a false state of the behavioural string resistors, and its supply-ramp re-solve also
-ended outside the conducting window (for example sample 3 at 35 C: VREF 1.1 mV with 2.6 mA
-through the supply and VSUB near 6 kV after 40 ms). The ramp in ``benches/tc.py`` is one
-100 us segment with a 20 us maximum step, the form that also landed the start-up bench on false
-points until it was written as ten segments with a 10 us maximum step. These samples are kept
-as failing cases; the run stays on the pending list until a complete run is recorded.
+tc_trim runs that gave no figures (listed misses):
+- tt sample 1: Error: 5.81162e+161, 2 out of range for ^
+- tt sample 7: Error: 1.46966e+226, 2 out of range for ^
+
+After the fixed-target 27 C trim, 7 of 30 tt samples (198 ppm/C worst), 1 of 10 ss_cold
+samples and none of 10 ff_hot samples are over the 75 ppm/C of the specification. At each
+part's own least-TC code the TC is 3.9 to 7.9 ppm/C at tt, 5.0 to 8.6 at ss_cold and 3.4 to 6.4
+at ff_hot, and the own code lies 0 to 30 codes from the fixed-target code. The own-code figure
+is what the trim procedure must reach. For comparison, a 10-sample run of the first landing on
+the schematic gave 47.7 ppm/C mean and 109 worst after the fixed-target trim and 7.4 to 12.0 at
+the own code (the design review, finding 18).
+
+Under mismatch the TC trim steps by more than the 0.8 mV of the specification in every one of
+the 8 tt samples with figures: the largest step is 0.81 to 1.11 mV, always at a carry of the
+binary array (for example 15 to 16, 31 to 32 or 63 to 64), and the 63 to 64 carry alone is 0.43
+to 1.11 mV. The mean step of a sample lies between 0.734 and 0.798 mV (0.759 mV without
+mismatch), so the gain from the trim gate line to the array also moves by -3 to +5 %. Every sweep is monotonic. The cause and the way out are in
+the design failure note "TC trim steps under mismatch"; the figure stays on the pending list.
+
+tc on the 50 samples solved 46 DC points again from a supply ramp, all of them ending in the
+conducting state: three whole temperature sweeps (tt sample 18 at code 58, tt sample 22 at
+code 127, ff_hot sample 8 at code 72) in which ngspice stopped on "out of range for ^", and one
+point at 70 C (ff_hot sample 5, code 71, VREF 2.99 V). One ramp (tt sample 18 at 5 C) did not
+settle in its first form and settled as a 1 ms ramp.
+
+Earlier runs
+------------
+
+Two earlier tt runs were stopped or left incomplete and are superseded. Samples draw different
+values when the device count changes, so sample numbers do not carry over between them. At
+commit f38883f, 13 of 30 samples finished in 55 minutes and 11 stopped where the supply-ramp
+re-solve, then one 100 us segment with a 20 us maximum step, also ended on a false state (design
+failure note "Re-solve ramp ending on false points"). At commit 08b3896, with the ramp in ten
+segments, 29 samples finished (58.2 ppm/C mean and 187.2 worst after the fixed-target trim,
+8 of 29 over 75 ppm/C, 3.8 to 8.2 ppm/C at the own code) and sample 22 reached the bench's
+time-out while its whole-deck failures were solved point by point from ramps.

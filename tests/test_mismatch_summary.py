@@ -33,7 +33,7 @@ def test_summary_known_answer(tmp_path):
     assert row.startswith("| tt | 3 |")
     assert "50.0, 43.6, 100.0 | 1 |" in row
     assert "8.0, 2.0, 10.0" in row
-    assert row.endswith("| 0.7900 | 0.7800 |")
+    assert row.endswith("| 0.7900 | 0.7800 | 0 |")
 
 
 def test_summary_worst_in_both_orders(tmp_path):
@@ -44,7 +44,7 @@ def test_summary_worst_in_both_orders(tmp_path):
     write_sample(last, "tt", 1, 20.0, 6.0, 0.70, 0.78)
     write_sample(last, "tt", 2, 21.0, 7.0, 0.79, 0.70)
     for run in (first, last):
-        assert summary.report(summary.collect(run)).splitlines()[-1].endswith("| 0.7900 | 0.7800 |")
+        assert summary.report(summary.collect(run)).splitlines()[-1].endswith("| 0.7900 | 0.7800 | 0 |")
 
 
 def test_summary_missing_figure_fails(tmp_path):
@@ -93,4 +93,20 @@ def test_summary_without_trim_steps(tmp_path):
         path.unlink() if path.is_file() else path.rmdir()
     (tmp_path / "spec" / "tc_trim").rmdir()
     text = summary.report(summary.collect(tmp_path))
-    assert text.splitlines()[-1].endswith("| – | – |")
+    assert text.splitlines()[-1].endswith("| – | – | 0 |")
+
+
+def test_summary_failed_trim_run_is_listed(tmp_path, capsys):
+    print("a tc_trim run that stopped on an ngspice error")
+    write_sample(tmp_path, "tt", 1, 20.0, 6.0, 0.76, 0.75)
+    write_sample(tmp_path, "tt", 2, 21.0, 7.0, 0.77, 0.74)
+    trim = tmp_path / "spec" / "tc_trim" / "tt_temp_27_sample_2"
+    (trim / "post.log").unlink()
+    (trim / "run.log").write_text("Note: Starting dynamic gmin stepping\nError: 5.8e+161, 2 out of range for ^\n")
+    samples = summary.collect(tmp_path)
+    assert samples[1]["trim_failed"].startswith("Error: 5.8e+161")
+    text = summary.report(samples)
+    assert "| tt | 2 | 64 | 21.00 | 70 | 7.00 | 6 | failed | failed |" in text
+    assert "| 0.7600 | 0.7500 | 1 |" in text
+    assert text.splitlines()[-1] == "- tt sample 2: Error: 5.8e+161, 2 out of range for ^"
+    assert summary.main([str(tmp_path)]) == 1

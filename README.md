@@ -82,8 +82,11 @@ error (see the design failure notes).
 The tc bench trims to the zero-TC VREF found at typical and restores the kit's resistor
 coefficient, which ngspice drops; without it the same circuit reads 59.7, 55.6 and 75.6 ppm/°C
 at tt, ss_cold and ff_hot (`tc_plain_ppm`). Under mismatch a trim to that fixed VREF is not
-good enough: see the mismatch runs in `doc/mismatch.rst`, and the crossings of the supply,
-process and temperature ranges in `doc/crossings.rst`.
+good enough: it leaves 7 of 30 tt samples over 75 ppm/°C, where each part's own least-TC code
+gives 3.9 to 7.9 ppm/°C, and the TC trim steps by up to 1.11 mV at the carries of its binary
+array, over the 0.8 mV limit (`make mismatch-tc` at commit 487898d, extracted core). See the
+mismatch runs in `doc/mismatch.rst`, and the crossings of the supply, process and temperature
+ranges in `doc/crossings.rst`.
 
 The full table of the last run is written to `build/signoff/weyref/spec/table.md`. Rows still
 unmet, and every part not built yet, are listed in `signoff/pending`.
@@ -136,7 +139,7 @@ about 0.07 mV high through the tap's 10 MOhm (testmode operating points, schemat
 | `make layout` | draws the beta-multiplier core with Magic into `build/weyref_core.gds` |
 | `make layout-png` | draws the layout picture `doc/weyref_core_layout.png` with KLayout |
 | `make crossings` | runs the startup, psrr, tc_trim, supply and bias_trim benches once at the crossings of the specification's ranges, outside CI |
-| `make mismatch-tc` | runs tc and tc_trim on 30 fixed-seed mismatch samples at tt and 10 each at ss_cold and ff_hot, outside CI, and prints every sample's TC after the fixed-target trim and at its own least-TC code |
+| `make mismatch-tc` | runs tc on 30 fixed-seed mismatch samples at tt and 10 each at ss_cold and ff_hot, and tc_trim on 10 of the tt samples, outside CI, and prints every sample's TC after the fixed-target trim and at its own least-TC code, with the largest TC-trim step and the carry step |
 
 CI runs `.ci/run`, which installs the packages and calls `make check`.
 
