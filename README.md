@@ -39,10 +39,9 @@ ss_cold: ss, 1.62 V, 0 °C, high R and C; ff_hot: ff, 1.98 V, 70 °C, low R and 
 the extracted layout of the core (`build/weyref_core.gds`, extracted by Magic) with the other
 blocks as schematics. TC trim and bias trim figures are at 27 °C at each corner.
 
-Run: `signoff run signoff/weyref.toml` called by `.ci/run` on a clean clone of commit 5c78fa9
-with an empty HOME, 2026-12-25 (extracted core). The whole CI run took 35 min 56 s on 8 cores
-and the spec check 2019 s; for its first 29 minutes other simulations of the project shared the
-machine. It ended SIGNOFF OPEN with `model_agreement` the only failing item, and
+Run: `signoff run signoff/weyref.toml` called by `.ci/run` on a clean clone of commit 64f4cbb
+with an empty HOME, 2026-12-25 (extracted core). The whole CI run took 17 min 28 s on 8 cores
+with nothing else on the machine, and the spec check 922 s. It ended SIGNOFF OPEN with `model_agreement` the only failing item, and
 `signoff run signoff/weyref_core.toml` ended SIGNOFF PASS (DRC clean in KLayout and Magic, LVS
 match, core area 21,516 µm²). A dash marks a row judged at typical alone. signoff's own table
 labels the deck rows "met on the schematic" although the core is extracted in each run.
@@ -60,19 +59,19 @@ labels the deck rows "met on the schematic" although the core is extracted in ea
 | Time to within 1 % after a 10 µs / 10 ms ramp (ms) | 2.93 / 0.00 | 3.99 / 0.93 | 1.94 / 0.00 | at most 10 |
 | Start-up injector current after release (pA) | 0.308 | 0.277 | 0.390 | at most 20 |
 | Supply rejection at 10 Hz (dB) | 53.1 | 51.5 | 53.7 | at least 35 |
-| Mean VREF shift, 100 mVpp 1 MHz ripple (mV) | 0.050 | 0.039 | 0.005 | at most 5 (stretch 2) |
-| IC copy ratio shift under ripple (%) | 0.00143 | 0.00012 | 0.00024 | at most 0.4 |
-| Untrimmed VREF sigma over mean, 30 samples | 0.0115 | – | – | at most 0.02 |
+| Mean VREF shift, 100 mVpp 1 MHz ripple (mV) | 0.051 | 0.037 | 0.005 | at most 5 (stretch 2) |
+| IC copy ratio shift under ripple (%) | 0.00146 | 0.00031 | 0.00028 | at most 0.4 |
+| Untrimmed VREF sigma over mean, 30 samples | 0.0124 | – | – | at most 0.02 |
 | IBIAS error after trim (%) | 2.02 | 0.69 | 0.75 | at most 5 |
-| Largest bias-trim step (% of untrimmed) | 4.81 | 4.75 | 4.74 | at most 6 |
+| Largest bias-trim step (% of untrimmed) | 4.82 | 4.75 | 4.74 | at most 6 |
 | Bias-trim range (of untrimmed) | 0.6681 / 1.3795 | 0.6682 / 1.3788 | 0.6681 / 1.3787 | 0.70 or less to 1.35 or more |
 | IBIAS change from 0.2 V to VDD − 0.5 V (%) | 0.066 | 0.055 | 0.077 | at most 1 |
-| Largest TC-trim step (mV) | 0.762 | 0.756 | 0.769 | at most 0.8 |
+| Largest TC-trim step (mV) | 0.762 | 0.756 | 0.767 | at most 0.8 |
 | TC-trim step 63 to 64 (mV) | 0.759 | 0.753 | 0.765 | at most 0.8 |
 | TC-trim span down / up from code 64 (mV) | 48.7 / 47.8 | 48.3 / 47.4 | 49.0 / 48.1 | at least 45 each |
 | VBE loop phase / gain margin (°, dB) | 61.3 / 29.2 | 60.7 / 28.8 | 63.3 / 30.1 | at least 45 / 10 |
-| Worst VREF error 5 ms after any TEST_SEL change (mV) | 0.0175 | 0.0685 | 0.0039 | at most 1 |
-| Charged pad against a discharged one, VREF excursion (mV) | 0.182 | 0.119 | 0.470 | at most 1 |
+| Worst VREF error 5 ms after any TEST_SEL change (mV) | 0.0175 | 0.0680 | 0.0039 | at most 1 |
+| Charged pad against a discharged one, VREF excursion (mV) | 0.171 | 0.448 | 0.265 | at most 1 |
 | Model against transistors (mV) | not measured | | | at most 2; no model yet |
 
 The ripple deck runs at reltol 1e-5 (gear, trtol 50). The shift is tens of µV and uncertain by
@@ -109,13 +108,14 @@ through 10 MOhm. When you select a tap, the multiplexer first prepares the pad f
 connects the tap, so a pad left anywhere from 0 V to VDD disturbs the core no more than a
 discharged one. Wait at least the times below before you read TEST or rely on VREF. They are
 the worst of the pad at 0 V and at VDD over tt, ss_cold, ff_hot, ss 0 °C 1.98 V and ff 70 °C
-1.62 V (testmode bench, schematic test multiplexer with the extracted core).
+1.62 V (testmode bench, schematic test multiplexer with the extracted core), with tt, ss_cold
+and ff_hot taken again from the CI run above.
 
 | Code | VREF within 1 mV (ms) | TEST within its reading error (ms) |
 |---|---|---|
 | 000, 110, 111 | 0 | – |
 | 001 VBE | 0 | 1.16 |
-| 010 VSUB | 1.23 | 2.36 |
+| 010 VSUB | 1.23 | 2.37 |
 | 011 VPTAT | 3.52 | 3.16 |
 | 100 VREF | 1.53 | 1.93 |
 | 101 IBIAS | 0 | 0 |
