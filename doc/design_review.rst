@@ -7,9 +7,8 @@ corners and under mismatch, and read again (findings 12 to 19). The changes that
 the start-up, the test multiplexer and the bias-trim switches alter the architecture, so they
 were read by a reviewer with no part in them before they landed (findings 20 to 24), and the
 crossing runs added finding 25, the logs of a CI run finding 26 and the complete mismatch run
-finding 27. The table keeps each
-finding that held, in the terms of this design, with the bench or row that covers it now or the
-step that brings it.
+finding 27. The table keeps each finding that held, in the terms of this design, with the bench
+or row that covers it now or the step that brings it.
 
 .. list-table::
    :header-rows: 1
@@ -116,8 +115,8 @@ step that brings it.
      - Every point of tc, bias_trim, tc_trim, mismatch, compliance, psrr and loop is checked
        for conduction, and a false or crashed point is solved again from a supply ramp with
        gear, in ten 10 us segments with a 10 us maximum step, tried again as a 1 ms ramp and
-       then with a 2.5 us step if it does not settle. psrr and loop then set every node of the ramp's end as a nodeset for their
-       operating point and AC runs. testmode solves a false point again from the checked
+       then with a 2.5 us step if it does not settle. psrr and loop then set every node of the
+       ramp's end as a nodeset for their operating point and AC runs. testmode solves a false point again from the checked
        code-000 point
      - ``make crossings`` and ``make mismatch-tc`` (46 points re-solved in 50 samples, all
        conducting); ``tests/test_tc_trim.py`` (a sweep with one false point),
@@ -212,14 +211,16 @@ step that brings it.
      - ``make crossings`` (startup at fs_27); ``startup`` at every corner. Pending: the
        start-up current after release, over 1 nA at ff_hot
    * - 26
-     - Under signoff's hsa mode the DC points of every bench fall back to gmin stepping
-       (tc_trim at 103 of 128 codes at tt), because the powered-down pre-charge buffer rests
+     - Under signoff's hsa mode the DC points of the benches fell back to gmin stepping
+       (tc_trim at 103 of 128 codes at tt), because the powered-down pre-charge buffer rested
        on leakage alone
      - medium
      - A reset NMOS holds the buffer output at VSS while the buffer is off
      - ``tc_trim`` and ``testmode`` at tt (design failure notes, floating test buffer). Pending:
        the sweep still needs about twelve times the Newton iterations of a plain run, and
        takes gmin steps at 4 to 128 codes at the crossings (crossing runs in the design notes)
+       and under mismatch, where it stopped 2 of 10 tc_trim samples
+       (``mismatch_tc_trim_runs``)
    * - 27
      - Under mismatch the TC trim steps by 0.81 to 1.11 mV at the carries of the binary array
        (8 of 8 tt samples over 0.8 mV)

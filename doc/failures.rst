@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each entry gives the failing run, its cause and the fix that is in the design now.
+Each entry gives the failing run, its cause and the fix that is in the design now, or says
+that it is not repaired yet.
 Each says whether its figures are from the schematic or from the extracted core. Entries
 before the drawn core are from the schematic.
 
@@ -399,12 +400,13 @@ figure stays on the pending list.
 Gmin steps of the TC-trim sweep under mismatch
 ----------------------------------------------
 
-``make mismatch-tc`` (commit 487898d): tc_trim gave no figures for tt samples 1 and 7. Under
-signoff's hsa mode the code sweep of every mismatch sample fell back to gmin stepping at 25 to
-93 codes, and in these two one gmin step drove a string node so far (about 1e161 V) that the
-square in a segment's body overflowed ("out of range for ^"). ngspice went on and finished the
-sweep, but the sign-off takes a log with an error as a failed run. By hand under hsa, sample 1
-fails the same way (27 gmin steps, 509 s). Raising the DC sweep's iteration limit (itl2) to 200
-removed the error from sample 7 but not from sample 1 (33 gmin steps, 664 s), and 1000 gave
-more errors in both, so neither is used. Not repaired: the sweep must stop falling back to
-gmin steps under mismatch, which is the same open cause as the tc_trim bench's time.
+``make mismatch-tc`` (commit 487898d, extracted core): tc_trim gave no figures for tt samples 1
+and 7. Under signoff's hsa mode the code sweep of every mismatch sample fell back to gmin
+stepping 25 to 93 times, and in these two a gmin step drove the solution so far that a
+segment's body squared a value of about 1e161 and overflowed ("out of range for ^"). ngspice
+went on and finished the sweep, but the sign-off takes a log with an error as a failed run. By
+hand under hsa, sample 1 fails the same way (27 gmin steps, 509 s). Raising the DC sweep's
+iteration limit (itl2) to 200 removed the error from sample 7 but not from sample 1 (33 gmin
+steps, 664 s), and 1000 gave more errors in both, so neither is used. Not repaired: the sweep
+must stop falling back to gmin steps under mismatch, which is the same open cause as the
+tc_trim bench's time.

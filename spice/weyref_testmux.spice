@@ -275,9 +275,9 @@ xmbl1 buf_d buf_d VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 xmbl2 buf buf_d VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * keeps the output pole dominant while the pad is off the buffer
 xcbuf buf VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* holds the output at VSS while the buffer is off, so that no node of the powered-down
-* buffer rests on leakage alone; left floating, it made most DC points of the benches
-* fall back to gmin stepping
+* holds the output at VSS while the buffer is off, so that the powered-down buffer does
+* not rest on leakage alone; left floating, it sent the tc_trim sweep at tt into gmin
+* steps at 103 of 128 codes. Minimum size, since it carries no current
 xmbrst buf buf_on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * buffer input from the tap behind its string

@@ -41,9 +41,9 @@ blocks as schematics. TC trim and bias trim figures are at 27 °C at each corner
 
 Run: `signoff run signoff/weyref.toml` called by `.ci/run` on a clean clone of commit 64f4cbb
 with an empty HOME, 2026-12-25 (extracted core). The whole CI run took 17 min 28 s on 8 cores
-with nothing else on the machine, and the spec check 922 s. It ended SIGNOFF OPEN with `model_agreement` the only failing item, and
-`signoff run signoff/weyref_core.toml` ended SIGNOFF PASS (DRC clean in KLayout and Magic, LVS
-match, core area 21,516 µm²). A dash marks a row judged at typical alone. signoff's own table
+with nothing else on the machine, and the spec check 922 s. It ended SIGNOFF OPEN with
+`model_agreement` the only failing item, and `signoff run signoff/weyref_core.toml` ended
+SIGNOFF PASS (DRC clean in KLayout and Magic, LVS match, core area 21,516 µm²). A dash marks a row judged at typical alone. signoff's own table
 labels the deck rows "met on the schematic" although the core is extracted in each run.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
@@ -108,8 +108,9 @@ through 10 MOhm. When you select a tap, the multiplexer first prepares the pad f
 connects the tap, so a pad left anywhere from 0 V to VDD disturbs the core no more than a
 discharged one. Wait at least the times below before you read TEST or rely on VREF. They are
 the worst of the pad at 0 V and at VDD over tt, ss_cold, ff_hot, ss 0 °C 1.98 V and ff 70 °C
-1.62 V (testmode bench, schematic test multiplexer with the extracted core), with tt, ss_cold
-and ff_hot taken again from the CI run above.
+1.62 V (testmode bench, schematic test multiplexer with the extracted core). tt, ss_cold and
+ff_hot are taken again from the CI run above; the other two come from a testmode run made
+before the reset NMOS of the powered-down test buffer was added.
 
 | Code | VREF within 1 mV (ms) | TEST within its reading error (ms) |
 |---|---|---|
@@ -139,7 +140,7 @@ about 0.07 mV high through the tap's 10 MOhm (testmode operating points, schemat
 | `make layout` | draws the beta-multiplier core with Magic into `build/weyref_core.gds` |
 | `make layout-png` | draws the layout picture `doc/weyref_core_layout.png` with KLayout |
 | `make crossings` | runs the startup, psrr, tc_trim, supply and bias_trim benches once at the crossings of the specification's ranges, outside CI |
-| `make mismatch-tc` | runs tc on 30 fixed-seed mismatch samples at tt and 10 each at ss_cold and ff_hot, and tc_trim on 10 of the tt samples, outside CI, and prints every sample's TC after the fixed-target trim and at its own least-TC code, with the largest TC-trim step and the carry step |
+| `make mismatch-tc` | runs tc on 30 fixed-seed mismatch samples at tt and 10 each at ss_cold and ff_hot, and tc_trim on 10 of the tt samples, outside CI, and prints every sample's TC after the fixed-target trim and at its own least-TC code, with the largest TC-trim step and the carry step; it fails if a tc_trim sample gave no figures |
 
 CI runs `.ci/run`, which installs the packages and calls `make check`.
 
