@@ -20,6 +20,7 @@ from weyref.measure import (  # noqa: E402
     least_tc_code,
     read_figures,
 )
+from weyref import trim  # noqa: E402
 from weyref.resistor import kit_coefficients  # noqa: E402
 
 TEMPERATURES = list(range(0, 71, 5))
@@ -35,23 +36,31 @@ RAMP_ATTEMPTS = ((100e-6, 10e-6), (1e-3, 10e-6), (1e-3, 2.5e-6))
 RAMP_SEGMENTS = 10
 RAMP_STOP = 40e-3
 
+# TEST_SEL codes of the trim readings
+TEST_VBE, TEST_VSUB, TEST_VPTAT, TEST_VREF, TEST_IBIAS, TEST_VREF_A = 1, 2, 3, 4, 5, 6
+VREF_A_WINDOW = (0.15, 0.45)
+
 
 class Point:
     """One DC point of the reference: codes, temperature and resistor factor."""
 
-    def __init__(self, key, temperature, rfactor, code, bias_code=7):
+    def __init__(self, key, temperature, rfactor, code, bias_code=7, test_code=0):
         self.key = key
         self.temperature = temperature
         self.rfactor = rfactor
         self.code = code
         self.bias_code = bias_code
+        self.test_code = test_code
+        # VREF is ROUT a IP alone, about half its value, while TEST reads it with b IC out
+        self.vref_window = VREF_A_WINDOW if test_code == TEST_VREF_A else VREF_WINDOW
 
     def setup(self):
         # reset re-parses the circuit for the new factor and drops earlier alters,
         # so the temperature and the bias code are set after it
         return (
             f"alterparam rfactor = {self.rfactor:.9f}\nalterparam tc_code = {self.code}\n"
-            f"alterparam bias_code = {self.bias_code}\nreset\noption temp = {self.temperature}"
+            f"alterparam bias_code = {self.bias_code}\nalterparam test_code = {self.test_code}\n"
+            f"reset\noption temp = {self.temperature}"
         )
 
 
@@ -80,13 +89,13 @@ def restore_coefficient(netlist, length_offset):
     return "\n".join(lines) + "\n", count
 
 
-def check_conducting(figures, key):
+def check_conducting(figures, key, vref_window=VREF_WINDOW):
     """VREF of a DC point, or an error when it lies outside the conducting window."""
     vref = figures.get(f"vref_{key}")
     idd = figures.get(f"idd_{key}")
     if vref is None or idd is None:
         raise MeasureError(f"no operating point printed for {key}")
-    if not VREF_WINDOW[0] <= vref <= VREF_WINDOW[1] or not IDD_WINDOW[0] <= idd <= IDD_WINDOW[1]:
+    if not vref_window[0] <= vref <= vref_window[1] or not IDD_WINDOW[0] <= idd <= IDD_WINDOW[1]:
         raise MeasureError(f"operating point at {key} outside the conducting window: VREF {vref} V, {idd * 1e9:.1f} nA")
     for node in ("vsub", "vptat", "x"):
         value = figures.get(f"{node}_{key}")
@@ -95,9 +104,9 @@ def check_conducting(figures, key):
     return vref
 
 
-def conducts(figures, key):
+def conducts(figures, key, vref_window=VREF_WINDOW):
     try:
-        check_conducting(figures, key)
+        check_conducting(figures, key, vref_window)
     except MeasureError:
         return False
     return True
@@ -111,6 +120,8 @@ def point_report(key, with_ibias):
         f'echo "vsub_{key} = $&v(xdut.vsub)"',
         f'echo "vptat_{key} = $&v(xdut.vptat)"',
         f'echo "x_{key} = $&v(xdut.x)"',
+        f'echo "test_{key} = $&v(test)"',
+        f'echo "vibias_{key} = $&v(ibias)"',
     ]
     if with_ibias:
         lines.append(f'echo "ibias_{key} = $&i(vibias)"')
@@ -121,6 +132,7 @@ class Simulator:
     """Writes decks in the run folder and runs ngspice on them."""
 
     def __init__(self, folder, header, netlist, coefficients):
+        self.tester = ""
         self.folder = folder
         self.header = header
         self.netlist = netlist
@@ -142,14 +154,16 @@ class Simulator:
             f".include {ROOT}/benches/dut.spi\n"
             + (f".nodeset\n+ {hints}\n" if hints else "")
             + f".options num_threads=1 method=gear\n"
-            f"{supply}\n"
+            f"{supply}\n{self.tester}\n"
             f".control\n{body}\n.endc\n.end\n"
         )
         return deck
 
     def run(self, name, body, supply=None):
-        deck = self.deck(name, body, supply or f"vsup vsup 0 {self.vdd}")
-        log = self.folder / f"{name}.log"
+        return self.run_deck(self.deck(name, body, supply or f"vsup vsup 0 {self.vdd}"))
+
+    def run_deck(self, deck):
+        log = deck.with_suffix(".log")
         print(f"running {deck.name}", flush=True)
         result = subprocess.run(
             ["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True, timeout=900
@@ -158,6 +172,10 @@ class Simulator:
         if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M):
             raise MeasureError(f"ngspice failed on {deck.name}; see {log}")
         return read_figures(result.stdout)
+
+    @property
+    def tester_save(self):
+        return "i(vhold)" if self.tester else ""
 
     def take_hints(self):
         """Every node voltage of the reference at this corner and 27 C, as DC starting points.
@@ -197,7 +215,7 @@ class Simulator:
         """The settled end of one supply ramp from zero, checked for conduction."""
         stop = RAMP_STOP
         body = (
-            f"save vref i(vsup) i(vibias) xdut.vsub xdut.vptat xdut.x\n{point.setup()}\n"
+            f"save vref i(vsup) i(vibias) xdut.vsub xdut.vptat xdut.x test ibias {self.tester_save}\n{point.setup()}\n"
             f"tran 10u {stop:g} 0 {step:g}\n"
             f"meas tran vref_early find v(vref) at={stop - 4e-3:g}\n"
             f"meas tran vref_late find v(vref) at={stop:g}\n"
@@ -205,13 +223,17 @@ class Simulator:
             f"meas tran ibias_late find i(vibias) at={stop:g}\n"
             f"meas tran vsub_late find v(xdut.vsub) at={stop:g}\n"
             f"meas tran vptat_late find v(xdut.vptat) at={stop:g}\n"
-            f"meas tran x_late find v(xdut.x) at={stop:g}"
+            f"meas tran x_late find v(xdut.x) at={stop:g}\n"
+            f"meas tran test_late find v(test) at={stop:g}\n"
+            f"meas tran vibias_late find v(ibias) at={stop:g}"
+            + (f"\nmeas tran held_late find i(vhold) at={stop:g}" if self.tester else "")
         )
         corners = " ".join(
             f"{ramp_time * k / RAMP_SEGMENTS:g} {self.vdd * k / RAMP_SEGMENTS:g}" for k in range(1, RAMP_SEGMENTS + 1)
         )
         figures = self.run(name, body, f"vsup vsup 0 dc 0 pwl(0 0 {corners})")
-        for field in ("vref_early", "vref_late", "idd_late", "ibias_late", "vsub_late", "vptat_late", "x_late"):
+        fields = ["vref_early", "vref_late", "idd_late", "ibias_late", "vsub_late", "vptat_late", "x_late", "test_late", "vibias_late"]
+        for field in fields + (["held_late"] if self.tester else []):
             if field not in figures:
                 raise MeasureError(f"{name}: measure {field} found no value")
         key = point.key
@@ -221,11 +243,15 @@ class Simulator:
             f"vsub_{key}": figures["vsub_late"],
             f"vptat_{key}": figures["vptat_late"],
             f"x_{key}": figures["x_late"],
+            f"test_{key}": figures["test_late"],
+            f"vibias_{key}": figures["vibias_late"],
         }
+        if self.tester:
+            solved[f"held_{key}"] = figures["held_late"]
         if with_ibias:
             solved[f"ibias_{key}"] = figures["ibias_late"]
         drift = abs(figures["vref_late"] - figures["vref_early"])
-        check_conducting(solved, key)
+        check_conducting(solved, key, point.vref_window)
         if drift > RAMP_SETTLED:
             raise MeasureError(f"{name}: VREF still moves {drift * 1e6:.1f} uV in the last 4 ms of the ramp")
         return solved
@@ -237,16 +263,17 @@ class Simulator:
         the conducting window, or a deck that ngspice stops on, is solved again from a
         supply ramp, point by point.
         """
-        body = ["save vref i(vsup) i(vibias) xdut.vsub xdut.vptat xdut.x"]
+        body = [f"save vref i(vsup) i(vibias) xdut.vsub xdut.vptat xdut.x test ibias {self.tester_save}"]
         for point in points:
-            body.append(f"{point.setup()}\nop\n{point_report(point.key, with_ibias)}")
+            held = f'\necho "held_{point.key} = $&i(vhold)"' if self.tester else ""
+            body.append(f"{point.setup()}\nop\n{point_report(point.key, with_ibias)}{held}")
         try:
             figures = self.run(name, "\n".join(body))
         except MeasureError as error:
             print(f"{name}: {error}; solving each point from a supply ramp")
             figures = {}
         for point in points:
-            if conducts(figures, point.key):
+            if conducts(figures, point.key, point.vref_window):
                 continue
             vref = figures.get(f"vref_{point.key}")
             idd = figures.get(f"idd_{point.key}")
@@ -347,6 +374,69 @@ def pick_code(simulator, target):
     return code, neighbours[code]
 
 
+def read_part(simulator, code=64):
+    """The procedure's 27 C readings on TEST, through the meter on the bench's TEST pin."""
+    factor = simulator.coefficients.body_factor(27)
+    selects = {
+        "vref_0": (0, TEST_VREF),
+        "vref_64": (64, TEST_VREF),
+        "vref_127": (127, TEST_VREF),
+        "vref_a_64": (code, TEST_VREF_A),
+        "vbe": (code, TEST_VBE),
+        "vsub": (code, TEST_VSUB),
+        "vptat": (code, TEST_VPTAT),
+    }
+    points = {name: Point(name, 27, factor, tc_code, test_code=test) for name, (tc_code, test) in selects.items()}
+    figures = simulator.solve("read_27c", list(points.values()))
+    readings = {}
+    for name, point in points.items():
+        check_conducting(figures, point.key, point.vref_window)
+        readings[name] = figures[f"test_{point.key}"]
+    return readings
+
+
+def read_neighbours(simulator, code):
+    """VREF on TEST at the picked code and its neighbours."""
+    factor = simulator.coefficients.body_factor(27)
+    codes = [k for k in (code - 1, code, code + 1) if 0 <= k < 128]
+    points = [Point(f"n{k}", 27, factor, k, test_code=TEST_VREF) for k in codes]
+    figures = simulator.solve("confirm_27c", points)
+    nodes = {k: check_conducting(figures, f"n{k}") for k in codes}
+    return {k: figures[f"test_n{k}"] for k in codes}, nodes
+
+
+def procedure_code(simulator):
+    """The TC code that the trim procedure picks from the part's TEST readings."""
+    constants = trim.Constants.load(trim.CONSTANTS_FILE)
+    readings = read_part(simulator)
+    print("TEST readings at 27 C: " + ", ".join(f"{name} {value:.6f} V" for name, value in readings.items()))
+    code, predicted, estimate = trim.tc_code(readings, constants)
+    neighbours, nodes = read_neighbours(simulator, code)
+    trim.confirm(code, neighbours, estimate)
+    print(f"procedure: code {code}, predicted box TC {predicted:.2f} ppm/C, b IC gain {estimate.b_gain:.4f}, a0 IP gain {estimate.a0_gain:.4f}")
+    return code, nodes[code], readings
+
+
+def read_ibias(simulator, code, bias_codes):
+    """IBIAS steered to TEST, with TEST held at the voltage of IBIAS's own load."""
+    factor = simulator.coefficients.body_factor(27)
+    load = simulator.solve("ibias_load", [Point("load", 27, factor, code)])
+    check_conducting(load, "load")
+    voltage = load["vibias_load"]
+    simulator.tester = f"vhold test 0 {voltage:.6f}"
+    try:
+        points = [Point(f"i{bias}", 27, factor, code, bias, TEST_IBIAS) for bias in bias_codes]
+        figures = simulator.solve("ibias_27c", points)
+    finally:
+        simulator.tester = ""
+    currents = {}
+    for bias, point in zip(bias_codes, points):
+        check_conducting(figures, point.key)
+        currents[bias] = figures[f"held_{point.key}"]
+    print(f"IBIAS on TEST held at {voltage:.4f} V: " + ", ".join(f"code {b} {i * 1e9:.3f} nA" for b, i in currents.items()))
+    return currents
+
+
 def read_target():
     lines = [line for line in TARGET_FILE.read_text().splitlines() if line and not line.startswith("#")]
     if len(lines) != 1:
@@ -421,8 +511,8 @@ def main():
         print(f"lone segment current 0 C / 70 C: {ratio:.5f} simulated, {expected:.5f} from the kit's coefficients")
         print(f"segment_tc_error_pct = {error:.4f}")
 
-        # pick the code from 27 C readings
-        code, vref27 = pick_code(simulator, read_target())
+        # pick the code with the trim procedure from 27 C readings on TEST
+        code, vref27, _ = procedure_code(simulator)
 
         # sweep temperature at the code and its upper neighbour
         centre, ibias = simulator.restored_sweep(code, with_ibias=True)
@@ -444,7 +534,7 @@ def main():
         print(f"restored_shift_70c_mv = {(centre[-1] - plain[-1]) * 1e3:.4f}")
         print(f"tc_plain_ppm = {box_tc_ppm(TEMPERATURES, plain):.3f}")
         print(f"tc_ppm = {tc[code]:.3f}")
-    except (MeasureError, OSError, ValueError, KeyError, subprocess.TimeoutExpired) as error:
+    except (MeasureError, trim.TrimError, OSError, ValueError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}")
         return 1
     return 0

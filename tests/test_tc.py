@@ -74,6 +74,7 @@ class RampStub(tc.Simulator):
 
     def __init__(self, answers):
         self.vdd = 1.8
+        self.tester = ""
         self.answers = list(answers)
         self.supplies = []
 
@@ -93,6 +94,8 @@ SETTLED = {
     "vsub_late": 0.0125,
     "vptat_late": 0.063,
     "x_late": 0.57,
+    "test_late": 0.0,
+    "vibias_late": 0.45,
 }
 RUNAWAY = dict(SETTLED, vref_early=-0.75, vref_late=-0.75, idd_late=3.7e-4, vsub_late=-1.8e9)
 

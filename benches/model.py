@@ -1,0 +1,480 @@
+"""Model of the reference from block benches, against the whole circuit."""
+
+import argparse
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from tc import Point, check_conducting, environment  # noqa: E402
+from weyref import trim  # noqa: E402
+from weyref.measure import MeasureError  # noqa: E402
+from weyref.model import (  # noqa: E402
+    FORMAT,
+    R1_UNITS,
+    R2_UNITS,
+    R3_UNITS,
+    ROUT_UNITS,
+    BENCH_TEMPERATURES,
+    TRIM_TEMPERATURE,
+    ModelError,
+    Parameters,
+    Reference,
+    trim_yield,
+)
+
+UNIT_WIDTH, UNIT_LENGTH = 0.35, 68.0
+COMPARED_BENCH_TEMPERATURES = (0, 27, 70)
+COMPARED_CODES = (0, 64, 127)
+TAP_OHM = 5 * 4 * 0.5e6
+MISMATCH_COPIES = 40
+YIELD_PARTS = 200
+YIELD_SEED = 1
+
+# bench devices: the core mirror's diode and cascode, MN1 and MPC, as drawn in the blocks
+PMOS_LVT = "sky130_fd_pr__pfet_01v8_lvt"
+PMOS = "sky130_fd_pr__pfet_01v8"
+NMOS = "sky130_fd_pr__nfet_01v8"
+NMOS_LVT = "sky130_fd_pr__nfet_01v8_lvt"
+
+
+def geometry(width):
+    return f"ad={0.29 * width:.4g} as={0.29 * width:.4g} pd={2 * width + 0.58:.4g} ps={2 * width + 0.58:.4g}"
+
+
+def core_devices(netlist_text, drain, gate, source):
+    """The core's own devices between the given ports, as drawn (or as in its schematic)."""
+    match = re.search(r"^\.subckt\s+weyref_core\b.*?^\.ends", netlist_text, re.M | re.I | re.S)
+    if match is None:
+        raise MeasureError("no weyref_core in the netlist")
+    devices = []
+    for line in match.group(0).splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0][0] in "xX" and "fet" in fields[5]:
+            if [f.upper() for f in fields[1:4]] == [drain, gate, source]:
+                devices.append(" ".join(fields[4:]))
+    if not devices:
+        raise MeasureError(f"no core device from {drain} with its gate on {gate} to {source}")
+    return devices
+
+
+def replica(netlist_text, name, drain, gate, source, nets):
+    """A copy of the core's devices between three ports, on bench nets."""
+    lines = []
+    for k, rest in enumerate(core_devices(netlist_text, drain, gate, source)):
+        bulk, model_and_sizes = rest.split(maxsplit=1)
+        lines.append(f"x{name}{k} {nets[drain]} {nets[gate]} {nets[source]} {nets.get(bulk.upper(), bulk)} {model_and_sizes}")
+    return "\n".join(lines) + "\n"
+
+
+def mirror_replica(netlist_text, current_name, current):
+    """GP and GPC from a copy of the core's diode and cascode, as drawn, carrying IP."""
+    nets = {"GP": "gp", "GPC": "gpc", "VDD": "vdd", "VSS": "0"}
+    return (
+        replica(netlist_text, "rep_d", "GP", "GP", "VDD", nets)
+        + replica(netlist_text, "rep_c", "GPC", "GPC", "GP", nets)
+        + f"{current_name} gpc 0 {current:.6e}\n"
+    )
+
+
+def ng_replica(netlist_text, current):
+    nets = {"NG": "ng", "VSS": "0", "VDD": "vdd"}
+    return replica(netlist_text, "rep_n", "NG", "NG", "VSS", nets) + f"ing vdd ng {current:.6e}\n"
+
+
+def subckt_ports(netlist_text, name):
+    match = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)", netlist_text, re.M | re.I)
+    if match is None:
+        raise MeasureError(f"no subcircuit {name} in the netlist")
+    return match.group(1).split()
+
+
+class Blocks:
+    """Block benches at the corner, each a deck of one block with bench sources."""
+
+    def __init__(self, simulator):
+        self.sim = simulator
+        self.coefficients = simulator.coefficients
+        self.text = Path(simulator.netlist).read_text()
+        hints = simulator.hints
+        for node in ("xdut.vptat", "xdut.vsub", "xdut.x", "xdut.gc", "vref"):
+            if node not in hints:
+                raise MeasureError(f"no operating point hint for {node}")
+        self.hints = hints
+        unit = self.unit_ohm(TRIM_TEMPERATURE)
+        self.ip27 = (hints["xdut.vptat"] - hints["xdut.vsub"]) / (R1_UNITS * unit)
+        self.ic27 = (hints["xdut.x"] - hints["xdut.vsub"]) / (R2_UNITS * unit)
+        if not 5e-9 < self.ip27 < 60e-9 or not 5e-9 < self.ic27 < 60e-9:
+            raise MeasureError(f"operating point currents out of range: IP {self.ip27}, IC {self.ic27}")
+
+    def unit_ohm(self, temperature):
+        return self.coefficients.segment_resistance(UNIT_WIDTH, UNIT_LENGTH, temperature)
+
+    def ip_estimate(self, temperature):
+        # PTAT over the string's own coefficient
+        return self.ip27 * (temperature + 273.15) / 300.15 * self.unit_ohm(TRIM_TEMPERATURE) / self.unit_ohm(temperature)
+
+    def run(self, name, body, control):
+        deck = self.sim.folder / f"{name}.sp"
+        deck.write_text(
+            f"* weyref model, {name}\n"
+            f".include {self.sim.header}\n"
+            ".param rfactor=1\n"
+            f".include {self.sim.netlist}\n"
+            ".options num_threads=1 method=gear\n"
+            f"vdd vdd 0 {self.sim.vdd}\n"
+            f"{body}\n.control\n{control}\n.endc\n.end\n"
+        )
+        return self.sim.run_deck(deck)
+
+    # core block with X held by a bench amplifier
+    def core(self):
+        ports = subckt_ports(self.text, "weyref_core")
+        nets = {"VDD": "vdd", "VSS": "0", "GPB": "gpc"}
+        instance = "xcore " + " ".join(nets.get(port.upper(), port.lower()) for port in ports) + " weyref_core"
+        hints = self.hints
+        body = (
+            f"{instance}\n"
+            "* bench amplifier: GC moves until X meets its target\n"
+            f"vgcbase gcbase 0 {hints['xdut.gc']:.6f}\n"
+            "vxt xt 0 0.58\n"
+            "egc gc gcbase x xt 1e4\n"
+            f".nodeset v(gp)={hints['xdut.gp']:.6f} v(gpc)={hints['xdut.gpc']:.6f} v(ng)={hints['xdut.ng']:.6f}\n"
+            f".nodeset v(x)={hints['xdut.x']:.6f} v(vsub)={hints['xdut.vsub']:.6f} v(vptat)={hints['xdut.vptat']:.6f} v(vref)={hints['vref']:.6f}\n"
+        )
+        control = ["save vptat vsub x vref gc"]
+        for temperature in BENCH_TEMPERATURES:
+            control.append(
+                f"alterparam rfactor = {self.coefficients.body_factor(temperature):.9f}\nreset\noption temp = {temperature}"
+            )
+            x_estimate = hints["xdut.x"] - 1.9e-3 * (temperature - TRIM_TEMPERATURE)
+            for k, shift in enumerate((-0.02, 0.0, 0.02)):
+                key = f"t{temperature}_{k}"
+                control.append(
+                    f"alter vxt dc = {x_estimate + shift:.6f}\nop\n"
+                    + "\n".join(f'echo "{node}_{key} = $&v({node})"' for node in ("vptat", "vsub", "x", "vref", "gc"))
+                )
+        figures = self.run("block_core", body, "\n".join(control))
+
+        result = {"dv_at_ref": [], "dv_per_ln_ip": [], "a0": [], "b": []}
+        ip_ref_v = self.ip27 * self.unit_ohm(TRIM_TEMPERATURE)
+        for temperature in BENCH_TEMPERATURES:
+            ip, ic, dv, out = [], [], [], []
+            for k in range(3):
+                key = f"t{temperature}_{k}"
+                vptat, vsub, x, vref = (figures[f"{node}_{key}"] for node in ("vptat", "vsub", "x", "vref"))
+                if not 0.02 < vptat < 0.15 or not 0.2 < vref < 0.8:
+                    raise MeasureError(f"core block off its conducting point at {temperature} C: VPTAT {vptat}, VREF {vref}")
+                ip.append((vptat - vsub) / R1_UNITS)
+                ic.append((x - vsub) / R2_UNITS)
+                dv.append(vptat)
+                out.append(vref / ROUT_UNITS)
+                # the shared segment must carry both currents
+                if abs(vsub - R3_UNITS * (ip[-1] + ic[-1])) > 0.002 * vsub + 20e-6:
+                    raise MeasureError(f"core block at {temperature} C: VSUB {vsub} does not match R3 (IP + IC)")
+            # dV against ln ip, and the summing copies from VREF = ROUT (a0 IP + b IC)
+            slope, intercept = np.polyfit(np.log(np.array(ip) / ip_ref_v), dv, 1)
+            (a0, b), *_ = np.linalg.lstsq(np.column_stack([ip, ic]), np.array(out), rcond=None)
+            result["dv_at_ref"].append(float(intercept))
+            result["dv_per_ln_ip"].append(float(slope))
+            result["a0"].append(float(a0))
+            result["b"].append(float(b))
+        result["ip_ref_v"] = ip_ref_v
+        return result
+
+    # CTAT stage with its PNP bias from IP, its loop closed through a replica of MPC
+    def ctat(self):
+        body = (
+            "xctat vdd 0 gp gpc ng gc x vbe weyref_ctat\n"
+            + mirror_replica(self.text, "iip", self.ip27)
+            + ng_replica(self.text, self.ip27)
+            + "* replica of MPC and its cascode into a plain resistor for R2 + R3\n"
+            f"xrep_pc s2 gc vdd vdd {PMOS_LVT} w=20 l=20 {geometry(20)}\n"
+            f"xrep_pcc x gpc s2 vdd {PMOS_LVT} w=20 l=2 {geometry(20)}\n"
+            f"rload x 0 {(R2_UNITS + R3_UNITS) * self.unit_ohm(TRIM_TEMPERATURE):.6e}\n"
+            f".nodeset v(x)={self.hints['xdut.x']:.6f} v(vbe)={self.hints['xdut.x']:.6f} v(gc)={self.hints['xdut.gc']:.6f}\n"
+        )
+        control = ["save x vbe gc"]
+        for temperature in BENCH_TEMPERATURES:
+            control.append(f"option temp = {temperature}")
+            control.append(f"alter rload = {(R2_UNITS + R3_UNITS) * self.unit_ohm(temperature):.6e}")
+            for k, scale in enumerate((0.8, 1.0, 1.25)):
+                current = self.ip_estimate(temperature) * scale
+                key = f"t{temperature}_{k}"
+                control.append(
+                    f"alter iip dc = {current:.6e}\nalter ing dc = {current:.6e}\nop\n"
+                    + "\n".join(f'echo "{node}_{key} = $&v({node})"' for node in ("x", "vbe", "gc"))
+                    + f'\necho "ip_{key} = {current:.6e}"'
+                )
+        figures = self.run("block_ctat", body, "\n".join(control))
+
+        result = {"x_at_ref": [], "x_per_ln_ip": [], "vbe_at_ref": [], "vbe_per_ln_ip": []}
+        for temperature in BENCH_TEMPERATURES:
+            currents, xs, vbes = [], [], []
+            for k in range(3):
+                key = f"t{temperature}_{k}"
+                x, vbe = figures[f"x_{key}"], figures[f"vbe_{key}"]
+                if not 0.3 < vbe < 0.9 or abs(x - vbe) > 0.02:
+                    raise MeasureError(f"CTAT block not forcing at {temperature} C: X {x}, VBE {vbe}")
+                currents.append(figures[f"ip_{key}"])
+                xs.append(x)
+                vbes.append(vbe)
+            logs = np.log(np.array(currents) / self.ip27)
+            slope, intercept = np.polyfit(logs, xs, 1)
+            result["x_at_ref"].append(float(intercept))
+            result["x_per_ln_ip"].append(float(slope))
+            slope, intercept = np.polyfit(logs, vbes, 1)
+            result["vbe_at_ref"].append(float(intercept))
+            result["vbe_per_ln_ip"].append(float(slope))
+        result["ip_ref_a"] = self.ip27
+        return result
+
+    def pins(self, prefix, bits, code):
+        return "\n".join(f"alter v{prefix}{bit} dc = {self.sim.vdd if code >> bit & 1 else 0}" for bit in range(bits))
+
+    # TC-trim array from IP into VREF held at its operating voltage
+    def tctrim(self):
+        pins = " ".join(f"tc{bit}" for bit in range(6, -1, -1))
+        body = (
+            f"xtctrim vdd 0 gp gpc vref_held {pins} weyref_tctrim\n"
+            + mirror_replica(self.text, "iip", self.ip27)
+            + f"vheld vref_held 0 {self.hints['vref']:.6f}\n"
+            + "\n".join(f"vtc{bit} tc{bit} 0 0" for bit in range(7))
+            + "\n"
+        )
+        control = ["save i(vheld)", f"option temp = {TRIM_TEMPERATURE}"]
+        for code in range(128):
+            control.append(f"{self.pins('tc', 7, code)}\nop\necho \"trim_c{code} = $&i(vheld)\"")
+        for temperature in BENCH_TEMPERATURES:
+            control.append(f"option temp = {temperature}\nalter iip dc = {self.ip_estimate(temperature):.6e}")
+            control.append(f"{self.pins('tc', 7, 127)}\nop\necho \"trim_t{temperature} = $&i(vheld)\"")
+        figures = self.run("block_tctrim", body, "\n".join(control))
+        trim_ratio = [figures[f"trim_c{code}"] / self.ip27 for code in range(128)]
+        scale = []
+        for temperature in BENCH_TEMPERATURES:
+            ratio = figures[f"trim_t{temperature}"] / self.ip_estimate(temperature)
+            scale.append(ratio / trim_ratio[127])
+        if trim_ratio[127] <= 0.1:
+            raise MeasureError(f"trim array delivers {trim_ratio[127]:.4f} IP at code 127")
+        return {"trim": trim_ratio, "trim_scale": scale}
+
+    # bias trim from IP and IC into its NMOS diode load
+    def biastrim(self):
+        pins = " ".join(f"bt{bit}" for bit in range(3, -1, -1))
+        body = (
+            f"xbiastrim vdd 0 gp gpc gc ibo {pins} weyref_biastrim\n"
+            + mirror_replica(self.text, "iip", self.ip27)
+            + "* replica of MPC as a diode carrying IC\n"
+            f"xrep_pc gc gc vdd vdd {PMOS_LVT} w=20 l=20 {geometry(20)}\n"
+            f"iic gc 0 {self.ic27:.6e}\n"
+            "vmeter ibo load 0\n"
+            f"xload load load 0 0 {NMOS} w=2 l=4 {geometry(2)}\n"
+            + "\n".join(f"vbt{bit} bt{bit} 0 0" for bit in range(4))
+            + "\n"
+        )
+        control = ["save i(vmeter)"]
+        for k, scale in enumerate((1.0, 1.2)):
+            control.append(f"alter iic dc = {self.ic27 * scale:.6e}")
+            for code in range(16):
+                control.append(f"{self.pins('bt', 4, code)}\nop\necho \"bias_{k}_{code} = $&i(vmeter)\"")
+        figures = self.run("block_biastrim", body, "\n".join(control))
+        bias_ip, bias_ic = [], []
+        for code in range(16):
+            low, high = figures[f"bias_0_{code}"], figures[f"bias_1_{code}"]
+            per_ic = (high - low) / (0.2 * self.ic27)
+            bias_ic.append(per_ic)
+            bias_ip.append((low - per_ic * self.ic27) / self.ip27)
+        return {"bias_ip": bias_ip, "bias_ic": bias_ic}
+
+    # unit mismatch: the kit's own draws on repeated unit devices
+    def mismatch(self):
+        header = Path(self.sim.header).read_text()
+        if not re.search(r"^\.param MC_MM_SWITCH=0\s*$", header, re.M):
+            raise MeasureError("the header does not set MC_MM_SWITCH=0 on a line of its own")
+        mc_header = self.sim.folder / "header_mismatch.spice"
+        mc_header.write_text(re.sub(r"^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", header, flags=re.M))
+
+        # name, device line template, current through each
+        kinds = {
+            "pmos_mirror": (f"{{d}} {{d}} vdd vdd {PMOS_LVT} w=20 l=20 {geometry(20)}", self.ip27, "p"),
+            "nmos_pair": (f"{{d}} {{d}} 0 0 {NMOS} w=20 l=20 {geometry(20)}", self.ip27, "n"),
+            "amp_input": (f"{{d}} {{d}} 0 0 {NMOS_LVT} w=5 l=10 {geometry(5)}", 1.3e-9, "n"),
+            "amp_load": (f"{{d}} {{d}} vdd vdd {PMOS_LVT} w=10 l=20 {geometry(10)}", 1.3e-9, "p"),
+            "trim_unit": (f"{{d}} {{d}} vdd vdd {PMOS} w=2 l=20 {geometry(2)}", self.ip27 / 244, "p"),
+            "fold_unit": (f"{{d}} {{d}} 0 0 {NMOS} w=10 l=20 {geometry(10)}", self.ip27 / 4, "n"),
+            "bias_unit": (
+                f"{{d}}_m {{d}} vdd vdd {PMOS_LVT} w=2 l=20 {geometry(2)}\nx{{d}}b {{d}} {{d}} {{d}}_m vdd {PMOS_LVT} w=2 l=20 {geometry(2)}",
+                20e-9 / 21,
+                "p",
+            ),
+            "pnp": ("0 0 {d} sky130_fd_pr__pnp_05v5_W3p40L3p40", self.ip27, "q"),
+        }
+        body = []
+        control = ["save all"]
+        for kind, (template, current, polarity) in kinds.items():
+            for k in range(MISMATCH_COPIES):
+                node = f"{kind}{k}"
+                body.append(f"x{node} " + template.format(d=node))
+                if polarity in ("n", "q"):
+                    body.append(f"i{node} vdd {node} {current:.6e}")
+                else:
+                    body.append(f"i{node} {node} 0 {current:.6e}")
+        strings = []
+        for k in range(MISMATCH_COPIES):
+            strings.append(f"xr{k} rtop{k} 0 0 sky130_fd_pr__res_xhigh_po w={UNIT_WIDTH} l={UNIT_LENGTH}")
+            strings.append(f"vr{k} rsource rtop{k} 0")
+        strings.append("vrsource rsource 0 0.01")
+        deck_body = "\n".join(body + strings)
+        for run, factor in enumerate((1.0, 1.1)):
+            lines = ["op"]
+            for kind, (_, current, _) in kinds.items():
+                for k in range(MISMATCH_COPIES):
+                    lines.append(f'echo "v_{run}_{kind}{k} = $&v({kind}{k})"')
+            if run == 0:
+                for k in range(MISMATCH_COPIES):
+                    lines.append(f'echo "ir_{k} = $&i(vr{k})"')
+            else:
+                # every unit current 10 % up, for n VT from the mean shift
+                scale_lines = []
+                for kind, (_, current, polarity) in kinds.items():
+                    for k in range(MISMATCH_COPIES):
+                        scale_lines.append(f"alter i{kind}{k} dc = {current * factor:.6e}")
+                lines = scale_lines + lines
+            control.append("\n".join(lines))
+        deck = self.sim.folder / "block_mismatch.sp"
+        deck.write_text(
+            "* weyref model, unit mismatch\n"
+            f".include {mc_header}\n.param rfactor=1\n"
+            ".options num_threads=1\n"
+            f"vdd vdd 0 {self.sim.vdd}\n{deck_body}\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
+        )
+        figures = self.sim.run_deck(deck)
+        result = {}
+        for kind in kinds:
+            first = np.array([figures[f"v_0_{kind}{k}"] for k in range(MISMATCH_COPIES)])
+            second = np.array([figures[f"v_1_{kind}{k}"] for k in range(MISMATCH_COPIES)])
+            result[f"{kind}_v"] = float(np.std(first, ddof=1))
+            result[f"{kind}_nvt_v"] = float(abs(np.mean(second - first)) / math.log(1.1))
+        currents = np.array([figures[f"ir_{k}"] for k in range(MISMATCH_COPIES)])
+        result["string_unit"] = float(np.std(currents, ddof=1) / abs(np.mean(currents)))
+        # the bias unit is two devices in series: its offset is taken as the pair's
+        mismatch = {
+            "pmos_mirror_v": result["pmos_mirror_v"],
+            "nmos_pair_v": result["nmos_pair_v"],
+            "amp_input_v": result["amp_input_v"],
+            "amp_load_v": result["amp_load_v"],
+            "trim_unit_v": result["trim_unit_v"],
+            "fold_unit_v": result["fold_unit_v"],
+            "bias_unit_v": result["bias_unit_v"],
+            "string_unit": result["string_unit"],
+            "pnp_v": result["pnp_v"],
+            "pmos_mirror_nvt_v": result["pmos_mirror_nvt_v"],
+            "trim_unit_nvt_v": result["trim_unit_nvt_v"],
+            "fold_unit_nvt_v": result["fold_unit_nvt_v"],
+            "bias_unit_nvt_v": result["bias_unit_nvt_v"],
+        }
+        return mismatch
+
+
+def parameters(blocks, corner):
+    """The parameter file of the corner, from every block bench."""
+    core = blocks.core()
+    print("core block: " + ", ".join(f"{key} {np.mean(core[key]):.5g}" for key in ("dv_at_ref", "dv_per_ln_ip", "a0", "b")))
+    ctat = blocks.ctat()
+    print("CTAT block: " + ", ".join(f"{key} {ctat[key][BENCH_TEMPERATURES.index(27)]:.5g}" for key in ("x_at_ref", "vbe_at_ref")))
+    tctrim = blocks.tctrim()
+    print(f"TC-trim block: {tctrim['trim'][127]:.5f} IP at code 127, {tctrim['trim'][1] * 1e3:.4f}e-3 IP at code 1")
+    biastrim = blocks.biastrim()
+    print(f"bias-trim block: code 7 gives {biastrim['bias_ip'][7]:.4f} IP + {biastrim['bias_ic'][7]:.4f} IC")
+    mismatch = blocks.mismatch()
+    print("unit mismatch: " + ", ".join(f"{key} {value:.4g}" for key, value in mismatch.items()))
+    data = {
+        "format": FORMAT,
+        "corner": corner,
+        "source": "block benches of benches/model.py",
+        "temperatures": BENCH_TEMPERATURES,
+        "vdd": blocks.sim.vdd,
+        "unit_ohm": [blocks.unit_ohm(t) for t in BENCH_TEMPERATURES],
+        "ip_ref_a": ctat.pop("ip_ref_a"),
+        "ip_ref_v": core.pop("ip_ref_v"),
+        "tap_ohm": TAP_OHM,
+        "vref_source_units": ROUT_UNITS,
+        "mismatch": mismatch,
+    }
+    data.update(core)
+    data.update(ctat)
+    data.update(tctrim)
+    data.update(biastrim)
+    return data
+
+
+def transistor_points(simulator):
+    """VREF of the whole circuit, restored coefficient, at the compared codes and temperatures."""
+    vref = {}
+    for code in COMPARED_CODES:
+        points = [Point(f"t{t}", t, simulator.coefficients.body_factor(t), code) for t in COMPARED_BENCH_TEMPERATURES]
+        figures = simulator.solve(f"whole_{code}", points)
+        for point, temperature in zip(points, COMPARED_BENCH_TEMPERATURES):
+            vref[(code, temperature)] = check_conducting(figures, point.key)
+    return vref
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--parts", type=int, default=YIELD_PARTS, help="parts in the trim-yield Monte Carlo")
+    arguments = parser.parse_args()
+    try:
+        import os
+
+        simulator = environment()
+        corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+        blocks = Blocks(simulator)
+
+        # parameters from the block benches
+        data = parameters(blocks, corner)
+        path = simulator.folder / "model_parameters.json"
+        path.write_text(json.dumps(data, indent=1) + "\n")
+        print(f"wrote {path}")
+        model = Reference(Parameters.load(path))
+
+        # the model against the whole circuit, like for like
+        whole = transistor_points(simulator)
+        worst = 0.0
+        for (code, temperature), measured in sorted(whole.items()):
+            modelled = model.solve(code, temperature)["vref"]
+            difference = (modelled - measured) * 1e3
+            worst = max(worst, abs(difference))
+            print(f"code {code:3d} {temperature:2d} C  VREF {measured:.6f} V transistors, {modelled:.6f} V model, {difference:+.3f} mV")
+        print(f"points solved again from a supply ramp: {', '.join(simulator.resolved) or 'none'}")
+        print(f"agreement_mv = {worst:.4f}")
+
+        # nominal trim figures of the model
+        steps = model.trim_steps()
+        print(f"step_max_mv = {steps['step_max_mv']:.4f}")
+        print(f"carry_step_mv = {steps['carry_step_mv']:.4f}")
+        print(f"span_down_mv = {steps['span_down_mv']:.3f}")
+        print(f"span_up_mv = {steps['span_up_mv']:.3f}")
+        print(f"least_tc_code = {model.least_tc_code()}")
+
+        # trim yield with the procedure on model parts
+        constants = trim.Constants.load(trim.CONSTANTS_FILE)
+        result = trim_yield(model.p, constants, arguments.parts, YIELD_SEED)
+        for line in result["lines"]:
+            print(line)
+        for name, value in result["figures"].items():
+            print(f"{name} = {value:.4f}")
+    except (MeasureError, ModelError, trim.TrimError, OSError, ValueError, KeyError) as error:
+        print(f"error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
