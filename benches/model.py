@@ -37,6 +37,7 @@ TAP_OHM = 5 * 4 * 0.5e6
 MISMATCH_COPIES = 40
 YIELD_PARTS = 200
 YIELD_SEED = 1
+NUDGES = (0.3e-3, -0.7e-3, 1.5e-3)
 
 # bench devices: the core mirror's diode and cascode, MN1 and MPC, as drawn in the blocks
 PMOS_LVT = "sky130_fd_pr__pfet_01v8_lvt"
@@ -114,6 +115,35 @@ class Blocks:
         if not 5e-9 < self.ip27 < 60e-9 or not 5e-9 < self.ic27 < 60e-9:
             raise MeasureError(f"operating point currents out of range: IP {self.ip27}, IC {self.ic27}")
 
+    @staticmethod
+    def nudges(target):
+        """Solve again with X moved slightly while VREF sits on a false state.
+
+        The behavioural resistor of the ROUT segments can land on a false state at one
+        X and not at a neighbouring one; the fits take X as solved, so a nudged point
+        serves as well.
+        """
+        lines = []
+        for nudge in NUDGES:
+            lines.append(
+                "if v(vref) < 0.2 or v(vref) > 0.8\n"
+                f"  echo \"false core point at X {target:.6f}, solved again at X {target + nudge:.6f}\"\n"
+                f"  alter vxt dc = {target + nudge:.6f}\n  op\nend\n"
+            )
+        return "".join(lines)
+
+    def core_nodeset(self):
+        """Node hints of the core alone, from the whole circuit's operating point."""
+        pairs = []
+        for node, value in self.hints.items():
+            if node.startswith("xdut.xcore."):
+                pairs.append(f"v(xcore.{node[len('xdut.xcore.'):]})={value:.6g}")
+            elif node == "vref" or node.count(".") == 1 and node.startswith("xdut."):
+                name = node.split(".", 1)[-1]
+                if name in ("gp", "gpc", "ng", "x", "vsub", "vptat", "vref"):
+                    pairs.append(f"v({name})={value:.6g}")
+        return "".join(".nodeset " + " ".join(pairs[k : k + 6]) + "\n" for k in range(0, len(pairs), 6))
+
     def unit_ohm(self, temperature):
         return self.coefficients.segment_resistance(UNIT_WIDTH, UNIT_LENGTH, temperature)
 
@@ -146,19 +176,20 @@ class Blocks:
             f"vgcbase gcbase 0 {hints['xdut.gc']:.6f}\n"
             "vxt xt 0 0.58\n"
             "egc gc gcbase x xt 1e4\n"
-            f".nodeset v(gp)={hints['xdut.gp']:.6f} v(gpc)={hints['xdut.gpc']:.6f} v(ng)={hints['xdut.ng']:.6f}\n"
-            f".nodeset v(x)={hints['xdut.x']:.6f} v(vsub)={hints['xdut.vsub']:.6f} v(vptat)={hints['xdut.vptat']:.6f} v(vref)={hints['vref']:.6f}\n"
+            + self.core_nodeset()
         )
         control = ["save vptat vsub x vref gc"]
         for temperature in BENCH_TEMPERATURES:
-            control.append(
-                f"alterparam rfactor = {self.coefficients.body_factor(temperature):.9f}\nreset\noption temp = {temperature}"
-            )
             x_estimate = hints["xdut.x"] - 1.9e-3 * (temperature - TRIM_TEMPERATURE)
-            for k, shift in enumerate((-0.02, 0.0, 0.02)):
+            for k, shift in enumerate((-0.01, 0.0, 0.01)):
                 key = f"t{temperature}_{k}"
+                # each point starts again from the node hints: one solved from the previous
+                # point left the ROUT segments on a false state of the behavioural resistor
+                target = x_estimate + shift
                 control.append(
-                    f"alter vxt dc = {x_estimate + shift:.6f}\nop\n"
+                    f"alterparam rfactor = {self.coefficients.body_factor(temperature):.9f}\nreset\n"
+                    f"option temp = {temperature}\nalter vxt dc = {target:.6f}\nop\n"
+                    + self.nudges(target)
                     + "\n".join(f'echo "{node}_{key} = $&v({node})"' for node in ("vptat", "vsub", "x", "vref", "gc"))
                 )
         figures = self.run("block_core", body, "\n".join(control))
