@@ -38,6 +38,8 @@ MISMATCH_COPIES = 40
 YIELD_PARTS = 200
 YIELD_SEED = 1
 NUDGES = (0.3e-3, -0.7e-3, 1.5e-3)
+# VREF of the core alone over that with the TC trim at code 64, for its node hints
+CORE_VREF_SHARE = 0.9
 
 # bench devices: the core mirror's diode and cascode, MN1 and MPC, as drawn in the blocks
 PMOS_LVT = "sky130_fd_pr__pfet_01v8_lvt"
@@ -132,16 +134,31 @@ class Blocks:
             )
         return "".join(lines)
 
-    def core_nodeset(self):
-        """Node hints of the core alone, from the whole circuit's operating point."""
-        pairs = []
-        for node, value in self.hints.items():
-            if node.startswith("xdut.xcore."):
-                pairs.append(f"v(xcore.{node[len('xdut.xcore.'):]})={value:.6g}")
-            elif node == "vref" or node.count(".") == 1 and node.startswith("xdut."):
-                name = node.split(".", 1)[-1]
-                if name in ("gp", "gpc", "ng", "x", "vsub", "vptat", "vref"):
-                    pairs.append(f"v({name})={value:.6g}")
+    def core_nodeset(self, temperature, x_estimate):
+        """Node hints of the core alone at a temperature, from the whole circuit's at 27 C.
+
+        String nodes keep their place between the segment's ends. The ROUT nodes are
+        lowered by the share of the TC-trim current, which the core alone does not carry.
+        """
+        hints = self.hints
+        vsub, vptat, x = hints["xdut.vsub"], hints["xdut.vptat"], hints["xdut.x"]
+        vptat_t = vptat * (temperature + 273.15) / 300.15
+        values = {"gp": hints["xdut.gp"], "gpc": hints["xdut.gpc"], "ng": hints["xdut.ng"],
+                  "x": x_estimate, "vsub": vsub, "vptat": vptat_t, "vref": CORE_VREF_SHARE * hints["vref"]}
+        pairs = [f"v({name})={value:.6g}" for name, value in values.items()]
+        for node, value in hints.items():
+            if not node.startswith("xdut.xcore."):
+                continue
+            name = node[len("xdut.xcore."):]
+            if re.fullmatch(r"c\d+", name):
+                value = vsub + (value - vsub) * (x_estimate - vsub) / (x - vsub)
+            elif re.fullmatch(r"p\d+", name):
+                value = vsub + (value - vsub) * (vptat_t - vsub) / (vptat - vsub)
+            elif re.fullmatch(r"o\d+", name):
+                value *= CORE_VREF_SHARE
+            elif "." in name:
+                continue
+            pairs.append(f"v(xcore.{name})={value:.6g}")
         return "".join(".nodeset " + " ".join(pairs[k : k + 6]) + "\n" for k in range(0, len(pairs), 6))
 
     def unit_ohm(self, temperature):
@@ -170,29 +187,32 @@ class Blocks:
         nets = {"VDD": "vdd", "VSS": "0", "GPB": "gpc"}
         instance = "xcore " + " ".join(nets.get(port.upper(), port.lower()) for port in ports) + " weyref_core"
         hints = self.hints
-        body = (
-            f"{instance}\n"
-            "* bench amplifier: GC moves until X meets its target\n"
-            f"vgcbase gcbase 0 {hints['xdut.gc']:.6f}\n"
-            "vxt xt 0 0.58\n"
-            "egc gc gcbase x xt 1e4\n"
-            + self.core_nodeset()
-        )
-        control = ["save vptat vsub x vref gc"]
+        figures = {}
         for temperature in BENCH_TEMPERATURES:
+            # one deck a temperature, its node hints moved to that temperature, since hints
+            # far from the solution sent the ROUT segments' behavioural resistor out of range
             x_estimate = hints["xdut.x"] - 1.9e-3 * (temperature - TRIM_TEMPERATURE)
+            body = (
+                f"{instance}\n"
+                "* bench amplifier: GC moves until X meets its target\n"
+                f"vgcbase gcbase 0 {hints['xdut.gc']:.6f}\n"
+                f"vxt xt 0 {x_estimate:.6f}\n"
+                "egc gc gcbase x xt 1e4\n"
+                + self.core_nodeset(temperature, x_estimate)
+            )
+            control = [
+                "save vptat vsub x vref gc",
+                f"alterparam rfactor = {self.coefficients.body_factor(temperature):.9f}\nreset\noption temp = {temperature}",
+            ]
             for k, shift in enumerate((-0.01, 0.0, 0.01)):
                 key = f"t{temperature}_{k}"
-                # each point starts again from the node hints: one solved from the previous
-                # point left the ROUT segments on a false state of the behavioural resistor
                 target = x_estimate + shift
                 control.append(
-                    f"alterparam rfactor = {self.coefficients.body_factor(temperature):.9f}\nreset\n"
-                    f"option temp = {temperature}\nalter vxt dc = {target:.6f}\nop\n"
+                    f"alter vxt dc = {target:.6f}\nop\n"
                     + self.nudges(target)
                     + "\n".join(f'echo "{node}_{key} = $&v({node})"' for node in ("vptat", "vsub", "x", "vref", "gc"))
                 )
-        figures = self.run("block_core", body, "\n".join(control))
+            figures.update(self.run(f"block_core_{temperature}c", body, "\n".join(control)))
 
         result = {"dv_at_ref": [], "dv_per_ln_ip": [], "a0": [], "b": []}
         ip_ref_v = self.ip27 * self.unit_ohm(TRIM_TEMPERATURE)
