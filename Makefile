@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := startup supply psrr ripple mismatch loop tc_trim tc bias_trim testmode compliance
 
-.PHONY: sim check test signoff netlists tc-target crossings mismatch-tc layout layout-png
+.PHONY: sim check test signoff netlists tc-target noise crossings mismatch-tc layout layout-png
 
 # whole reference at typical, figures only
 sim:
@@ -39,6 +39,18 @@ tc-target:
 	SIGNOFF_NETLIST=$(CURDIR)/build/signoff/weyref.sim.tc/spec/tc/tt/cells.spice \
 	SIGNOFF_DIR=$(CURDIR)/build/signoff/weyref.sim.tc/spec/tc/tt \
 	SIGNOFF_VDD=1.8 $(PYTHON) benches/tc.py --find-target
+
+# 0.1 to 10 Hz output noise estimate at one corner, outside CI, from the psrr bench's run folder
+NOISE_CORNER ?= tt
+NOISE_FROM := build/signoff/weyref.sim.psrr/spec/psrr/$(NOISE_CORNER)
+NOISE_DIR := $(CURDIR)/build/noise/$(NOISE_CORNER)
+noise:
+	signoff sim signoff/weyref.toml psrr --corner $(NOISE_CORNER) > /dev/null || true
+	rm -rf $(NOISE_DIR) && mkdir -p $(NOISE_DIR)
+	cp $(NOISE_FROM)/header.spice $(NOISE_FROM)/cells.spice $(NOISE_DIR)/
+	echo "set ngbehavior=hsa" > $(NOISE_DIR)/.spiceinit
+	SIGNOFF_HEADER=$(NOISE_DIR)/header.spice SIGNOFF_NETLIST=$(NOISE_DIR)/cells.spice SIGNOFF_DIR=$(NOISE_DIR) \
+	SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(NOISE_DIR)/header.spice) $(PYTHON) benches/noise.py
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSING_CORNERS := ff_70_1v62,ss_0_1v98,sf_27,fs_27,ff_70_1v62_passives_high,ss_0_1v98_passives_low
