@@ -137,6 +137,7 @@ about 0.07 mV high through the tap's 10 MOhm (testmode operating points, schemat
 | `make check` | runs the pytest tests, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make netlists` | types out the TC trim, bias trim and test multiplexer netlists again from their scripts |
 | `make tc-target` | finds the typical zero-TC VREF that the tc and bias_trim benches trim to, and writes `benches/tc_target.txt` |
+| `make noise` | estimates the 0.1 to 10 Hz output noise at one corner (`NOISE_CORNER=tt` by default) outside CI, in `build/noise/CORNER` |
 | `make layout` | draws the beta-multiplier core with Magic into `build/weyref_core.gds` |
 | `make layout-png` | draws the layout picture `doc/weyref_core_layout.png` with KLayout |
 | `make crossings` | runs the startup, psrr, tc_trim, supply and bias_trim benches once at the crossings of the specification's ranges, outside CI |
@@ -164,7 +165,7 @@ every failing item is listed in `signoff/pending`.
 | Path | Holds |
 |---|---|
 | `spice/` | one block a file and the top `weyref.spice`; the core, CTAT stage and start-up are hand-written, the TC trim, bias trim and test multiplexer are typed out by the `gen_*.py` scripts beside them |
-| `benches/` | ngspice decks, the fixture `dut.spi`, the command benches `tc.py` and `bias_trim.py`, and `post.py`, which turns the decks' records into figures |
+| `benches/` | ngspice decks, the fixture `dut.spi`, the command benches `tc.py` and `bias_trim.py`, the output noise estimate `noise.py`, and `post.py`, which turns the decks' records into figures |
 | `weyref/measure.py` | the measurements (box TC, trim steps and spans, settled values, loop margins) |
 | `layout/` | the Magic Tcl script of the core and the script of its picture |
 | `signoff/` | the configurations of the whole reference (`weyref.toml`) and of the drawn core (`weyref_core.toml`), the copies of the locked limits and the pending list |
@@ -182,6 +183,37 @@ that a lone segment then follows the head and body resistance computed apart fro
 within 1 %, and prints the plain figure `tc_plain_ppm` beside `tc_ppm`. It also prints VREF and
 IBIAS at 0 and 70 °C with the coefficient restored, because the other benches run there without
 it.
+
+## Output noise
+
+The 0.1 to 10 Hz output noise of VREF is an estimate from ngspice's `.noise`.
+`benches/noise.py` solves the whole reference at the default codes with the bench loads,
+checks that the operating point conducts, solves a false one again from a supply ramp as the
+tc bench does, and integrates the VREF spectrum from 0.1 to 10 Hz. Because the kit's
+`res_xhigh_po` body is silent in `.noise` (only its heads make noise), the bench adds the
+thermal noise of every segment body in its own copy of the netlist. A resistor of the body's
+value on a private node drives a VCCS across the segment, which loads no node. Each body takes
+the kit's resistance at the corner temperature, and the circuit has the coefficient restored
+as in the tc bench. A lone unit segment must give 4kTR of its whole resistance within 1 %, or
+the bench fails. The plain `.noise` part (transistors, PNP and resistor heads) and the added
+string part are reported apart.
+
+`make noise NOISE_CORNER=ss_cold` runs it at one corner in about 20 s and writes
+`noise_spectrum.csv` (frequency, total and plain density in nV/√Hz) beside its decks. A
+command bench can call `estimate(folder, header, netlist, vdd)` in `benches/noise.py`, which
+returns the same figures.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Output noise, 0.1 to 10 Hz (µV rms) | 20.95 | 21.86 | 19.87 |
+| Plain `.noise` part (µV rms) | 20.69 | 21.58 | 19.61 |
+| String body part (µV rms) | 3.33 | 3.49 | 3.19 |
+| Density at 1 Hz (nV/√Hz) | 9425 | 9839 | 8917 |
+| Density at 10 Hz (nV/√Hz) | 3834 | 3980 | 3677 |
+
+These come from `make noise` at commit a6b5375 on the extracted core with the other blocks as
+schematics. The flicker noise of the CTAT stage's PNP gives most of it (15.2 µV rms at tt, from
+the kit's kf and af), followed by MN1 (7.6 µV rms) and the two halves of MP2 (4.8 µV rms each).
 
 ## Layout
 
