@@ -3,7 +3,9 @@
 import argparse
 import json
 import math
+import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import noise  # noqa: E402
 from tc import Point, check_conducting, environment  # noqa: E402
 from weyref import trim  # noqa: E402
 from weyref.measure import MeasureError  # noqa: E402
@@ -482,8 +485,6 @@ def main():
     parser.add_argument("--parts", type=int, default=YIELD_PARTS, help="parts in the trim-yield Monte Carlo")
     arguments = parser.parse_args()
     try:
-        import os
-
         simulator = environment()
         corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
         blocks = Blocks(simulator)
@@ -521,7 +522,13 @@ def main():
             print(line)
         for name, value in result["figures"].items():
             print(f"{name} = {value:.4f}")
-    except (MeasureError, ModelError, trim.TrimError, OSError, ValueError, KeyError) as error:
+
+        # output noise, an estimate from .noise with the string's body noise added
+        figures = noise.estimate(simulator.folder, simulator.header, os.environ["SIGNOFF_NETLIST"], simulator.vdd)
+        print("0.1 to 10 Hz output noise of VREF, an estimate from .noise with the string's body noise added")
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+    except (MeasureError, ModelError, trim.TrimError, OSError, ValueError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}")
         return 1
     return 0

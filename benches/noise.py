@@ -82,6 +82,7 @@ class NoiseSimulator(Simulator):
         self.vdd = vdd
         self.hints = {}
         self.resolved = []
+        self.tester = ""
 
 
 def corner_temperature(header):
