@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := startup supply psrr ripple mismatch loop tc_trim tc bias_trim testmode compliance
 
-.PHONY: sim check test signoff netlists tc-target crossings mismatch-tc layout layout-png
+.PHONY: sim check test signoff netlists tc-target crossings mismatch-tc layout layout-png schematic-run datasheet
 
 # whole reference at typical, figures only
 sim:
@@ -67,3 +67,17 @@ layout:
 # picture of the drawn core for the docs
 layout-png: layout
 	klayout -zz -rd gds=build/weyref_core.gds -rd png=doc/weyref_core_layout.png -r layout/weyref_core_png.py
+
+# every bench at the three corners with the core's schematic in place of its layout, outside CI
+SCHEMATIC_BENCHES ?= $(BENCHES)
+SCHEMATIC_CORNERS ?= tt,ss_cold,ff_hot
+schematic-run:
+	signoff sim -j 3 --out build/schematic --schematic signoff/weyref.toml $(SCHEMATIC_BENCHES) --corner $(SCHEMATIC_CORNERS)
+	git describe --always --dirty > build/schematic/commit
+	@cat build/schematic/spec/table.md
+
+# the datasheet and its plots from the extracted-core run and the schematic run
+EXTRACTED_RUN ?= build/signoff/weyref
+SCHEMATIC_RUN ?= build/schematic
+datasheet:
+	$(PYTHON) doc/datasheet.py $(EXTRACTED_RUN) $(SCHEMATIC_RUN) $(DATASHEET_FLAGS)

@@ -37,6 +37,8 @@ RAMP_TOLERANCE = 1e-9
 AGREEMENT = 1e-3
 
 PSRR_FREQUENCY = 10.0
+# Rejection curve for the datasheet, ten points a decade
+PSRR_SWEEP = (1.0, 10e6)
 
 
 class Bench:
@@ -69,14 +71,16 @@ class Bench:
 class Psrr(Bench):
     name = "psrr"
     strings = {"vsub": "xdut.vsub", "vptat": "xdut.vptat", "x": "xdut.x"}
-    records = ["psrr_ac.txt"]
+    records = ["psrr_ac.txt", "psrr_sweep.txt"]
 
     def body(self):
         return (
             f"{self.save()}\n"
             f"op\n{self.report('op')}\n"
             f"ac lin 1 {PSRR_FREQUENCY:g} {PSRR_FREQUENCY:g}\n"
-            "wrdata psrr_ac.txt v(vref)"
+            "wrdata psrr_ac.txt v(vref)\n"
+            f"ac dec 10 {PSRR_SWEEP[0]:g} {PSRR_SWEEP[1]:g}\n"
+            "wrdata psrr_sweep.txt v(vref)"
         )
 
     def figures(self, folder, points):
