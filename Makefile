@@ -80,4 +80,4 @@ schematic-run:
 EXTRACTED_RUN ?= build/signoff/weyref
 SCHEMATIC_RUN ?= build/schematic
 datasheet:
-	$(PYTHON) doc/datasheet.py $(EXTRACTED_RUN) $(SCHEMATIC_RUN) $(DATASHEET_FLAGS)
+	$(PYTHON) doc/datasheet.py $(EXTRACTED_RUN) $(SCHEMATIC_RUN) $(if $(EXTRACTED_COMMIT),--extracted-commit $(EXTRACTED_COMMIT)) $(DATASHEET_FLAGS)

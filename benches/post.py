@@ -234,8 +234,8 @@ def read_ramp_points(path):
     return points
 
 
-def tc_trim():
-    folder = run_dir()
+def tc_trim_curve(folder):
+    """VREF at every TC code, each false DC point taken from its supply ramp, and the codes so taken."""
     table = read_wrdata(folder / "tc_trim.txt", 4)
     codes = table[:, 0]
     if codes.size != 128 or not (codes == range(128)).all():
@@ -257,6 +257,11 @@ def tc_trim():
             raise MeasureError(f"code {code}: VREF still moves {abs(late - early) * 1e6:.1f} uV at the end of the supply ramp")
         vref[code] = late
         solved.append(code)
+    return vref, solved
+
+
+def tc_trim():
+    vref, solved = tc_trim_curve(run_dir())
     print(f"codes solved again from a supply ramp: {solved or 'none'}")
 
     figures = tc_trim_figures(vref)

@@ -140,6 +140,8 @@ about 0.07 mV high through the tap's 10 MOhm (testmode operating points, schemat
 | `make layout` | draws the beta-multiplier core with Magic into `build/weyref_core.gds` |
 | `make layout-png` | draws the layout picture `doc/weyref_core_layout.png` with KLayout |
 | `make crossings` | runs the startup, psrr, tc_trim, supply and bias_trim benches once at the crossings of the specification's ranges, outside CI |
+| `make schematic-run` | runs every bench at tt, ss_cold and ff_hot with the core's schematic in place of its extracted layout (`signoff sim --schematic`) into `build/schematic`, outside CI, and writes the commit it ran at beside the run |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the extracted-core run in `build/signoff/weyref` and the schematic run in `build/schematic` (`EXTRACTED_RUN`, `SCHEMATIC_RUN`, `EXTRACTED_COMMIT` set others); it fails on any missing part unless `DATASHEET_FLAGS=--draft` |
 | `make mismatch-tc` | runs tc on 30 fixed-seed mismatch samples at tt and 10 each at ss_cold and ff_hot, and tc_trim on 10 of the tt samples, outside CI, and prints every sample's TC after the fixed-target trim and at its own least-TC code, with the largest TC-trim step and the carry step; it fails if a tc_trim sample gave no figures |
 
 CI runs `.ci/run`, which installs the packages and calls `make check`.
@@ -154,7 +156,7 @@ CI runs `.ci/run`, which installs the packages and calls `make check`.
 | Netgen 1.5 | LVS of the drawn core |
 | KLayout 0.30 | DRC of the drawn core and the layout picture |
 | signoff | the project's sign-off: it runs the benches at the locked corners and holds each figure to the specification |
-| Python 3.11 with numpy and pytest | measurements, bench scripts and tests; CI installs numpy and pytest into a virtual environment in `build/venv` |
+| Python 3.11 with numpy, pytest and matplotlib | measurements, bench scripts, tests and the datasheet plots; CI installs the three into a virtual environment in `build/venv` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 every failing item is listed in `signoff/pending`.
@@ -169,7 +171,7 @@ every failing item is listed in `signoff/pending`.
 | `layout/` | the Magic Tcl script of the core and the script of its picture |
 | `signoff/` | the configurations of the whole reference (`weyref.toml`) and of the drawn core (`weyref_core.toml`), the copies of the locked limits and the pending list |
 | `tests/` | pytest tests and the inputs in `tests/cases/` |
-| `doc/` | the design review table, the design failure notes, the crossing and mismatch records and the layout picture |
+| `doc/` | the design review table, the design failure notes, the crossing and mismatch records, the layout picture, and the datasheet generator `datasheet.py` with its template `datasheet_template.md` |
 
 ## Resistor temperature coefficient
 

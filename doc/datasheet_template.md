@@ -1,0 +1,172 @@
+# weyref nanowatt voltage and current reference
+
+weyref is a voltage and current reference for the always-on domain of a SKY130 power-management
+chip, delivered as hard IP. It gives a trimmed reference voltage VREF of about 0.5 V into a gate
+load of up to 2 pF and a bias current IBIAS of 20 nA, and draws about {{supply_current}} nA from a
+1.62 to 1.98 V supply over 0 to 70 °C. After one trim at 27 °C its temperature coefficient is at
+most {{tc}} ppm/°C at the three corners simulated.
+
+The core is a beta multiplier that shares one segmented `res_xhigh_po` resistor string of 0.5 MΩ
+units. The string sets the PTAT current IP of the beta multiplier and the CTAT current IC, which a
+forcing amplifier draws from the VBE of a PNP. PMOS copies of the two currents are summed into the
+output segment ROUT, so VREF is set by ratios of segments and mirrors. A 7-bit TC trim switches the
+PTAT weight in VREF, and a 4-bit bias trim scales IBIAS. A test multiplexer brings the inner nodes,
+VREF and IBIAS to one pin for the trim at 27 °C.
+
+## Pins
+
+| Pin | Type | Vmin (V) | Vmax (V) | Function |
+|---|---|---|---|---|
+| VDD | supply | 1.62 | 1.98 | supply |
+| VSS | ground | 0 | 0 | ground, also the substrate tap |
+| VREF | analog output | {{vref_lowest_v}} | {{vref_highest_v}} | reference voltage, about 0.5 V after trim, source resistance about 9 MΩ |
+| IBIAS | analog output | 0.2 | VDD − 0.5 | 20 nA sourced into a grounded NMOS diode |
+| TC_TRIM6..TC_TRIM0 | digital input, static | 0 | VDD | TC trim code, default 1000000 |
+| BIAS_TRIM3..BIAS_TRIM0 | digital input, static | 0 | VDD | bias trim code, default 0111 |
+| TEST_SEL2..TEST_SEL0 | digital input, static | 0 | VDD | test select, 000 for normal operation |
+| TEST | analog | 0 | VDD | test multiplexer output, see Test modes |
+
+*The VREF range is that of TC codes 0 to 127 at 27 °C over the three corners (tc_trim testbench),
+and the IBIAS range is the node voltage range over which the compliance testbench holds IBIAS.
+{{extracted_source}}.*
+
+The digital inputs take 1.8 V CMOS levels from the same supply and must follow it during a supply
+ramp. Drive each one from always-on logic or tie it to VDD or VSS, because every trim and test
+input acts at all times and a floating one leaves its switches undefined.
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply voltage VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | 0 | 27 | 70 | °C |
+| Capacitance on VREF (gate load, no DC load) | | | 2 | pF |
+| IBIAS node voltage | 0.2 | | VDD − 0.5 | V |
+| Meter resistance on TEST | 10 | | | GΩ |
+| Supply ramp from zero to VDD, as simulated | 0.01 | | 10 | ms |
+
+The results below are simulated at three corners: tt (typical process, 1.8 V, 27 °C), ss_cold
+(slow process, 1.62 V, 0 °C, high resistors and capacitors) and ff_hot (fast process, 1.98 V,
+70 °C, low resistors and capacitors). The testbenches load VREF with a 2 pF NMOS gate and IBIAS
+with a grounded NMOS diode, feed VDD through 1 Ω and ramp it from zero.
+
+## Results
+
+Each figure is given twice, with the beta-multiplier core as its schematic and as extracted from
+its layout. The other blocks are schematics in both. Trim figures are read at 27 °C at each
+corner. The temperature coefficient is measured by the box method over 0 to 70 °C, with the
+kit's resistor temperature coefficient restored because ngspice drops it.
+
+<!-- datasheet: results -->
+
+## Using VREF
+
+VREF is the top of the output segment ROUT, fed by cascoded current sources, so its source
+resistance is about 9 MΩ. It is meant to drive the gate of your next stage and nothing else.
+
+A DC load draws VREF down by its current times 9 MΩ. A leakage of 100 pA lowers VREF by 0.9 mV,
+which is more than one TC trim step, and 1 nA lowers it by 9 mV.
+
+A switching or clocked load, such as a comparator input, a sampling capacitor or a chopper, kicks
+charge into VREF. The charge settles through 9 MΩ and the 2 pF of the gate load with a time
+constant of about 18 µs. For example, 10 fC moves VREF by 5 mV, and it takes about 70 µs to come
+back within 0.1 mV. A load that takes a charge Q on every cycle of a clock at frequency f also
+draws a mean current Q·f, which shifts VREF by Q·f·9 MΩ (10 fC at 100 kHz draws 1 nA and costs
+9 mV). If your load switches or draws current, buffer VREF. The reference has not been simulated
+with more than 2 pF on VREF.
+
+## Using IBIAS
+
+IBIAS sources 20 nA into a grounded NMOS diode. With its node held anywhere from 0.2 V to
+VDD − 0.5 V, IBIAS moves by at most {{ibias_compliance}} % at every corner of the extracted-core
+run. IBIAS does not move
+with the TC trim code. The bias trim sets IBIAS to (14 + code)/21 of its value at code 7, in steps
+of at most {{bias_trim_step}} %.
+
+## Trim
+
+The TC trim code adds IP/244 to the current into ROUT for each step, which moves VREF by at most
+{{tc_trim_step}} mV a code at 27 °C in the extracted-core run. From the default code 64 the trim
+reaches at least
+{{tc_trim_down}} mV down and {{tc_trim_up}} mV up. The zero-TC code of a part depends on its
+mismatch, so it must be computed from readings at 27 °C as described under Trim procedure.
+
+Under mismatch the TC trim step reaches 0.81 to 1.11 mV at the carries of the binary array, over
+the 0.8 mV of the specification (tc_trim testbench on 8 fixed-seed tt samples, extracted core,
+commit 487898d). Seven bits leave the nominal step no room for unit and gain errors under 0.8 mV
+over a span of ±45 mV.
+
+<!-- datasheet: tc_trim -->
+
+<!-- datasheet: bias_trim -->
+
+## Test modes
+
+TEST_SEL routes one quantity to TEST. Read voltages with a meter of 10 GΩ or more, and read IBIAS
+as a current with TEST held at the voltage of the IBIAS load. Each voltage tap reaches TEST
+through 10 MΩ of string units. When you select a tap, the multiplexer first prepares the pad for
+about 0.8 ms (a follower copies VBE or VREF onto it, and for VSUB and VPTAT it is discharged) and
+then connects the tap, so a pad left anywhere from 0 V to VDD disturbs the core no more than a
+discharged one. Wait at least the times in the table before you read TEST or rely on VREF.
+
+| TEST_SEL | TEST carries | VREF within 1 mV after (ms) | TEST settled after (ms) | Reading error |
+|---|---|---|---|---|
+| 000 | nothing, TEST discharged | {{vref_wait_code0_ms}} | – | – |
+| 001 | VBE | {{vref_wait_code1_ms}} | {{read_wait_code1_ms}} | {{testmode_read_vbe}} mV |
+| 010 | VSUB, the top of R3 | {{vref_wait_code2_ms}} | {{read_wait_code2_ms}} | {{testmode_read_vsub}} mV |
+| 011 | VPTAT, the top of R1 | {{vref_wait_code3_ms}} | {{read_wait_code3_ms}} | {{testmode_read_vptat}} mV |
+| 100 | VREF | {{vref_wait_code4_ms}} | {{read_wait_code4_ms}} | {{testmode_read_vref}} mV |
+| 101 | IBIAS, steered to TEST | {{vref_wait_code5_ms}} | {{read_wait_code5_ms}} | {{testmode_read_ibias}} % |
+| 110 | nothing, TEST discharged (kept for a VREF reading with the b·IC copy switched out) | {{vref_wait_code6_ms}} | – | – |
+| 111 | nothing, TEST discharged | {{vref_wait_code7_ms}} | – | – |
+
+*Waits after each select and reading errors, the worst over tt, ss_cold and ff_hot and over a pad
+left at 0 V or at VDD (testmode testbench, 50 pF and 10 GΩ on TEST). {{extracted_source}}.*
+
+A TC_TRIM change while TEST_SEL holds 100 gets no pre-charge. The pad then follows VREF through
+about 19 MΩ (the tap string and the source resistance of VREF) into 50 pF, a time constant of
+about 1 ms, so a step from code 0 to 127 needs about 7 ms to come within a tenth of a trim step
+(estimated from the tt operating point). If you select 000 and then 100 again, the follower copies
+VREF afresh and the wait in the table applies.
+
+## Trim procedure
+
+<!-- datasheet: unwritten trim procedure -->
+The step-by-step trim procedure goes here: the readings it takes through TEST at 27 °C, how it computes the TC and bias codes from them, and the checks that stop it.
+
+## Temperature
+
+<!-- datasheet: vref_temperature -->
+
+## Start-up
+
+The start-up circuit injects current into the core's own branches until the core conducts, and
+then releases. It never opens the output copies, so VREF does not follow VDD during a supply ramp.
+
+<!-- datasheet: startup 10us -->
+
+<!-- datasheet: startup 10ms -->
+
+## Supply rejection
+
+<!-- datasheet: psrr -->
+
+## Noise
+
+The noise of VREF is an estimate from the ngspice `.noise` analysis. The body of the kit's
+`res_xhigh_po` resistor makes no noise there, so the thermal noise of every string segment is
+added to it.
+
+<!-- datasheet: noise -->
+
+<!-- datasheet: noise_estimate -->
+
+## Model
+
+A Python model of the reference takes its parameters from block testbenches at each corner. It
+predicts VREF against temperature and carries the trim-yield Monte Carlo and the noise estimate.
+It is compared with the transistors at 0, 27 and 70 °C.
+
+<!-- datasheet: model_agreement -->
+
+<!-- datasheet: trim_yield -->
