@@ -136,22 +136,22 @@ def read_values(path):
     if not rows or rows[0] != ["row", "where", "value", "unit", "netlist"]:
         raise MeasureError(f"{path}: unexpected header {rows[0] if rows else 'none'}")
     values = {}
-    for number, fields in enumerate(rows[1:], start=2):
+    for line_number, fields in enumerate(rows[1:], start=2):
         if not fields:
             continue
         if len(fields) != 5 or not fields[0] or not fields[1]:
-            raise MeasureError(f"{path}:{number}: unparsed line {fields!r}")
+            raise MeasureError(f"{path}:{line_number}: unparsed line {fields!r}")
         row, where, value, unit, _ = fields
         corner = re.split(r"[ ,]", where, maxsplit=1)[0]
         try:
-            number_value = float(value)
+            figure = float(value)
         except ValueError:
-            raise MeasureError(f"{path}:{number}: {value!r} is not a number") from None
-        if not np.isfinite(number_value):
-            raise MeasureError(f"{path}:{number}: {value!r} is not finite")
+            raise MeasureError(f"{path}:{line_number}: {value!r} is not a number") from None
+        if not np.isfinite(figure):
+            raise MeasureError(f"{path}:{line_number}: {value!r} is not finite")
         if (row, corner) in values:
-            raise MeasureError(f"{path}:{number}: {row} at {corner} appears twice")
-        values[(row, corner)] = (number_value, unit)
+            raise MeasureError(f"{path}:{line_number}: {row} at {corner} appears twice")
+        values[(row, corner)] = (figure, unit)
     return values
 
 
@@ -164,19 +164,19 @@ def read_tc_log(path):
     """Trimmed VREF (restored resistor coefficient), plain VREF and IBIAS against temperature from a tc log."""
     text = need(path).read_text()
     points = {}
-    for number, line in enumerate(text.splitlines(), start=1):
+    for line_number, line in enumerate(text.splitlines(), start=1):
         if not re.match(r"^\s*-?\d+ C\s", line):
             continue
         match = TC_LINE.match(line)
         if match is None:
-            raise MeasureError(f"{path}:{number}: unparsed temperature line {line!r}")
+            raise MeasureError(f"{path}:{line_number}: unparsed temperature line {line!r}")
         temperature = int(match["temperature"])
         if temperature in points:
-            raise MeasureError(f"{path}:{number}: {temperature} C appears twice")
+            raise MeasureError(f"{path}:{line_number}: {temperature} C appears twice")
         try:
             points[temperature] = [float(match[name]) for name in ("restored", "plain", "ibias")]
         except ValueError:
-            raise MeasureError(f"{path}:{number}: unparsed number in {line!r}") from None
+            raise MeasureError(f"{path}:{line_number}: unparsed number in {line!r}") from None
     if sorted(points) != TC_TEMPERATURES:
         missing = sorted(set(TC_TEMPERATURES) - set(points))
         raise MeasureError(f"{path}: temperatures {missing or sorted(points)} do not make the sweep 0 to 70 C in 5 C steps")
@@ -264,13 +264,13 @@ def read_noise_spectrum(path):
     if not rows or [field.strip() for field in rows[0]] != NOISE_COLUMNS:
         raise MeasureError(f"{path}: header {rows[0] if rows else 'none'}, expected {','.join(NOISE_COLUMNS)}")
     values = []
-    for number, fields in enumerate(rows[1:], start=2):
+    for line_number, fields in enumerate(rows[1:], start=2):
         if len(fields) != 3:
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected 3")
+            raise MeasureError(f"{path}:{line_number}: {len(fields)} fields, expected 3")
         try:
             values.append([float(field) for field in fields])
         except ValueError:
-            raise MeasureError(f"{path}:{number}: unparsed line {fields!r}") from None
+            raise MeasureError(f"{path}:{line_number}: unparsed line {fields!r}") from None
     if len(values) < 2:
         raise MeasureError(f"{path}: {len(values)} data rows, too few for a spectrum")
     table = np.array(values)
