@@ -5,7 +5,7 @@ import statistics
 import sys
 from pathlib import Path
 
-TC_FIGURES = ("fixed_code", "fixed_tc_ppm", "own_code", "own_tc_ppm", "code_distance")
+TC_FIGURES = ("fixed_code", "fixed_tc_ppm", "procedure_code", "procedure_tc_ppm", "procedure_distance", "own_code", "own_tc_ppm", "code_distance")
 TRIM_FIGURES = ("step_max_mv", "carry_step_mv")
 TC_LIMIT = 75
 SAMPLE = re.compile(r"^(?P<corner>.+?)(?:_temp_\d+)?_sample_(?P<sample>\d+)$")
@@ -120,22 +120,28 @@ def describe(values):
 
 
 def report(samples):
-    lines = ["| Corner | Sample | Fixed code | Fixed TC (ppm/C) | Own code | Own TC (ppm/C) | Distance | Step max (mV) | Carry (mV) |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| Corner | Sample | Fixed code | Fixed TC (ppm/C) | Procedure code | Procedure TC (ppm/C) | Own code | Own TC (ppm/C) | Distance | Procedure distance | Step max (mV) | Carry (mV) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for s in samples:
-        lines.append(f"| {s['corner']} | {s['sample']} | {s['fixed_code']:.0f} | {s['fixed_tc_ppm']:.2f} | {s['own_code']:.0f} | "
-                     f"{s['own_tc_ppm']:.2f} | {s['code_distance']:.0f} | {step(s.get('step_max_mv'), 'trim_failed' in s)} | "
+        lines.append(f"| {s['corner']} | {s['sample']} | {s['fixed_code']:.0f} | {s['fixed_tc_ppm']:.2f} | {s['procedure_code']:.0f} | "
+                     f"{s['procedure_tc_ppm']:.2f} | {s['own_code']:.0f} | "
+                     f"{s['own_tc_ppm']:.2f} | {s['code_distance']:.0f} | {s['procedure_distance']:.0f} | {step(s.get('step_max_mv'), 'trim_failed' in s)} | "
                      f"{step(s.get('carry_step_mv'), 'trim_failed' in s)} |")
-    lines += ["", "| Corner | Samples | Fixed TC mean, sigma, worst | Over 75 | Own TC mean, sigma, worst | Distance mean, worst | Step max worst | Carry worst | Step runs failed |",
-              "|---|---|---|---|---|---|---|---|---|"]
+    lines += ["", "| Corner | Samples | Fixed TC mean, sigma, worst | Over 75 | Procedure TC mean, sigma, worst | Over 75 | Own TC mean, sigma, worst | Distance mean, worst | Procedure distance mean, worst | Step max worst | Carry worst | Step runs failed |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in dict.fromkeys(s["corner"] for s in samples):
         group = [s for s in samples if s["corner"] == corner]
         fixed = describe([s["fixed_tc_ppm"] for s in group])
         own = describe([s["own_tc_ppm"] for s in group])
         distance = describe([s["code_distance"] for s in group])
+        procedure = describe([s["procedure_tc_ppm"] for s in group])
+        procedure_distance = describe([s["procedure_distance"] for s in group])
         over = sum(s["fixed_tc_ppm"] > TC_LIMIT for s in group)
+        procedure_over = sum(s["procedure_tc_ppm"] > TC_LIMIT for s in group)
         lines.append(f"| {corner} | {len(group)} | {fixed[0]:.1f}, {fixed[1]:.1f}, {fixed[2]:.1f} | {over} | "
+                     f"{procedure[0]:.1f}, {procedure[1]:.1f}, {procedure[2]:.1f} | {procedure_over} | "
                      f"{own[0]:.1f}, {own[1]:.1f}, {own[2]:.1f} | {distance[0]:.1f}, {distance[2]:.0f} | "
+                     f"{procedure_distance[0]:.1f}, {procedure_distance[2]:.0f} | "
                      f"{step(worst(group, 'step_max_mv'))} | {step(worst(group, 'carry_step_mv'))} | "
                      f"{sum('trim_failed' in s for s in group)} |")
     failed = [s for s in samples if "trim_failed" in s]

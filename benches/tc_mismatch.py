@@ -1,11 +1,12 @@
-"""TC of one mismatch sample after the fixed-target trim and at its own least-TC code."""
+"""TC of one mismatch sample after the fixed-target trim, the procedure's trim and at its own least-TC code."""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from tc import TEMPERATURES, environment, pick_code, read_target  # noqa: E402
+from tc import TEMPERATURES, environment, pick_code, procedure_code, read_target  # noqa: E402
+from weyref import trim  # noqa: E402
 from weyref.measure import MeasureError, box_tc_ppm  # noqa: E402
 
 CODES = 128
@@ -30,6 +31,9 @@ def main():
         fixed_code, vref27 = pick_code(simulator, read_target())
         fixed, _ = simulator.restored_sweep(fixed_code)
         fixed_tc = box_tc_ppm(TEMPERATURES, fixed)
+
+        # trim with the procedure from the sample's TEST readings
+        procedure, _, readings = procedure_code(simulator)
 
         # search the whole range on the two end curves
         low, _ = simulator.restored_sweep(0)
@@ -56,14 +60,20 @@ def main():
         else:
             raise MeasureError(f"no local least TC within 8 steps of code {candidate}")
 
+        procedure_tc = tc_at(procedure)
         print(f"points solved again from a supply ramp: {', '.join(simulator.resolved) or 'none'}")
+        for name, value in readings.items():
+            print(f"reading_{name} = {value:.7f}")
+        print(f"procedure_code = {procedure}")
+        print(f"procedure_tc_ppm = {procedure_tc:.3f}")
+        print(f"procedure_distance = {abs(procedure - code)}")
         print(f"fixed_code = {fixed_code}")
         print(f"fixed_tc_ppm = {fixed_tc:.3f}")
         print(f"own_code = {code}")
         print(f"own_tc_ppm = {swept[code]:.3f}")
         print(f"code_distance = {abs(code - fixed_code)}")
         print(f"vref_trimmed_v = {vref27:.6f}")
-    except (MeasureError, OSError, ValueError, KeyError) as error:
+    except (MeasureError, trim.TrimError, OSError, ValueError, KeyError) as error:
         print(f"error: {error}")
         return 1
     return 0

@@ -10,14 +10,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import mismatch_summary as summary  # noqa: E402
 
 
-def write_sample(run, corner, sample, fixed_tc, own_tc, step, carry, trim_log="post.log"):
+def write_sample(run, corner, sample, fixed_tc, own_tc, step, carry, trim_log="post.log", procedure_tc=None):
     tc = run / "spec" / "tc_mismatch" / f"{corner}_sample_{sample}"
     trim = run / "spec" / "tc_trim" / f"{corner}_temp_27_sample_{sample}"
     tc.mkdir(parents=True)
     trim.mkdir(parents=True)
     (tc / "command.log").write_text(
         "running restored_0.sp\n"
-        f"fixed_code = 64\nfixed_tc_ppm = {fixed_tc}\nown_code = 70\nown_tc_ppm = {own_tc}\ncode_distance = 6\n")
+        f"fixed_code = 64\nfixed_tc_ppm = {fixed_tc}\nprocedure_code = 69\n"
+        f"procedure_tc_ppm = {own_tc + 2 if procedure_tc is None else procedure_tc}\nprocedure_distance = 1\n"
+        f"own_code = 70\nown_tc_ppm = {own_tc}\ncode_distance = 6\n")
     (trim / trim_log).write_text(f"step_max_mv = {step}\nspan_down_mv = 48.6\ncarry_step_mv = {carry}\n")
 
 
@@ -32,6 +34,8 @@ def test_summary_known_answer(tmp_path):
     row = text.splitlines()[-1]
     assert row.startswith("| tt | 3 |")
     assert "50.0, 43.6, 100.0 | 1 |" in row
+    # procedure TC is the own TC plus 2 in every sample, none over 75
+    assert "| 10.0, 2.0, 12.0 | 0 |" in row
     assert "8.0, 2.0, 10.0" in row
     assert row.endswith("| 0.7900 | 0.7800 | 0 |")
 
@@ -106,7 +110,7 @@ def test_summary_failed_trim_run_is_listed(tmp_path, capsys):
     samples = summary.collect(tmp_path)
     assert samples[1]["trim_failed"].startswith("Error: 5.8e+161")
     text = summary.report(samples)
-    assert "| tt | 2 | 64 | 21.00 | 70 | 7.00 | 6 | failed | failed |" in text
+    assert "| tt | 2 | 64 | 21.00 | 69 | 9.00 | 70 | 7.00 | 6 | 1 | failed | failed |" in text
     assert "| 0.7600 | 0.7500 | 1 |" in text
     assert text.splitlines()[-1] == "- tt sample 2: Error: 5.8e+161, 2 out of range for ^"
     assert summary.main([str(tmp_path)]) == 1
