@@ -9,12 +9,12 @@
 vsup vdd 0 dc {vdd} pwl(0 0 10u {0.1*vdd} 20u {0.2*vdd} 30u {0.3*vdd} 40u {0.4*vdd} 50u {0.5*vdd} 60u {0.6*vdd} 70u {0.7*vdd} 80u {0.8*vdd} 90u {0.9*vdd} 100u {vdd})
 
 * the reference with its X node opened between MPC and the amplifier input
-xcore vdd 0 gp gpc gc ng xcore vsub vptat vref weyref_core
+xcore vdd 0 gp gpc gc ng xcore vsub vptat vref s4 weyref_core
 xctat vdd 0 gp gpc ng gc xamp vbe weyref_ctat
 xstartup vdd 0 gp ng weyref_startup
 xtctrim vdd 0 gp gpc vref vdd 0 0 0 0 0 0 weyref_tctrim
 xbiastrim vdd 0 gp gpc gc ibo 0 vdd vdd vdd weyref_biastrim
-xtestmux vdd 0 vbe vsub vptat vref ibo ibias test 0 0 0 weyref_testmux
+xtestmux vdd 0 vbe vsub vptat vref s4 ibo ibias test 0 0 0 weyref_testmux
 cw_x xcore 0 20f
 cw_vbe vbe 0 20f
 xvrefload 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58

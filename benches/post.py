@@ -291,7 +291,18 @@ READ_BOUND = 1e-3
 IBIAS_READ_BOUND_PCT = 1.0
 # Largest VREF offset from the start code's DC point at a select, so that each run starts settled
 START_BOUND = 0.1e-3
-TAPS = {1: "vbe", 2: "vsub", 3: "vptat", 4: "vref"}
+TAPS = {1: "vbe", 2: "vsub", 3: "vptat", 4: "vref", 6: "vref"}
+# Figure name of each tap reading; 110 reads VREF with the b copy out of ROUT
+READINGS = {1: "vbe", 2: "vsub", 3: "vptat", 4: "vref", 6: "vref_b_out"}
+# Code that moves VREF by design, and the code it is measured against
+B_OUT = 6
+B_IN = 4
+# Least high level of the VREF tap switch drive, a logic level from the 1.62 to 1.98 V supply
+SWITCH_HIGH = 1.4
+# Least share of VREF at 100 that the b copy carries, under which the probe runs are void
+B_SHARE_LOW = 0.2
+# Largest distance of S4 from VREF while the probe holds it there
+PROBE_BOUND = 1e-6
 # Largest node voltage magnitude of a physical select record
 PHYSICAL_LIMIT = 2.2
 
@@ -326,6 +337,61 @@ def settle_time(time, value, target, bound, start):
     return float(t0 + (t1 - t0) * e0 / (e0 - e1) - start)
 
 
+def excursion(time, value, target, start):
+    """Largest distance of value from target from start to the end of the record."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("excursion needs time and value records of equal length")
+    if not (np.isfinite(time).all() and np.isfinite(value).all()):
+        raise MeasureError("excursion record holds a value that is not finite")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start!r} lies outside the record [{time[0]!r}, {time[-1]!r}]")
+    return float(np.abs(value[time >= start] - target).max())
+
+
+def closing_time(time, switch, start):
+    """First time after start at which a switch drive rises through half of its high level."""
+    time = np.asarray(time, dtype=float)
+    switch = np.asarray(switch, dtype=float)
+    if time.shape != switch.shape or not np.isfinite(switch).all():
+        raise MeasureError("switch drive record is garbled")
+    if switch.max() < SWITCH_HIGH:
+        raise MeasureError(f"the switch drive peaks at {switch.max():.3f} V, so the switch never closes")
+    after = np.flatnonzero(time >= start)
+    if after.size == 0 or switch[after[0]] > switch.max() / 2:
+        raise MeasureError("the switch is closed already at the select")
+    above = after[switch[after] > switch.max() / 2]
+    return float(time[above[0]])
+
+
+def b_out_residue(vref_in, vref_out, probe_in, probe_out):
+    """Share in % of the b copy that still reaches ROUT at code 110.
+
+    With S4 held at VREF the b cascode has no VDS, so the probe runs give ROUT*a*IP at
+    each code. The b copy adds vref_in - probe_in to VREF at 100, and what is left of it
+    adds vref_out - probe_out at 110.
+    """
+    share = vref_in - probe_in
+    if not share > B_SHARE_LOW * abs(vref_in):
+        raise MeasureError(f"the b copy carries {share * 1e3:.4f} mV of VREF {vref_in:.6f} V at 100, so the probe did not act")
+    return 100 * abs(vref_out - probe_out) / share
+
+
+def read_probes(folder):
+    """VREF of the probe runs at 100 and 110, checked that S4 was held at VREF."""
+    probes = {}
+    for code in (B_IN, B_OUT):
+        table = read_wrdata(folder / f"testmode_probe{code}", 2)
+        if table.shape[0] != 1:
+            raise MeasureError(f"probe at code {code:03b}: expected one operating point")
+        vref, s4 = table[0, 1:]
+        if abs(s4 - vref) > PROBE_BOUND:
+            raise MeasureError(f"probe at code {code:03b}: S4 at {s4:.6f} V is not held at VREF {vref:.6f} V")
+        probes[code] = vref
+    return probes
+
+
 def worst_case(figures):
     """Key and value of the largest figure in a mapping of cases."""
     if not figures:
@@ -340,7 +406,7 @@ def read_select_runs(folder, codes):
     for code in range(8):
         for level in PAD_LEVELS:
             label = f"code {code:03b} from the pad at {PAD_LEVELS[level]}"
-            table = read_wrdata(folder / f"testmode_select{code}_{level}", 6)
+            table = read_wrdata(folder / f"testmode_select{code}_{level}", 7)
             time, vref, test, tester = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
             if time[-1] < (SELECT_TIME + SELECT_RUN) * (1 - 1e-9):
                 raise MeasureError(f"{label}: the run ends at {time[-1]:.4g} s")
@@ -351,11 +417,13 @@ def read_select_runs(folder, codes):
                 raise MeasureError(f"{label}: VREF {vref[0]:.6f} V at the start, {before:.6f} V at DC")
 
             # measure VREF against the new code's DC point
+            # 110 moves VREF by design, and a pad can act on it only once the tap switch closes
             final = codes[code]["vref"]
+            start = closing_time(time, table[:, 7], SELECT_TIME) if code == B_OUT else SELECT_TIME
             run = dict(
                 table=table,
                 error=abs(value_at(time, vref, SELECT_TIME + 5e-3) - final),
-                excursion=float(np.abs(vref[time >= SELECT_TIME] - final).max()),
+                excursion=excursion(time, vref, final, start),
                 vref_wait=settle_time(time, vref, final, VREF_BOUND, SELECT_TIME),
             )
             if code in TAPS:
@@ -395,14 +463,22 @@ def testmode():
         raise MeasureError("IBIAS flows the wrong way with the test mode off")
 
     # readings of the voltage taps through the 10 MOhm string units
-    for code, node in TAPS.items():
-        print(f"read_error_{node}_mv = {abs(codes[code]['test'] - codes[code][node]) * 1e3:.4f}")
+    for code, name in READINGS.items():
+        print(f"read_error_{name}_mv = {abs(codes[code]['test'] - codes[code][TAPS[code]]) * 1e3:.4f}")
+
+    # b copy left in ROUT at 110, against its share of VREF at 100
+    probes = read_probes(folder)
+    print(f"VREF {codes[B_IN]['vref']:.6f} V at 100 and {codes[B_OUT]['vref']:.6f} V at 110; "
+          f"with S4 held at VREF {probes[B_IN]:.6f} V and {probes[B_OUT]:.6f} V")
+    residue = b_out_residue(codes[B_IN]["vref"], codes[B_OUT]["vref"], probes[B_IN], probes[B_OUT])
+    print(f"b_out_residue_pct = {residue:.3g}")
+    print(f"read_error_a_share_mv = {abs(codes[B_OUT]['test'] - probes[B_IN]) * 1e3:.4f}")
 
     # IBIAS steered to TEST
     print(f"ibias_read_error_pct = {error_pct(codes[5]['tester'], off['ibias']):.4f}")
 
-    # disturbance of the outputs by each code
-    vref_shift = max(abs(codes[code]["vref"] - off["vref"]) for code in range(1, 8))
+    # disturbance of the outputs by each code, 110 apart since it moves VREF by design
+    vref_shift = max(abs(codes[code]["vref"] - off["vref"]) for code in range(1, 8) if code != B_OUT)
     ibias_shift = max(error_pct(codes[code]["ibias"], off["ibias"]) for code in range(1, 8) if code != 5)
     print(f"vref_shift_mv = {vref_shift * 1e3:.4f}")
     print(f"ibias_shift_pct = {ibias_shift:.4f}")
@@ -424,7 +500,7 @@ def testmode():
     for code in range(8):
         _, wait = worst_case({level: runs[code, level]["vref_wait"] for level in PAD_LEVELS})
         print(f"vref_wait_code{code}_ms = {wait * 1e3:.4f}")
-    for code in range(1, 6):
+    for code in sorted({*TAPS, 5}):
         _, wait = worst_case({level: runs[code, level]["read_wait"] for level in PAD_LEVELS})
         print(f"read_wait_code{code}_ms = {wait * 1e3:.4f}")
 

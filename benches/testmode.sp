@@ -25,8 +25,14 @@ bprecharge precharge_node 0 v = v(precharge_level) * v(vdd)
 vprecharge_on precharge_on 0 0
 sprecharge test precharge_node precharge_on 0 precharge_switch
 
+* probe of the b copy: holds S4 at VREF, so that MPBC has no VDS and passes nothing into ROUT
+.model probe_switch sw vt=0.5 vh=0.1 ron=0.01 roff=1e15
+eprobe probe_node 0 vref 0 1
+vprobe_on probe_on 0 0
+sprobe xdut.s4 probe_node probe_on 0 probe_switch
+
 .control
-save vref ibias test i(vsup) i(vibias) i(vtester) xdut.vbe xdut.vsub xdut.vptat
+save vref ibias test i(vsup) i(vibias) i(vtester) xdut.vbe xdut.vsub xdut.vptat xdut.s4 xdut.xtestmux.vref_sw
 
 * read every code at DC
 foreach code 0 1 2 3 4 5 6 7
@@ -36,9 +42,18 @@ foreach code 0 1 2 3 4 5 6 7
   else
     alter vtester_on dc = 0
   end
+
+  * code 110 takes b*IC out of ROUT, which leaves VREF near half its value
+  if $code = 6
+    set vref_low = 0.1
+    set vref_high = 0.4
+  else
+    set vref_low = 0.3
+    set vref_high = 0.7
+  end
   op
   let idd = -i(vsup)
-  if v(vref) < 0.3 or v(vref) > 0.7 or idd < 50e-9 or idd > 600e-9
+  if v(vref) < $vref_low or v(vref) > $vref_high or idd < 50e-9 or idd > 600e-9
     if $code = 0
       echo "error: operating point at test code 0 outside the conducting window"
       quit 1
@@ -58,7 +73,7 @@ foreach code 0 1 2 3 4 5 6 7
       echo "error: the run that solves test code $code again failed"
       quit 1
     end
-    if v(vref)[last] < 0.3 or v(vref)[last] > 0.7 or idd[last] < 50e-9 or idd[last] > 600e-9 or drift > 5e-6
+    if v(vref)[last] < $vref_low or v(vref)[last] > $vref_high or idd[last] < 50e-9 or idd[last] > 600e-9 or drift > 5e-6
       echo "error: test code $code solved again is outside the conducting window or still moving"
       quit 1
     end
@@ -81,6 +96,22 @@ foreach code 0 1 2 3 4 5 6 7
   end
   destroy all
 end
+
+* read VREF at 100 and 110 with S4 held at VREF, which leaves ROUT*a*IP alone
+alter vprobe_on dc = 1
+foreach code 4 6
+  alter vtest_code dc = $code
+  op
+  let idd = -i(vsup)
+  if v(vref) < 0.1 or v(vref) > 0.4 or idd < 50e-9 or idd > 600e-9
+    echo "error: operating point at test code $code with S4 held at VREF outside the conducting window"
+    quit 1
+  end
+  echo "code$code with S4 at VREF: vref $&v(vref) s4 $&v(xdut.s4)"
+  wrdata testmode_probe$code v(vref) v(xdut.s4)
+  destroy all
+end
+alter vprobe_on dc = 0
 
 * select each code from off with the pad left at 0 V and at VDD
 * code 000 is selected from 111, every other code from 000
@@ -130,7 +161,7 @@ foreach code 0 1 2 3 4 5 6 7
       echo "error: every run of the code $code select from pad level $level left the physical range"
       quit 1
     end
-    wrdata testmode_select{$code}_{$level} v(vref) v(test) i(vtester) v(xdut.vbe) v(xdut.vsub) v(xdut.vptat)
+    wrdata testmode_select{$code}_{$level} v(vref) v(test) i(vtester) v(xdut.vbe) v(xdut.vsub) v(xdut.vptat) v(xdut.xtestmux.vref_sw)
     destroy all
   end
 end

@@ -336,6 +336,9 @@ foreach {net y} [list s3 [expr {$y0 + 2}] s4 [expr {$y0 + 4}] s1 [expr {$y1 - 2}
     via via2 [dict get $ptrunk $net] $y
 }
 
+# Run MPB's drain S4 on to the left edge for its port
+hwire m2 [expr {$y1 + 4}] 0.5 2.0
+
 # Place the thin dummy rows
 foreach y [list [expr {$y0 - 6.89}] [expr {$y1 + 6.895}]] {
     foreach x $pcols {
@@ -395,10 +398,11 @@ foreach {net y} [list s1 [expr {$y0 - 2}] s2 $y0 s3 [expr {$y0 + 2}] s4 [expr {$
     vwire m3 [dict get $ptrunk $net] [expr {$y - 0.2}] [expr {$y + 12.2}]
 }
 
-# Label the ports on the global tracks and write the GDS
+# Label the ports at the left edge and write the GDS
+set ports [dict merge $track [list S4 [expr {$y1 + 4}]]]
 set index 1
-foreach net {VDD VSS GP GPC GC NG X VSUB VPTAT VREF} {
-    set y [dict get $track $net]
+foreach net {VDD VSS GP GPC GC NG X VSUB VPTAT VREF S4} {
+    set y [dict get $ports $net]
     box values 0.6um [expr {$y - 0.2}]um 1.0um [expr {$y + 0.2}]um
     label $net c m2
     port make $index

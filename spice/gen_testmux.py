@@ -50,7 +50,7 @@ def string(name, top, bottom):
 o("* weyref test multiplexer")
 o("* typed out by spice/gen_testmux.py")
 o("")
-o(".subckt weyref_testmux VDD VSS VBE VSUB VPTAT VREF IBO IBIAS TEST TS2 TS1 TS0")
+o(".subckt weyref_testmux VDD VSS VBE VSUB VPTAT VREF S4 IBO IBIAS TEST TS2 TS1 TS0")
 o("")
 o("* buffer the select pins")
 for k in (2, 1, 0):
@@ -61,13 +61,13 @@ for k in (2, 1, 0):
 taps = [("vbe", "VBE", ("ts2_n", "ts1_n", "ts0_p")),
         ("vsub", "VSUB", ("ts2_n", "ts1_p", "ts0_n")),
         ("vptat", "VPTAT", ("ts2_n", "ts1_p", "ts0_p")),
-        ("vref", "VREF", ("ts2_p", "ts1_n", "ts0_n"))]
-decodes = [(name, f"{code} {port}", ins) for (name, port, ins), code in zip(taps, ("001", "010", "011", "100"))]
-decodes += [("ibo", "101 IBO to TEST", ("ts2_p", "ts1_n", "ts0_p"))]
+        ("vref", "VREF", ("ts2_p", "ts0_n"))]
+decodes = [(name, f"{code} {port}", ins) for (name, port, ins), code in zip(taps, ("001", "010", "011", "1x0"))]
+decodes += [("ibo", "101 IBO to TEST", ("ts2_p", "ts1_n", "ts0_p")),
+            ("dump", "110 b copy out of ROUT", ("ts2_p", "ts1_p", "ts0_n"))]
 o("")
 o("* decode")
-o("* 110 is the VREF reading with the b*IC copy switched out, not built yet, so it")
-o("* decodes to nothing and behaves as 000 and 111, off with TEST discharged")
+o("* 100 and 110 share the VREF tap, its timer and the buffer, so 110 reads VREF as 100 does")
 for name, label, ins in decodes:
     o("")
     o(f"* {label}")
@@ -180,6 +180,11 @@ o("* bias current steering")
 o("* IBO feeds IBIAS in every code but 101")
 tg("swibias", "IBIAS", "IBO", "ibo_on_n", "ibo_on")
 tg("swibo", "TEST", "IBO", "ibo_on", "ibo_on_n")
+o("")
+o("* b copy dump")
+o("* 110 pulls S4, the drain of MPB, to VSS. b*IC then flows to ground, and MPBC is off because")
+o("* VREF, now its source, sits under its gate GPC. Long, to take little of b*IC in the other codes")
+o(f"xmdump S4 dump_on VSS VSS {N} w=0.42 l=4 {geo(0.42)}")
 o("")
 o("* wire loads")
 for net in nets:

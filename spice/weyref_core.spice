@@ -1,6 +1,6 @@
 * weyref beta-multiplier core
 
-.subckt weyref_core VDD VSS GP GPC GC NG X VSUB VPTAT VREF
+.subckt weyref_core VDD VSS GP GPC GC NG X VSUB VPTAT VREF S4
 
 * core mirror, PMOS side
 * lvt because the 1.62 V stack can't carry the ~1 V long-channel pfet_01v8 threshold
@@ -34,8 +34,11 @@ xmpcc X GPC s2 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 p
 * fixed summing copies into ROUT, a0 = 1 and b = 1
 xmpa s3 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpac VREF GPC s3 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmpb s4 GC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmpbc VREF GPC s4 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* S4 is a port for TEST_SEL 110, which pulls it to VSS to take the b copy out of ROUT
+* MPBC's gate stays on GPC: an lvt cascode held off at VSG = 0 still passes 9 % of b*IC
+* at ff and 70 C
+xmpb S4 GC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmpbc VREF GPC S4 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * gate line bypass
 xcgp GP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20

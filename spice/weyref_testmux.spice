@@ -1,7 +1,7 @@
 * weyref test multiplexer
 * typed out by spice/gen_testmux.py
 
-.subckt weyref_testmux VDD VSS VBE VSUB VPTAT VREF IBO IBIAS TEST TS2 TS1 TS0
+.subckt weyref_testmux VDD VSS VBE VSUB VPTAT VREF S4 IBO IBIAS TEST TS2 TS1 TS0
 
 * buffer the select pins
 xmibn2p ts2_n TS2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -18,8 +18,7 @@ xmibp0p ts0_p ts0_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 xmibp0n ts0_p ts0_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * decode
-* 110 is the VREF reading with the b*IC copy switched out, not built yet, so it
-* decodes to nothing and behaves as 000 and 111, off with TEST discharged
+* 100 and 110 share the VREF tap, its timer and the buffer, so 110 reads VREF as 100 does
 
 * 001 VBE
 xmdecvbepa vbe_on_n ts2_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -51,13 +50,11 @@ xmdecvptatnc decvptat_2 ts0_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.
 xmdrvptatp vptat_on vptat_on_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdrvptatn vptat_on vptat_on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* 100 VREF
+* 1x0 VREF
 xmdecvrefpa vref_on_n ts2_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdecvrefpb vref_on_n ts1_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdecvrefpc vref_on_n ts0_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdecvrefpb vref_on_n ts0_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdecvrefna vref_on_n ts2_p decvref_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdecvrefnb decvref_1 ts1_n decvref_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdecvrefnc decvref_2 ts0_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdecvrefnb decvref_1 ts0_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdrvrefp vref_on vref_on_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdrvrefn vref_on vref_on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -70,6 +67,16 @@ xmdecibonb decibo_1 ts1_n decibo_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0
 xmdecibonc decibo_2 ts0_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdribop ibo_on ibo_on_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdribon ibo_on ibo_on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* 110 b copy out of ROUT
+xmdecdumppa dump_on_n ts2_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdecdumppb dump_on_n ts1_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdecdumppc dump_on_n ts0_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdecdumpna dump_on_n ts2_p decdump_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdecdumpnb decdump_1 ts1_p decdump_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdecdumpnc decdump_2 ts0_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdrdumpp dump_on dump_on_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdrdumpn dump_on dump_on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * enables of the pre-charge bias and buffer
 xmentappa tap_on vbe_on_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -341,6 +348,11 @@ xmswibiasp IBIAS ibo_on IBO VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 a
 xmswibon TEST ibo_on IBO VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmswibop TEST ibo_on_n IBO VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* b copy dump
+* 110 pulls S4, the drain of MPB, to VSS. b*IC then flows to ground, and MPBC is off because
+* VREF, now its source, sits under its gate GPC. Long, to take little of b*IC in the other codes
+xmdump S4 dump_on VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * wire loads
 cw_ts2_n ts2_n VSS 5f
 cw_ts2_p ts2_p VSS 5f
@@ -361,13 +373,16 @@ cw_decvptat_2 decvptat_2 VSS 5f
 cw_vptat_on_n vptat_on_n VSS 5f
 cw_vptat_on vptat_on VSS 5f
 cw_decvref_1 decvref_1 VSS 5f
-cw_decvref_2 decvref_2 VSS 5f
 cw_vref_on_n vref_on_n VSS 5f
 cw_vref_on vref_on VSS 5f
 cw_decibo_1 decibo_1 VSS 5f
 cw_decibo_2 decibo_2 VSS 5f
 cw_ibo_on_n ibo_on_n VSS 5f
 cw_ibo_on ibo_on VSS 5f
+cw_decdump_1 decdump_1 VSS 5f
+cw_decdump_2 decdump_2 VSS 5f
+cw_dump_on_n dump_on_n VSS 5f
+cw_dump_on dump_on VSS 5f
 cw_entap_1 entap_1 VSS 5f
 cw_entap_2 entap_2 VSS 5f
 cw_entap_3 entap_3 VSS 5f

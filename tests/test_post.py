@@ -313,35 +313,53 @@ def compliance_dir(tmp_path, monkeypatch):
 
 
 TAP_NODES = {"vbe": 0.58, "vsub": 0.0125, "vptat": 0.063}
+# VREF at 110 and with the b copy held out of ROUT by the probe
+B_OUT_VREF = 0.25
 
 
-def write_testmode(folder, vref_kicks=None, skip=None, end=None, start_offset=0.0):
+def write_testmode(folder, vref_kicks=None, skip=None, end=None, start_offset=0.0, residue=0.05e-3,
+                   probe_offset=0.0, shifts=None):
     """DC points of every code and select runs that decay to them with a 1 ms time constant."""
     # write the DC point of each code, each tap 0.5 mV from TEST
-    nodes = {1: "vbe", 2: "vsub", 3: "vptat", 4: "vref"}
+    nodes = {1: "vbe", 2: "vsub", 3: "vptat", 4: "vref", 6: "vref"}
+    finals = {code: (B_OUT_VREF if code == 6 else 0.5) + (shifts or {}).get(code, 0.0) for code in range(8)}
     for code in range(8):
-        vref = 0.5
-        test = {1: TAP_NODES["vbe"], 2: TAP_NODES["vsub"], 3: TAP_NODES["vptat"], 4: vref}.get(code, 0.0) - 0.5e-3
+        vref = finals[code]
+        test = {1: TAP_NODES["vbe"], 2: TAP_NODES["vsub"], 3: TAP_NODES["vptat"], 4: vref, 6: vref}.get(code, 0.0) - 0.5e-3
         ibias, tester = (1e-12, 20.04e-9) if code == 5 else (20e-9, 0.0)
         row = [vref, test, ibias, tester, TAP_NODES["vbe"], TAP_NODES["vsub"], TAP_NODES["vptat"]]
         write_record(folder / f"testmode_code{code}", np.zeros(1), [np.array([value]) for value in row])
 
+    # write the probe points, ROUT*a*IP at 100 and that plus the residue at 110
+    for code, vref in ((4, B_OUT_VREF), (6, B_OUT_VREF - residue)):
+        write_record(folder / f"testmode_probe{code}", np.zeros(1), [np.array([vref]), np.array([vref + probe_offset])])
+
     # write each select run, VREF kicked by 10 mV unless given
+    # code 110 first falls to its own level in 20 us and is kicked 1 ms later, when its tap closes
     stop = end if end is not None else post.SELECT_TIME + post.SELECT_RUN
     time = np.linspace(0, stop, 6001)
-    decay = np.where(time < post.SELECT_TIME, 0.0, np.exp(-(time - post.SELECT_TIME) / 1e-3))
+    after = time - post.SELECT_TIME
+    decay = np.where(after < 0, 0.0, np.exp(-after / 1e-3))
+    late = np.where(after < 1e-3, 0.0, np.exp(-(after - 1e-3) / 1e-3))
+    fall = np.where(after < 0, 1.0, np.exp(-after / 20e-6))
     for code in range(8):
         for level in (0, 1):
             if skip == (code, level):
                 continue
             kick = (vref_kicks or {}).get((code, level), 10e-3)
-            vref = 0.5 + kick * decay + np.where(time < post.SELECT_TIME, start_offset, 0.0)
-            node = TAP_NODES.get(nodes.get(code), 0.5)
+            if code == 6:
+                vref = finals[6] + (finals[0] - finals[6]) * fall + kick * late
+            else:
+                vref = finals[code] + kick * decay
+            vref = np.where(time < post.SELECT_TIME, finals[0] + start_offset, vref)
+            node = finals[code] if nodes.get(code) == "vref" else TAP_NODES.get(nodes.get(code), 0.5)
             test = node + 0.1 * decay if code in nodes else 0.0 * time
             tester = 20e-9 * (1 + 0.5 * decay) if code == 5 else 0.0 * time
+            switch = np.where(after < 1e-3, 0.0, 1.8) if code in nodes else 0.0 * time
             flat = np.ones_like(time)
             write_record(folder / f"testmode_select{code}_{level}", time,
-                         [vref, test, tester, TAP_NODES["vbe"] * flat, TAP_NODES["vsub"] * flat, TAP_NODES["vptat"] * flat])
+                         [vref, test, tester, TAP_NODES["vbe"] * flat, TAP_NODES["vsub"] * flat, TAP_NODES["vptat"] * flat,
+                          switch])
 
 
 @pytest.fixture
@@ -610,6 +628,103 @@ def test_testmode_false_solution(testmode_dir):
     np.savetxt(path, table)
     with pytest.raises(MeasureError):
         post.testmode()
+
+
+def test_testmode_b_out_figures(testmode_dir, capsys):
+    # 0.05 mV of a 0.25 V b share left in ROUT is 0.02 %; TEST reads 0.5 mV low at 110
+    print("code 110 figures from synthetic DC and probe points")
+    write_testmode(testmode_dir)
+    post.testmode()
+    result = figures(capsys)
+    assert result["b_out_residue_pct"] == pytest.approx(0.02, rel=1e-6)
+    assert result["read_error_vref_b_out_mv"] == pytest.approx(0.5, rel=1e-6)
+    assert result["read_error_a_share_mv"] == pytest.approx(0.5, rel=1e-6)
+    assert result["read_wait_code6_ms"] == pytest.approx(np.log(100), rel=1e-3)
+
+
+def test_testmode_b_out_residue_either_sign(testmode_dir, capsys):
+    print("b copy residue that pulls VREF up")
+    write_testmode(testmode_dir, residue=-0.1e-3)
+    post.testmode()
+    assert figures(capsys)["b_out_residue_pct"] == pytest.approx(0.04, rel=1e-6)
+
+
+def test_testmode_vref_shift_leaves_out_b_out(testmode_dir, capsys):
+    # 110 sits 250 mV under 000 by design; the 0.3 mV of code 011 is the shift
+    print("VREF shift with code 110 far from code 000")
+    write_testmode(testmode_dir, shifts={3: 0.3e-3})
+    post.testmode()
+    assert figures(capsys)["vref_shift_mv"] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_testmode_probe_not_holding_s4(testmode_dir):
+    print("probe run with S4 1 mV off VREF")
+    write_testmode(testmode_dir, probe_offset=1e-3)
+    with pytest.raises(MeasureError, match="not held"):
+        post.testmode()
+
+
+def test_testmode_missing_probe(testmode_dir):
+    write_testmode(testmode_dir)
+    (testmode_dir / "testmode_probe6").unlink()
+    with pytest.raises(MeasureError):
+        post.testmode()
+
+
+def test_b_out_residue_known_answer():
+    print("b copy residue against its share at 100")
+    assert post.b_out_residue(0.5, 0.2501, 0.25, 0.25) == pytest.approx(0.04)
+    assert post.b_out_residue(0.5, 0.2499, 0.25, 0.25) == pytest.approx(0.04)
+    # a probe that left the b copy in, or VREF values swapped, must not read as a small residue
+    with pytest.raises(MeasureError, match="did not act"):
+        post.b_out_residue(0.5, 0.25, 0.5, 0.25)
+    with pytest.raises(MeasureError, match="did not act"):
+        post.b_out_residue(0.25, 0.5, 0.5, 0.25)
+
+
+def test_excursion_from_a_later_start():
+    # VREF falls 250 mV in 20 us, then a 3 mV kick 1 ms later: counted from 1 ms, the kick is the excursion
+    print("excursion of a code that moves VREF by design")
+    time = np.linspace(0, 6e-3, 60001)
+    value = 0.25 + 0.25 * np.exp(-time / 20e-6) + 3e-3 * np.where(time < 1e-3, 0.0, np.exp(-(time - 1e-3) / 1e-3))
+    assert post.excursion(time, value, 0.25, 1e-3) == pytest.approx(3e-3, rel=1e-6)
+    assert post.excursion(time, value, 0.25, 0.0) == pytest.approx(0.25, rel=1e-6)
+    with pytest.raises(MeasureError):
+        post.excursion(time, value[:-1], 0.25, 0.0)
+    with pytest.raises(MeasureError):
+        post.excursion(time, value, 0.25, 7e-3)
+
+
+def test_closing_time_of_a_switch_drive():
+    print("tap switch closing time from its drive")
+    time = np.linspace(0, 2e-3, 2001)
+    drive = np.clip((time - 0.8e-3) / 10e-6, 0.0, 1.0) * 1.8
+    assert post.closing_time(time, drive, 0.0) == pytest.approx(0.805e-3, abs=1.01e-6)
+    # a drive that never reaches a logic high, or is high already at the select
+    with pytest.raises(MeasureError, match="never closes"):
+        post.closing_time(time, drive / 2, 0.0)
+    with pytest.raises(MeasureError, match="already"):
+        post.closing_time(time, drive, 1e-3)
+
+
+def test_testmode_b_out_tap_never_closes(testmode_dir):
+    write_testmode(testmode_dir)
+    path = testmode_dir / "testmode_select6_1"
+    table = np.loadtxt(path)
+    table[:, 13] = 0.0
+    np.savetxt(path, table)
+    with pytest.raises(MeasureError, match="never closes"):
+        post.testmode()
+
+
+def test_charged_pad_excess_at_b_out(testmode_dir, capsys):
+    # 3 mV kick from a pad at VDD against 1 mV from 0 V, both after the designed fall
+    print("charged pad at code 110")
+    write_testmode(testmode_dir, vref_kicks={(6, 1): 3e-3, (6, 0): 1e-3})
+    post.testmode()
+    out = capsys.readouterr().out
+    assert post.read_figures(out)["charged_pad_excess_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert "largest excess over a discharged pad: code 110" in out
 
 
 def test_operating_point_fallback_fails(tmp_path):
