@@ -43,6 +43,9 @@ YIELD_SEED = 1
 NUDGES = (0.3e-3, -0.7e-3, 1.5e-3)
 # VREF of the core alone over that with the TC trim at code 64, for its node hints
 CORE_VREF_SHARE = 0.9
+# VREF of the core with b IC out of ROUT
+VREF_A_WINDOW = (0.12, 0.4)
+LOW_VREF = 0.23
 
 # bench devices: the core mirror's diode and cascode, MN1 and MPC, as drawn in the blocks
 PMOS_LVT = "sky130_fd_pr__pfet_01v8_lvt"
@@ -121,7 +124,7 @@ class Blocks:
             raise MeasureError(f"operating point currents out of range: IP {self.ip27}, IC {self.ic27}")
 
     @staticmethod
-    def nudges(target):
+    def nudges(target, window=(0.2, 0.8)):
         """Solve again with X moved slightly while VREF sits on a false state.
 
         The behavioural resistor of the ROUT segments can land on a false state at one
@@ -131,7 +134,7 @@ class Blocks:
         lines = []
         for nudge in NUDGES:
             lines.append(
-                "if v(vref) < 0.2 or v(vref) > 0.8\n"
+                f"if v(vref) < {window[0]} or v(vref) > {window[1]}\n"
                 f"  echo \"false core point at X {target:.6f}, solved again at X {target + nudge:.6f}\"\n"
                 f"  alter vxt dc = {target + nudge:.6f}\n  op\nend\n"
             )
@@ -201,6 +204,8 @@ class Blocks:
                 f"vgcbase gcbase 0 {hints['xdut.gc']:.6f}\n"
                 f"vxt xt 0 {x_estimate:.6f}\n"
                 "egc gc gcbase x xt 1e4\n"
+                "* MPB's drain pulled to VSS, as TEST_SEL 110 does, takes b IC out of ROUT\n"
+                "rs4 s4 0 1e15\n"
                 + self.core_nodeset(temperature, x_estimate)
             )
             control = [
@@ -214,13 +219,17 @@ class Blocks:
                     f"alter vxt dc = {target:.6f}\nop\n"
                     + self.nudges(target)
                     + "\n".join(f'echo "{node}_{key} = $&v({node})"' for node in ("vptat", "vsub", "x", "vref", "gc"))
+                    + "\nalter rs4 = 1\nop\n"
+                    + self.nudges(target, VREF_A_WINDOW)
+                    + "\n".join(f'echo "{node}_a_{key} = $&v({node})"' for node in ("vptat", "vsub", "x", "vref"))
+                    + "\nalter rs4 = 1e15"
                 )
             figures.update(self.run(f"block_core_{temperature}c", body, "\n".join(control)))
 
         result = {"dv_at_ref": [], "dv_per_ln_ip": [], "a0": [], "b": []}
         ip_ref_v = self.ip27 * self.unit_ohm(TRIM_TEMPERATURE)
         for temperature in BENCH_TEMPERATURES:
-            ip, ic, dv, out = [], [], [], []
+            ip, ic, dv, a0, b = [], [], [], [], []
             for k in range(3):
                 key = f"t{temperature}_{k}"
                 vptat, vsub, x, vref = (figures[f"{node}_{key}"] for node in ("vptat", "vsub", "x", "vref"))
@@ -229,17 +238,21 @@ class Blocks:
                 ip.append((vptat - vsub) / R1_UNITS)
                 ic.append((x - vsub) / R2_UNITS)
                 dv.append(vptat)
-                out.append(vref / ROUT_UNITS)
+                # the a IP part alone, and b IC as the rest
+                vptat_a, vsub_a, vref_a = (figures[f"{node}_a_{key}"] for node in ("vptat", "vsub", "vref"))
+                if not VREF_A_WINDOW[0] < vref_a < VREF_A_WINDOW[1]:
+                    raise MeasureError(f"core block with b IC out off its conducting point at {temperature} C: VREF {vref_a}")
+                a0.append(vref_a / ROUT_UNITS / ((vptat_a - vsub_a) / R1_UNITS))
+                b.append((vref / ROUT_UNITS - a0[-1] * ip[-1]) / ic[-1])
                 # the shared segment must carry both currents
                 if abs(vsub - R3_UNITS * (ip[-1] + ic[-1])) > 0.002 * vsub + 20e-6:
                     raise MeasureError(f"core block at {temperature} C: VSUB {vsub} does not match R3 (IP + IC)")
-            # dV against ln ip, and the summing copies from VREF = ROUT (a0 IP + b IC)
+            # dV against ln ip, and the summing copies at the middle point
             slope, intercept = np.polyfit(np.log(np.array(ip) / ip_ref_v), dv, 1)
-            (a0, b), *_ = np.linalg.lstsq(np.column_stack([ip, ic]), np.array(out), rcond=None)
             result["dv_at_ref"].append(float(intercept))
             result["dv_per_ln_ip"].append(float(slope))
-            result["a0"].append(float(a0))
-            result["b"].append(float(b))
+            result["a0"].append(float(a0[1]))
+            result["b"].append(float(b[1]))
         result["ip_ref_v"] = ip_ref_v
         return result
 
@@ -306,18 +319,25 @@ class Blocks:
         control = ["save i(vheld)", f"option temp = {TRIM_TEMPERATURE}"]
         for code in range(128):
             control.append(f"{self.pins('tc', 7, code)}\nop\necho \"trim_c{code} = $&i(vheld)\"")
+        # the array's off drains load VREF as a conductance, read at the level of the b IC-out reading
+        control.append(f"{self.pins('tc', 7, 0)}\nalter vheld dc = {LOW_VREF:.4f}\nop\necho \"trim_low = $&i(vheld)\"")
+        control.append(f"alter vheld dc = {self.hints['vref']:.6f}")
         for temperature in BENCH_TEMPERATURES:
             control.append(f"option temp = {temperature}\nalter iip dc = {self.ip_estimate(temperature):.6e}")
             control.append(f"{self.pins('tc', 7, 127)}\nop\necho \"trim_t{temperature} = $&i(vheld)\"")
         figures = self.run("block_tctrim", body, "\n".join(control))
-        trim_ratio = [figures[f"trim_c{code}"] / self.ip27 for code in range(128)]
+        held = self.hints["vref"]
+        conductance = (figures["trim_low"] - figures["trim_c0"]) / (held - LOW_VREF)
+        if not 0 <= conductance < 1e-9:
+            raise MeasureError(f"TC-trim array loads VREF with {conductance:.3e} S")
+        trim_ratio = [(figures[f"trim_c{code}"] + conductance * held) / self.ip27 for code in range(128)]
         scale = []
         for temperature in BENCH_TEMPERATURES:
-            ratio = figures[f"trim_t{temperature}"] / self.ip_estimate(temperature)
+            ratio = (figures[f"trim_t{temperature}"] + conductance * held) / self.ip_estimate(temperature)
             scale.append(ratio / trim_ratio[127])
         if trim_ratio[127] <= 0.1:
             raise MeasureError(f"trim array delivers {trim_ratio[127]:.4f} IP at code 127")
-        return {"trim": trim_ratio, "trim_scale": scale}
+        return {"trim": trim_ratio, "trim_scale": scale, "vref_conductance_s": conductance}
 
     # bias trim from IP and IC into its NMOS diode load
     def biastrim(self):

@@ -381,7 +381,7 @@ def read_part(simulator, code=64):
         "vref_0": (0, TEST_VREF),
         "vref_64": (64, TEST_VREF),
         "vref_127": (127, TEST_VREF),
-        "vref_a_64": (code, TEST_VREF_A),
+        "vref_a_0": (0, TEST_VREF_A),
         "vbe": (code, TEST_VBE),
         "vsub": (code, TEST_VSUB),
         "vptat": (code, TEST_VPTAT),

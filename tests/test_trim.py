@@ -63,7 +63,7 @@ def test_vsub_that_contradicts_the_others_fails(parameters, constants):
 def test_reading_from_the_wrong_select_fails(parameters, constants):
     # VREF read where the b IC copy should have been switched out
     readings = part_readings(Reference(parameters))
-    readings["vref_a_64"] = readings["vref_64"]
+    readings["vref_a_0"] = readings["vref_0"]
     with pytest.raises(trim.TrimError):
         trim.tc_code(readings, constants)
 

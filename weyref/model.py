@@ -44,7 +44,7 @@ def thermal_voltage(temperature):
 # Parameter file
 
 PER_TEMPERATURE = ("unit_ohm", "dv_at_ref", "dv_per_ln_ip", "a0", "b", "x_at_ref", "x_per_ln_ip", "vbe_at_ref", "vbe_per_ln_ip", "trim_scale")
-SCALARS = ("vdd", "ip_ref_a", "ip_ref_v", "tap_ohm", "vref_source_units")
+SCALARS = ("vdd", "ip_ref_a", "ip_ref_v", "tap_ohm", "vref_source_units", "vref_conductance_s")
 MISMATCH = ("pmos_mirror_v", "nmos_pair_v", "amp_input_v", "amp_load_v", "trim_unit_v", "fold_unit_v", "bias_unit_v", "string_unit", "pnp_v", "pmos_mirror_nvt_v", "trim_unit_nvt_v", "fold_unit_nvt_v", "bias_unit_nvt_v")
 
 
@@ -113,6 +113,8 @@ class Parameters:
                     raise ModelError(f"{key} = {value!r} lies outside {low} to {high}")
         if not 1e-9 <= self.ip_ref_a <= 1e-7 or not 1e-3 <= self.ip_ref_v <= 0.1:
             raise ModelError("reference current out of range")
+        if not 0 <= self.vref_conductance_s < 1e-9:
+            raise ModelError(f"VREF load conductance {self.vref_conductance_s!r} S is out of range")
         if abs(self.trim[0]) > 0.01:
             raise ModelError(f"trim ratio at code 0 = {self.trim[0]!r} is more than leakage")
         if not 0.1 < self.trim[-1] < 1.0:
@@ -264,6 +266,8 @@ class Reference:
         string = self.part.string
         ip, ic, unit_ohm = point["ip_v"], point["ic_v"], point["unit_ohm"]
         a = point["a0"] + self.trim_ratios(temperature)[code]
+        # the conductance on VREF draws its share of the output current
+        divider = 1 + string["rout"] * unit_ohm * self.p.vref_conductance_s
         return {
             "ip": ip / unit_ohm,
             "ic": ic / unit_ohm,
@@ -272,8 +276,8 @@ class Reference:
             "vbe": point["vbe"],
             "vsub": string["r3"] * (ip + ic),
             "vptat": string["r3"] * (ip + ic) + string["r1"] * ip,
-            "vref": string["rout"] * (a * ip + point["b"] * ic),
-            "vref_a": string["rout"] * a * ip,
+            "vref": string["rout"] * (a * ip + point["b"] * ic) / divider,
+            "vref_a": string["rout"] * a * ip / divider,
             "ibias": self.ibias(bias_code, ip / unit_ohm, ic / unit_ohm, temperature),
             "source_ohm": string["rout"] * unit_ohm,
         }
@@ -284,7 +288,8 @@ class Reference:
         for temperature in temperatures:
             point = self.currents(temperature)
             a = point["a0"] + self.trim_ratios(temperature)
-            columns.append(self.part.string["rout"] * (a * point["ip_v"] + point["b"] * point["ic_v"]))
+            divider = 1 + self.part.string["rout"] * point["unit_ohm"] * self.p.vref_conductance_s
+            columns.append(self.part.string["rout"] * (a * point["ip_v"] + point["b"] * point["ic_v"]) / divider)
         return np.column_stack(columns)
 
     def ibias(self, bias_code, ip, ic, temperature):
@@ -348,8 +353,9 @@ def part_readings(reference, rng=None, resolution_v=0.0, meter_ohm=10e9, codes=(
     for code in codes:
         point = reference.solve(code, TRIM_TEMPERATURE)
         readings[f"vref_{code}"] = read(point["vref"], point["source_ohm"])
+    point = reference.solve(0, TRIM_TEMPERATURE)
+    readings["vref_a_0"] = read(point["vref_a"], point["source_ohm"])
     point = reference.solve(64, TRIM_TEMPERATURE)
-    readings["vref_a_64"] = read(point["vref_a"], point["source_ohm"])
     readings["vbe"] = read(point["vbe"], 0.0)
     readings["vptat"] = read(point["vptat"], 0.0)
     readings["vsub"] = read(point["vsub"], 0.0)

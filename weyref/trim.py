@@ -25,7 +25,7 @@ RANGES = {
     "vref_0": (0.3, 0.7),
     "vref_64": (0.3, 0.7),
     "vref_127": (0.3, 0.7),
-    "vref_a_64": (0.1, 0.45),
+    "vref_a_0": (0.1, 0.45),
     "vbe": (0.35, 0.85),
     "vptat": (0.02, 0.15),
     "vsub": (0.002, 0.04),
@@ -51,7 +51,7 @@ class Constants:
 
     LISTS = ("temperatures", "dv_shape", "x_minus_vbe", "a0_shape", "trim_shape", "b_shape")
     SCALARS = ("vg0", "eta", "r1_units", "r3_units", "r2_units", "rout_units", "tap_ohm", "vref_source_ohm",
-               "meter_ohm", "resolution_v", "dv_prior_v", "dv_prior_sigma_v", "a64_over_b", "a0_nominal",
+               "meter_ohm", "resolution_v", "dv_prior_v", "dv_prior_sigma_v", "a0_over_b", "a0_nominal",
                "b_nominal")
 
     def __init__(self, data):
@@ -105,7 +105,6 @@ def constants_from_parameters(parameters, source, meter_ohm=10e9, resolution_v=0
         values = [parameters.at(key, t) for t in TEMPERATURES]
         return [v / values[TEMPERATURES.index(TRIM_TEMPERATURE)] for v in values]
 
-    a64 = parameters.at("a0", 27) + parameters.trim[64] * parameters.at("trim_scale", 27)
     return {
         "format": FORMAT,
         "generated_by": f"weyref/trim.py --constants from {source}; do not edit by hand",
@@ -127,7 +126,7 @@ def constants_from_parameters(parameters, source, meter_ohm=10e9, resolution_v=0
         "resolution_v": resolution_v,
         "dv_prior_v": here["dv"],
         "dv_prior_sigma_v": 0.05 * here["dv"],
-        "a64_over_b": a64 / parameters.at("b", 27),
+        "a0_over_b": parameters.at("a0", 27) / parameters.at("b", 27),
         "a0_nominal": parameters.at("a0", 27),
         "b_nominal": parameters.at("b", 27),
     }
@@ -176,13 +175,14 @@ class Estimate:
         load = 1 + (c.tap_ohm + c.vref_source_ohm) / c.meter_ohm
         tap = 1 + c.tap_ohm / c.meter_ohm
         self.vref = {code: readings[f"vref_{code}"] * load for code in READ_CODES}
-        vref_a = readings["vref_a_64"] * load
+        vref_a = readings["vref_a_0"] * load
         self.vbe = readings["vbe"] * tap
         vptat = readings["vptat"] * tap
         vsub = readings["vsub"] * tap
 
-        # the b IC part of VREF, and the a IP part at the three codes
-        self.q = self.vref[64] - vref_a
+        # the b IC part of VREF, and the a IP part at the three codes; b IC is read at code 0,
+        # where the trim units, which have no cascode, carry no current that moves with VREF
+        self.q = self.vref[0] - vref_a
         self.p = {code: value - self.q for code, value in self.vref.items()}
         if not self.vref[0] < self.vref[64] < self.vref[127]:
             raise TrimError(f"VREF does not rise with the TC code: {self.vref}")
@@ -190,7 +190,7 @@ class Estimate:
         if not 0.4e-3 < step < 1.2e-3:
             raise TrimError(f"mean TC-trim step of {step * 1e3:.3f} mV is not possible")
         if not 0.1 < self.q < 0.4 or self.p[0] <= 0:
-            raise TrimError(f"VREF with b IC switched out ({vref_a:.4f} V) contradicts VREF ({self.vref[64]:.4f} V)")
+            raise TrimError(f"VREF with b IC switched out ({vref_a:.4f} V) contradicts VREF ({self.vref[0]:.4f} V)")
 
         # dV from VPTAT, weighed against the design value by what the tester resolves
         weight_read = 1 / c.resolution_v**2
@@ -202,7 +202,7 @@ class Estimate:
         vsub_expected = c.r3_units * (ip + ic)
         if abs(vsub - vsub_expected) > VSUB_TOLERANCE:
             raise TrimError(f"VSUB reads {vsub * 1e3:.2f} mV where dV and VBE give {vsub_expected * 1e3:.2f} mV")
-        split = (self.p[64] / self.q) / (c.a64_over_b * ip / ic)
+        split = (self.p[0] / self.q) / (c.a0_over_b * ip / ic)
         if abs(split - 1) > SPLIT_TOLERANCE:
             raise TrimError(f"the a IP : b IC split read is {split:.3f} times the one dV and VBE give")
         self.ip27, self.ic27 = ip, ic
