@@ -27,6 +27,7 @@ def flat_parameters():
         "ip_ref_v": 0.01,
         "tap_ohm": 10e6,
         "vref_source_units": 18,
+        "vref_conductance_s": 0.0,
         "dv_at_ref": [0.0635] * count,
         "dv_per_ln_ip": [0.0] * count,
         "a0": [1.0] * count,
