@@ -142,7 +142,8 @@ or row that covers it now or the step that brings it.
      - high
      - When a tap is selected, the tap switch is held open for about 0.8 ms while a follower
        drives TEST to VBE or VREF, or the discharge switch pulls it to 0 V for VSUB and VPTAT.
-       Codes 000, 110 and 111 discharge TEST. The README gives the wait after each code
+       Codes 000 and 111 discharge TEST, and 110 reads VREF as 100 does. The README gives
+       the wait after each code
      - ``testmode`` with the pad precharged to 0 V and to VDD before each code, row
        ``testmode_select_error`` (1 mV 5 ms after any select)
    * - 17

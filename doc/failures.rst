@@ -410,3 +410,22 @@ iteration limit (itl2) to 200 removed the error from sample 7 but not from sampl
 steps, 664 s), and 1000 gave more errors in both, so neither is used. Not repaired: the sweep
 must stop falling back to gmin steps under mismatch, which is the same open cause as the
 tc_trim bench's time.
+
+TEST_SEL 110 by the b cascode's gate alone
+------------------------------------------
+
+The first way to take b·IC out of ROUT for code 110 gave MPBC's gate a line of its own and
+pulled that line to VDD. Operating points of the whole reference with MPBC's gate tied to VDD
+(schematic core, a development deck with the bench fixture, against the same point with S4
+held at VREF) left 0.063 % of b·IC in ROUT at tt, 0.65 % at ff, 27 C and 1.8 V, and 8.9 % at
+ff_hot, where VREF read 0.2961 V against 0.2762 V with the copy fully out. MPB then has nowhere
+to send its current, so S4 rises to within 3 mV of VDD and the lvt cascode sits at VSG = 0 with
+1.7 V across it. A lone w=20 l=2 unit passes 2.9 nA there at ff and 70 C. A 27 C trim reading
+of a fast part would carry that error into its split of a·IP from b·IC.
+
+MPBC's gate now stays on GPC, and code 110 pulls MPB's drain S4, a new port of the core, to VSS
+through a long NMOS in the test multiplexer. The b·IC copy then flows to ground and MPBC is off
+with VREF, now its source, 0.36 to 1.26 V under its gate. ``signoff sim signoff/weyref.toml
+testmode`` at commit e0c9413 (schematic test multiplexer, extracted core) reads 2e-6, 1e-6 and
+6e-6 % of b·IC left in ROUT at tt, ss_cold and ff_hot. Code 110 no longer discharges TEST: it
+reads VREF through the tap, timer and follower of code 100.

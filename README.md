@@ -26,7 +26,7 @@ is set by ratio matching:
            ┌────────────┐  GP    │              │          │ VBE            │ IBO
 TC_TRIM ───┤ weyref_    ├────────┤              ├── VREF   │          ┌─────┴──────┐
 [6:0]      │ tctrim     │ VREF   └──┬───┬───────┘          └──────────┤ weyref_    ├── TEST
-           └────────────┘           │   │ VSUB, VPTAT               │ testmux    ├── IBIAS
+           └────────────┘           │   │ VSUB, VPTAT, S4           │ testmux    ├── IBIAS
                                     │   └──────────────────────────┤ TEST_SEL   │
                                     └── VREF ──────────────────────┤ [2:0]      │
                                                                     └────────────┘
@@ -99,7 +99,7 @@ unmet, and every part not built yet, are listed in `signoff/pending`.
 | IBIAS | output | 20 nA sourced into a grounded NMOS diode, from 0.2 V to VDD − 0.5 V, over which it moves at most 0.077 % (compliance bench in the CI run above, tt, ss_cold and ff_hot, extracted core) |
 | TC_TRIM6..TC_TRIM0 | input | static, default 1000000; each code adds IP/244 to the ROUT current |
 | BIAS_TRIM3..BIAS_TRIM0 | input | static, default 0111; IBIAS = (14 + code)/21 of the code-7 current |
-| TEST_SEL2..TEST_SEL0 | input | static: 000 off with TEST discharged, 001 VBE, 010 VSUB, 011 VPTAT, 100 VREF, 101 IBIAS steered to TEST, 110 and 111 off with TEST discharged (110 is kept for a VREF reading with the b·IC copy switched out) |
+| TEST_SEL2..TEST_SEL0 | input | static: 000 off with TEST discharged, 001 VBE, 010 VSUB, 011 VPTAT, 100 VREF, 101 IBIAS steered to TEST, 110 VREF with the b·IC copy switched out of ROUT (the trim reading of ROUT·a·IP, 0.20 to 0.28 V), 111 off with TEST discharged |
 | TEST | analog | voltages read with a meter of 10 GOhm or more; IBIAS read as a current with TEST held at the load's voltage |
 
 Digital inputs are 1.8 V CMOS levels from the same supply. Each voltage tap reaches TEST
@@ -114,18 +114,53 @@ before the reset NMOS of the powered-down test buffer was added.
 
 | Code | VREF within 1 mV (ms) | TEST within its reading error (ms) |
 |---|---|---|
-| 000, 110, 111 | 0 | – |
+| 000, 111 | 0 | – |
 | 001 VBE | 0 | 1.16 |
 | 010 VSUB | 1.23 | 2.37 |
 | 011 VPTAT | 3.52 | 3.16 |
 | 100 VREF | 1.53 | 1.93 |
 | 101 IBIAS | 0 | 0 |
+| 110 VREF, b·IC out | 2.79 | 3.51 |
+
+The 110 line is the worst of tt, ss_cold and ff_hot from `signoff sim signoff/weyref.toml
+testmode` at commit e0c9413 (schematic test multiplexer with the extracted core), and it was
+not run at the two crossings. Its VREF wait is counted against VREF's own level at 110.
+
+Code 110 reads VREF as 100 does, through the same tap, timer and follower, with the b·IC copy
+taken out of ROUT, so that TEST gives ROUT·a·IP apart from ROUT·b·IC. The multiplexer pulls the
+core's port S4, the drain of MPB, to VSS through a long NMOS. The b·IC copy then flows to
+ground, and the cascode MPBC is off because VREF, now its source, lies 0.36 V (ss_cold) to 1.26
+V (ff_hot) under its gate GPC. In the other codes the off NMOS takes about 1.4 pA of b·IC at tt
+and 2.1 pA at ff_hot, 13 and 19 µV of VREF. Both come from operating points of the schematic
+core. At 110 the two halves of the follower run with drains 0.24 V apart (0.48 and 0.24 V at
+tt), so it leaves the pad about 10 mV above VREF where 100 leaves it 2 mV above (tt). When the
+tap closes, that error settles through the tap's 10 MOhm and ROUT into 50 pF with a time
+constant of about 1 ms, which is why the 110 waits are longer than those of 100. The testmode
+bench reads, at commit e0c9413 (schematic test multiplexer with the extracted core):
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| VREF at 110 (V) | 0.2312 | 0.2029 | 0.2763 | – |
+| TEST at 110 against the VREF node (mV) | 0.096 | 0.095 | 0.125 | at most 1 |
+| b·IC left in ROUT at 110 (% of b·IC) | 2e-6 | 1e-6 | 6e-6 | at most 0.1 |
+| Worst VREF error 5 ms after any TEST_SEL change, 110 included (mV) | 0.060 | 0.133 | 0.020 | at most 1 |
+| Charged pad against a discharged one, 110 included (mV) | 0.176 | 0.129 | 0.267 | at most 1 |
+
+The b·IC left in ROUT is VREF at 110 less VREF with S4 held at VREF, where MPBC has no VDS,
+over the same difference at 100, and these figures are at the solver's resolution. The
+charged-pad figure of 110 counts from the closing of its tap, since VREF falls by about 0.27 V
+at the select by design. Code 110 is left out of the largest VREF shift that a test code
+causes.
 
 A TC_TRIM change while TEST_SEL holds 100 gets no pre-charge: the pad follows VREF through
 about 19 MOhm (the tap string and VREF's own source resistance) into 50 pF, a time constant of
 about 1 ms, so a step from code 0 to 127 needs about 7 ms to come within a tenth of a trim step
 (estimated from the tt operating point). Selecting 000 and then 100 again has the follower
-re-copy VREF, after which the wait above applies. A current of 13 to 21 pA flows from the
+re-copy VREF, after which the wait above applies. A change straight between 100 and 110 gets no
+pre-charge either. From 100 to 110 at tt, VREF came within 1 mV of its 110 level after 4.6 ms
+and TEST within its reading error after 5.3 ms (a development deck with the testmode bench's
+pad and meter, schematic test multiplexer with the extracted core, commit e0c9413). Select 000
+in between to have the follower copy VREF again. A current of 13 to 21 pA flows from the
 multiplexer into the pad over the corners, so VSUB reads about 0.12 to 0.20 mV high and VPTAT
 about 0.07 mV high through the tap's 10 MOhm (testmode operating points, schematic).
 
@@ -189,7 +224,8 @@ The beta-multiplier core is drawn by `layout/weyref_core.tcl` from the kit's Mag
 generators: MN1 and the eight MN2 units in a 3 × 3 common centroid with dummies, the PMOS mirror
 units in one array in which MP1 with MP2 and MPB with MPC share a centroid, the whole string as
 one row of equal units with a dummy at each end and R1, R3, R2 and ROUT spread through it, and
-the gate-line MIM capacitors, inside guard rings. `make layout` writes `build/weyref_core.gds`,
+the gate-line MIM capacitors, inside guard rings. MPB's drain S4 runs to a port at the left
+edge for TEST_SEL 110. `make layout` writes `build/weyref_core.gds`,
 which `signoff/weyref_core.toml` checks (DRC, LVS) and `signoff/weyref.toml` extracts, so that
 every row of the whole reference simulates the extracted core with the other blocks as
 schematics.
