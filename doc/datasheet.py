@@ -50,7 +50,21 @@ NOISE_FIGURES = [
     ("noise_density_1hz_nv", "Noise density at 1 Hz (nV/√Hz)"),
     ("noise_density_10hz_nv", "Noise density at 10 Hz (nV/√Hz)"),
 ]
-YIELD_PREFIX = "yield_"
+YIELD_FIGURES = (
+    ("yield_75_pct", "Parts at 75 ppm/°C or better after trim (%)"),
+    ("yield_40_pct", "Parts at 40 ppm/°C or better after trim (%)"),
+    ("tc_median_ppm", "TC after trim, median (ppm/°C)"),
+    ("tc_p95_ppm", "TC after trim, 95th percentile (ppm/°C)"),
+    ("tc_max_ppm", "TC after trim, worst part (ppm/°C)"),
+    ("own_tc_max_ppm", "TC at each part's own least-TC code, worst part (ppm/°C)"),
+    ("code_error_mean", "Trimmed code against the own least-TC code, mean distance (codes)"),
+    ("code_error_max", "Trimmed code against the own least-TC code, largest distance (codes)"),
+    ("ibias_error_max_pct", "IBIAS error after trim, worst part (%)"),
+    ("step_max_median_mv", "Largest TC-trim step of a part, median (mV)"),
+    ("step_max_p95_mv", "Largest TC-trim step of a part, 95th percentile (mV)"),
+    ("step_over_0p8_pct", "Parts with a TC-trim step over 0.8 mV (%)"),
+    ("carry_max_mv", "Step from code 63 to 64, worst part (mV)"),
+)
 
 UNITS = {"ppm/C": "ppm/°C", "deg": "°"}
 
@@ -566,15 +580,27 @@ class Sheet:
         return figures
 
     def trim_yield(self, _):
-        tt = read_log_figures(self.extracted.bench("model", "tt") / "command.log")
-        names = sorted(name for name in tt if name.startswith(YIELD_PREFIX))
-        if not names:
-            raise Missing(f"the model log at tt prints no {YIELD_PREFIX}* figures")
-        figures = self.model_figures(names)
+        figures = self.model_figures([name for name, _ in YIELD_FIGURES])
         lines = ["| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-        for name in names:
-            lines.append(f"| `{name}` | " + " | ".join(number(figures[corner][name]) for corner in CORNERS) + " |")
-        caption = f"Trim yield of the model's Monte Carlo, every part trimmed by the trim procedure. Model, parameters from the {self.extracted.source}"
+        for name, label in YIELD_FIGURES:
+            lines.append(f"| {label} | " + " | ".join(number(figures[corner][name]) for corner in CORNERS) + " |")
+        caption = (
+            "Trim-yield Monte Carlo of the model, 200 parts a corner, every part trimmed by the trim procedure "
+            f"from readings with 0.2 mV rms of error. Model, parameters from the {self.extracted.source}"
+        )
+        return "\n".join(lines) + "\n\n" + self.caption_table(caption)
+
+    def procedure_codes(self, _):
+        figures = {corner: read_log_figures(self.extracted.bench("tc", corner) / "command.log") for corner in CORNERS}
+        rows = (("code", "TC code picked by the procedure"), ("best_code", "Code of least TC among it and its neighbours"),
+                ("tc_ppm", "TC at the picked code (ppm/°C)"))
+        lines = ["| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+        for name, label in rows:
+            for corner in CORNERS:
+                if name not in figures[corner]:
+                    raise Missing(f"the tc log at {corner} prints no {name}")
+            lines.append(f"| {label} | " + " | ".join(number(figures[corner][name]) for corner in CORNERS) + " |")
+        caption = f"The procedure on the nominal part at each corner, from simulated TEST readings (tc testbench). {self.extracted.sentence}"
         return "\n".join(lines) + "\n\n" + self.caption_table(caption)
 
     def noise_estimate(self, _):
@@ -757,6 +783,7 @@ BLOCKS = {
     "results": Sheet.results,
     "model_agreement": Sheet.model_agreement,
     "trim_yield": Sheet.trim_yield,
+    "procedure_codes": Sheet.procedure_codes,
     "noise_estimate": Sheet.noise_estimate,
     "vref_temperature": Sheet.vref_temperature,
     "tc_trim": Sheet.tc_trim,

@@ -429,3 +429,48 @@ with VREF, now its source, 0.36 to 1.26 V under its gate. ``signoff sim signoff/
 testmode`` at commit e0c9413 (schematic test multiplexer, extracted core) reads 2e-6, 1e-6 and
 6e-6 % of b·IC left in ROUT at tt, ss_cold and ff_hot. Code 110 no longer discharges TEST: it
 reads VREF through the tap, timer and follower of code 100.
+
+Model's trim array read against a mirror diode of the wrong shape
+-----------------------------------------------------------------
+
+The first model bench at ss_cold (development run between commits 8077adb and 161050d,
+extracted core) agreed with the transistors within 1.96 mV, against 2 mV, and its error grew
+with the TC code: the model's trim span was 1.4 % short. Its TC-trim, CTAT and bias-trim block
+benches made GP and GPC from a bench replica of the core's mirror diode and cascode in the
+schematic's sizes, one w=20 device each, carrying IP. The drawn core has each of them as two
+w=10 fingers, and the kit's threshold depends on width, so at IP the replica's GP sat 0.9 mV above
+the core's and every copy read from it carried about 2 % less. The replicas are now copied from
+the core's own devices in the netlist that the sign-off gives, as drawn or as in the schematic.
+The same ss_cold run then agreed within 0.44 mV.
+
+Core block bench on a false state of the ROUT string
+----------------------------------------------------
+
+The model's core block bench solves the core alone with X held by a bench amplifier. With the
+fold-unit fault planted, the hints of the whole circuit moved, and the core's third point at
+10 C landed with VREF at -2.9e8 V: the ROUT segments' behavioural resistor on a false state. A
+later run at tt stopped on "out of range for ^" in a segment's body during gmin steps. Each
+temperature is now its own deck, whose node hints are moved to that temperature (X down
+1.9 mV/K, VPTAT as PTAT, string nodes kept at their place between the segment's ends, ROUT's
+nodes lowered by the TC trim's share, which the core alone lacks), and a point whose VREF lies
+outside its window is solved again at X moved by 0.3, -0.7 and 1.5 mV. The fits use the X that
+was solved, so a moved point serves as well.
+
+Trim procedure's b·IC reading at code 64
+----------------------------------------
+
+The procedure first read VREF with b·IC switched out at TC code 64, as planned. On the
+transistors at tt (tc bench, commit 195a8df's parent with code 64, extracted core) it picked
+code 62, three codes below the least-TC code. The reading at 110 was 1.04 mV above what the
+model gave, although VREF itself agreed within 0.01 mV. The trim units have no cascode, so
+their current moves with VREF, and between VREF at 0.50 V (code 100) and 0.23 V (code 110) the
+code-64 trim current rose about 1.2 %. The procedure now reads b·IC out at code 0, where the
+core's cascoded a0 copy alone feeds ROUT, and the model's core block bench measures a0 and b
+with MPB's drain pulled down as code 110 does. The tc bench at tt then picked code 64, the
+least-TC code among its neighbours (7.55 ppm/°C).
+
+The same runs showed the TC-trim array drawing 63 pA out of VREF at code 0 at every corner. It
+is ngspice's gmin of 1e-12 S across the 127 off drains of the array (1.5e-13 A with gmin at
+1e-15 S), a load of 127 pS that lowers VREF by about 0.57 mV in every simulation of the
+reference. The model carries it as a conductance on VREF, measured by its TC-trim block bench,
+so that its like-for-like comparison holds. Silicon has only the drains' real leakage.

@@ -117,7 +117,7 @@ discharged one. Wait at least the times in the table before you read TEST or rel
 | 011 | VPTAT, the top of R1 | {{vref_wait_code3_ms}} | {{read_wait_code3_ms}} | {{testmode_read_vptat}} mV |
 | 100 | VREF | {{vref_wait_code4_ms}} | {{read_wait_code4_ms}} | {{testmode_read_vref}} mV |
 | 101 | IBIAS, steered to TEST | {{vref_wait_code5_ms}} | {{read_wait_code5_ms}} | {{testmode_read_ibias}} % |
-| 110 | nothing, TEST discharged (kept for a VREF reading with the b·IC copy switched out) | {{vref_wait_code6_ms}} | – | – |
+| 110 | VREF with the b·IC copy switched out of ROUT, for the trim | {{vref_wait_code6_ms}} | {{read_wait_code6_ms}} | {{testmode_read_vref_b_out}} mV |
 | 111 | nothing, TEST discharged | {{vref_wait_code7_ms}} | – | – |
 
 *Waits after each select and reading errors, the worst over tt, ss_cold and ff_hot and over a pad
@@ -131,8 +131,46 @@ VREF afresh and the wait in the table applies.
 
 ## Trim procedure
 
-<!-- datasheet: unwritten trim procedure -->
-The step-by-step trim procedure goes here: the readings it takes through TEST at 27 °C, how it computes the TC and bias codes from them, and the checks that stop it.
+You trim each part once, at 27 °C and 1.8 V, from readings on TEST. The zero-TC code of a part
+can't be found from its VREF alone, because a copy error in b·IC and a copy error in a·IP leave
+the same VREF at 27 °C but different slopes. The readings at TEST_SEL 110 separate the two parts.
+`weyref/trim.py` computes both codes from the readings. Give it a text file of `name = value`
+lines in volts and amperes, and run `python3 -m weyref.trim readings.txt`.
+
+1. Power the part with BIAS_TRIM at 0111 and wait for it to settle (see Start-up).
+2. Set TC_TRIM to 0. Read `vref_0` at TEST_SEL 100, then `vref_a_0` at TEST_SEL 110.
+3. Read `vref_64` and `vref_127` at TEST_SEL 100 with TC_TRIM at 64 and at 127. Select 000 and then
+   100 again after each code change, so that the follower copies VREF onto the pad.
+4. With TC_TRIM at 64, read `vbe`, `vsub` and `vptat` at TEST_SEL 001, 010 and 011.
+5. Run the procedure. It prints `tc_code`. Set it and read VREF at that code and its two
+   neighbours at TEST_SEL 100. The procedure checks these three readings against the others.
+6. With the TC code set, select 101, hold TEST at the voltage of the IBIAS load, and read the
+   current at BIAS_TRIM 0 and 15 as `ibias_0` and `ibias_15`. The procedure prints `bias_code`,
+   the code whose IBIAS lies nearest 20 nA.
+
+Wait the times in the Test modes table after every select. The procedure assumes a reading error
+of 0.2 mV rms or better. VSUB is only about 12 mV, so it serves as a check and weighs nothing in
+the code.
+
+The procedure corrects every reading for the meter's loading through the tap string and the
+node's own source resistance. It then takes b·IC as `vref_0` less `vref_a_0`, which is read at
+code 0 because the trim units have no cascode and their current would move with VREF. It
+estimates the gains of the a·IP and b·IC copies against the design, lets their errors fall as
+1/T as threshold offsets do in weak inversion, predicts VREF from 0 to 70 °C at every code from
+the equations of the reference with the kit's resistor coefficient, and picks the code with the
+least box TC.
+
+It stops with an error when a reading lies outside what a working part can give, when VREF does
+not rise with the code, when the reading at 110 contradicts VREF, when VSUB lies more than 3 mV
+from what VBE and VPTAT give, when the split of VREF into a·IP and b·IC lies more than 10 % from
+the design's, or when a neighbour reading disagrees. A stop means a bad contact, a wrong select
+or a faulty part.
+
+An error that no 27 °C reading can see remains. A ratio error of the core mirror adds a constant
+offset to the PTAT voltage of the pair, and the procedure then lands a few codes from the part's
+own least-TC code (see Model).
+
+<!-- datasheet: procedure_codes -->
 
 ## Temperature
 
@@ -163,9 +201,14 @@ added to it.
 
 ## Model
 
-A Python model of the reference takes its parameters from block testbenches at each corner. It
-predicts VREF against temperature and carries the trim-yield Monte Carlo and the noise estimate.
-It is compared with the transistors at 0, 27 and 70 °C.
+A Python model of the reference (`weyref/model.py`) holds its equations with parameters from
+block testbenches at each corner: the core with X held by a bench amplifier, the CTAT stage with
+its PNP biased from a copy of the core's own mirror diode, the TC-trim and bias-trim arrays, and
+the unit mismatch of every device kind from the kit's own draws. It is compared with the whole
+circuit at TC codes 0, 64 and 127 at 0, 27 and 70 °C, both with the kit's resistor coefficient
+restored. Its Monte Carlo draws the copy, pair, amplifier, string and trim-unit errors of each
+part, trims it with the trim procedure from readings with tester error, and records its TC, its
+trim steps and its IBIAS error.
 
 <!-- datasheet: model_agreement -->
 
