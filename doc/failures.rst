@@ -460,13 +460,13 @@ Trim procedure's b·IC reading at code 64
 ----------------------------------------
 
 The procedure first read VREF with b·IC switched out at TC code 64, as planned. On the
-transistors at tt (tc bench, commit 195a8df's parent with code 64, extracted core) it picked
+transistors at tt (tc bench at commit 2604e8e, extracted core) it picked
 code 62, three codes below the least-TC code. The reading at 110 was 1.04 mV above what the
 model gave, although VREF itself agreed within 0.01 mV. The trim units have no cascode, so
 their current moves with VREF, and between VREF at 0.50 V (code 100) and 0.23 V (code 110) the
 code-64 trim current rose about 1.2 %. The procedure now reads b·IC out at code 0, where the
 core's cascoded a0 copy alone feeds ROUT, and the model's core block bench measures a0 and b
-with MPB's drain pulled down as code 110 does. The tc bench at tt then picked code 64, the
+with MPB's drain pulled down as code 110 does. The tc bench at tt (commit 195a8df) then picked code 64, the
 least-TC code among its neighbours (7.55 ppm/°C).
 
 The same runs showed the TC-trim array drawing 63 pA out of VREF at code 0 at every corner. It
