@@ -128,3 +128,13 @@ def test_trim_yield_runs_on_the_corner_parameters():
     assert 0 <= figures["yield_75_pct"] <= 100
     assert figures["own_tc_max_ppm"] <= figures["tc_max_ppm"]
     assert figures["step_max_median_mv"] > 0.7
+
+
+def test_vref_load_conductance_divides_the_output():
+    data = flat_parameters()
+    data["vref_conductance_s"] = 1e-10
+    loaded = Reference(Parameters(data)).solve(64, 27)
+    free = Reference(Parameters(flat_parameters())).solve(64, 27)
+    # ROUT is 18 units of 0.5 MOhm, 9 MOhm against 10 GOhm
+    assert loaded["vref"] == pytest.approx(free["vref"] / (1 + 9e6 * 1e-10), rel=1e-9)
+    assert loaded["vref"] < free["vref"]
