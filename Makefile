@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := startup supply psrr ripple mismatch loop tc_trim tc bias_trim testmode compliance
 
-.PHONY: sim check test signoff netlists tc-target noise crossings mismatch-tc layout layout-png schematic-run datasheet
+.PHONY: sim check test signoff netlists tc-target trim-constants noise crossings mismatch-tc layout layout-png schematic-run datasheet
 
 # whole reference at typical, figures only
 sim:
@@ -39,6 +39,15 @@ tc-target:
 	SIGNOFF_NETLIST=$(CURDIR)/build/signoff/weyref.sim.tc/spec/tc/tt/cells.spice \
 	SIGNOFF_DIR=$(CURDIR)/build/signoff/weyref.sim.tc/spec/tc/tt \
 	SIGNOFF_VDD=1.8 $(PYTHON) benches/tc.py --find-target
+
+# constants of the trim procedure from the model at the three corners
+# the model bench writes its parameters before its trim yield, which reads these constants, so
+# a bench that stops on old constants still leaves the parameters to build new ones from
+MODEL_RUN := build/signoff/weyref.sim.model/spec/model
+trim-constants:
+	signoff sim signoff/weyref.toml model --corner tt,ss_cold,ff_hot > /dev/null || true
+	$(PYTHON) -m weyref.trim --from-parameters $(MODEL_RUN)/tt/model_parameters.json \
+		$(MODEL_RUN)/ss_cold/model_parameters.json $(MODEL_RUN)/ff_hot/model_parameters.json
 
 # 0.1 to 10 Hz output noise estimate at one corner, outside CI, from the psrr bench's run folder
 NOISE_CORNER ?= tt

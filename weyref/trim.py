@@ -51,8 +51,8 @@ class Constants:
 
     LISTS = ("temperatures", "dv_shape", "x_minus_vbe", "a0_shape", "trim_shape", "b_shape")
     SCALARS = ("vg0", "eta", "r1_units", "r3_units", "r2_units", "rout_units", "tap_ohm", "vref_source_ohm",
-               "meter_ohm", "resolution_v", "dv_prior_v", "dv_prior_sigma_v", "a0_over_b", "a0_nominal",
-               "b_nominal")
+               "meter_ohm", "resolution_v", "dv_prior_v", "dv_prior_sigma_v", "dv_fixed_fraction", "a0_over_b",
+               "a0_nominal", "b_nominal", "trim_64_nominal", "vref_load")
 
     def __init__(self, data):
         if not isinstance(data, dict) or data.get("format") != FORMAT:
@@ -84,10 +84,14 @@ class Constants:
         return cls(data)
 
 
-def constants_from_parameters(parameters, source, meter_ohm=10e9, resolution_v=0.2e-3):
-    """Constants of the procedure from a corner's model parameters."""
+def constants_from_parameters(parameters, source, corners=(), meter_ohm=10e9, resolution_v=0.2e-3):
+    """Constants of the procedure from the typical model parameters.
+
+    The other corners' parameters give the process spread of dV, which the procedure
+    weighs against the mismatch offset of the pair and the core mirror.
+    """
     from weyref.model import BENCH_TEMPERATURES as TEMPERATURES
-    from weyref.model import R1_UNITS, R2_UNITS, R3_UNITS, ROUT_UNITS, Reference
+    from weyref.model import PAIR_UNITS, R1_UNITS, R2_UNITS, R3_UNITS, ROUT_UNITS, Reference
 
     model = Reference(parameters)
     points = [model.solve(64, temperature) for temperature in TEMPERATURES]
@@ -105,9 +109,17 @@ def constants_from_parameters(parameters, source, meter_ohm=10e9, resolution_v=0
         values = [parameters.at(key, t) for t in TEMPERATURES]
         return [v / values[TEMPERATURES.index(TRIM_TEMPERATURE)] for v in values]
 
+    # a mismatch offset of dV stays fixed over temperature, a process departure scales with it
+    sigma = parameters.mismatch
+    fixed = math.sqrt(sigma["nmos_pair_v"] ** 2 * (1 + 1 / PAIR_UNITS) + 2 * sigma["pmos_mirror_v"] ** 2)
+    if not corners:
+        raise TrimError("the process spread of dV needs the parameters of the other corners")
+    process = max(abs(Reference(corner).solve(64, TRIM_TEMPERATURE)["dv"] / here["dv"] - 1) for corner in corners)
+    process *= here["dv"]
+    rout_ohm = ROUT_UNITS * parameters.at("unit_ohm", TRIM_TEMPERATURE)
     return {
         "format": FORMAT,
-        "generated_by": f"weyref/trim.py --constants from {source}; do not edit by hand",
+        "generated_by": f"weyref/trim.py --from-parameters, from {source}; do not edit by hand",
         "temperatures": TEMPERATURES,
         "dv_shape": [point["dv"] / here["dv"] for point in points],
         "x_minus_vbe": [point["x"] - point["vbe"] for point in points],
@@ -126,9 +138,13 @@ def constants_from_parameters(parameters, source, meter_ohm=10e9, resolution_v=0
         "resolution_v": resolution_v,
         "dv_prior_v": here["dv"],
         "dv_prior_sigma_v": 0.05 * here["dv"],
+        "dv_fixed_fraction": fixed**2 / (fixed**2 + process**2),
         "a0_over_b": parameters.at("a0", 27) / parameters.at("b", 27),
         "a0_nominal": parameters.at("a0", 27),
         "b_nominal": parameters.at("b", 27),
+        "trim_64_nominal": (parameters.trim[64] - parameters.trim[0]) * parameters.at("trim_scale", 27),
+        # the load on VREF that the simulations carry, ngspice's gmin across the trim array's drains
+        "vref_load": 1 / (1 + rout_ohm * parameters.vref_conductance_s),
     }
 
 
@@ -208,8 +224,9 @@ class Estimate:
         self.ip27, self.ic27 = ip, ic
 
         # copy gains against the design: a threshold offset's gain error falls as 1/T
-        self.b_gain = self.q / (c.rout_units * ic * c.b_nominal)
-        self.a0_gain = self.p[0] / (c.rout_units * ip * c.a0_nominal)
+        self.b_gain = self.q / (c.rout_units * ic * c.b_nominal * c.vref_load)
+        self.a0_gain = self.p[0] / (c.rout_units * ip * c.a0_nominal * c.vref_load)
+        self.trim_gain = (self.p[64] - self.p[0]) / (c.rout_units * ip * c.trim_64_nominal * c.vref_load)
 
     def currents(self, dv, x):
         """IP and IC as volts across one unit segment, from dV = IP (R1 + R3) + IC R3, X = IC (R2 + R3) + IP R3."""
@@ -232,13 +249,16 @@ class Estimate:
         vt = BOLTZMANN_OVER_Q * kelvin
         vbe = c.vg0 - (c.vg0 - self.vbe) * ratio - c.eta * vt * np.log(ratio)
         x = vbe + np.array(c.x_minus_vbe)
-        dv = self.dv * np.array(c.dv_shape)
+        # the departure from the design's dV: the fixed share as a mismatch offset, the rest PTAT
+        shape = np.array(c.dv_shape)
+        departure = self.dv - c.dv_prior_v
+        dv = c.dv_prior_v * shape + departure * (c.dv_fixed_fraction + (1 - c.dv_fixed_fraction) * shape)
         ip, ic = self.currents(dv, x)
         ip_shape, ic_shape = ip / ip[c.index], ic / ic[c.index]
         inverse = (TRIM_TEMPERATURE + KELVIN) / kelvin - 1
         a0 = np.array(c.a0_shape) * self.a0_gain**inverse
         b = np.array(c.b_shape) * self.b_gain**inverse
-        trim = np.array(c.trim_shape)
+        trim = np.array(c.trim_shape) * self.trim_gain**inverse
         rows = []
         for code in range(TC_CODES):
             p = self.p[0] * a0 + (self.p_at(code) - self.p[0]) * trim
@@ -303,14 +323,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("readings", nargs="?", help="tester readings, 'name = value' lines")
     parser.add_argument("--constants", type=Path, default=CONSTANTS_FILE)
-    parser.add_argument("--from-parameters", type=Path, help="write constants from a model parameter file")
+    parser.add_argument("--from-parameters", type=Path, nargs="+", metavar="FILE",
+                        help="write constants from the typical model parameter file, then those of the other corners")
     arguments = parser.parse_args()
     try:
         if arguments.from_parameters:
             from weyref.model import Parameters
 
-            parameters = Parameters.load(arguments.from_parameters)
-            data = constants_from_parameters(parameters, f"model parameters at {parameters.corner}")
+            parameters, *corners = [Parameters.load(path) for path in arguments.from_parameters]
+            names = ", ".join(p.corner for p in [parameters, *corners])
+            data = constants_from_parameters(parameters, f"the model parameters at {names}", corners)
             arguments.constants.write_text(json.dumps(data, indent=1) + "\n")
             print(f"wrote {arguments.constants}")
             return 0
