@@ -392,6 +392,10 @@ def read_part(simulator, code=64):
     for name, point in points.items():
         check_conducting(figures, point.key, point.vref_window)
         readings[name] = figures[f"test_{point.key}"]
+    # the b IC-out reading at code 0 against its node, as the testmode bench does at code 64
+    error = abs(readings["vref_a_0"] - figures["vref_vref_a_0"]) * 1e3
+    print(f"TEST at 110 and TC code 0 reads {readings['vref_a_0']:.6f} V, VREF {figures['vref_vref_a_0']:.6f} V")
+    print(f"read_error_vref_b_out_0_mv = {error:.4f}")
     return readings
 
 
