@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := startup supply psrr ripple mismatch loop tc_trim tc bias_trim testmode compliance
+BENCHES := startup supply psrr ripple mismatch loop tc_trim tc bias_trim testmode compliance model
 
 .PHONY: sim check test signoff netlists tc-target trim-constants noise crossings mismatch-tc layout layout-png schematic-run datasheet
 

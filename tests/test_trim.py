@@ -137,3 +137,29 @@ def test_bias_code_known_answers(current_7, expected):
 def test_bias_readings_in_the_wrong_order_fail():
     with pytest.raises(trim.TrimError, match="code 15 over code 0"):
         trim.bias_code(29e-9, 14e-9)
+
+
+# Known codes from the full search of make mismatch-tc on the transistors
+KNOWN_CODES = CASES / "trim_known_codes.txt"
+
+# samples where the procedure lands more than one code from the own least-TC code; each stays
+# in as a listed miss, with its distance
+MISSES = {}
+
+
+def known_cases():
+    lines = [line.split() for line in KNOWN_CODES.read_text().splitlines() if line and not line.startswith("#")]
+    header, rows = lines[0], lines[1:]
+    return [dict(zip(header, row)) for row in rows]
+
+
+@pytest.mark.parametrize("case", known_cases(), ids=lambda case: f"{case['corner']}-{case['sample']}")
+def test_procedure_lands_within_one_code_of_the_own_code(case, constants):
+    readings = {name: float(case[name]) for name in trim.RANGES}
+    code, _, _ = trim.tc_code(readings, constants)
+    own = int(case["own_code"])
+    key = (case["corner"], int(case["sample"]))
+    print(f"{key[0]} sample {key[1]}: procedure {code}, own {own}")
+    if key in MISSES:
+        pytest.xfail(f"listed miss: {MISSES[key]}")
+    assert abs(code - own) <= 1
