@@ -92,9 +92,11 @@ layout-png: layout
 # every bench at the three corners with the core's schematic in place of its layout, outside CI
 SCHEMATIC_BENCHES ?= $(BENCHES)
 SCHEMATIC_CORNERS ?= tt,ss_cold,ff_hot
+# the commit is taken before the run, since the tree may move on while it runs
 schematic-run:
-	signoff sim -j 3 --out build/schematic --schematic signoff/weyref.toml $(SCHEMATIC_BENCHES) --corner $(SCHEMATIC_CORNERS)
-	git describe --always --dirty > build/schematic/commit
+	commit=$$(git describe --always --dirty); \
+	signoff sim -j 3 --out build/schematic --schematic signoff/weyref.toml $(SCHEMATIC_BENCHES) --corner $(SCHEMATIC_CORNERS) && \
+	echo $$commit > build/schematic/commit
 	@cat build/schematic/spec/table.md
 
 # the datasheet and its plots from the extracted-core run and the schematic run
