@@ -7,8 +7,10 @@ corners and under mismatch, and read again (findings 12 to 19). The changes that
 the start-up, the test multiplexer and the bias-trim switches alter the architecture, so they
 were read by a reviewer with no part in them before they landed (findings 20 to 24), and the
 crossing runs added finding 25, the logs of a CI run finding 26 and the complete mismatch run
-finding 27. The table keeps each finding that held, in the terms of this design, with the bench
-or row that covers it now or the step that brings it.
+finding 27. The TEST_SEL 110 reading through the core's new port S4, the trim procedure and the
+model were read by a reviewer with no part in them, by reading and hand calculation with the
+model's own equations (findings 28 to 33). The table keeps each finding that held, in the terms
+of this design, with the bench or row that covers it now or the step that brings it.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +234,55 @@ or row that covers it now or the step that brings it.
        review
      - ``make mismatch-tc`` (tc_trim on 10 tt samples, design failure note "TC trim steps under
        mismatch"). Pending: ``mismatch_tc_trim_step``
+   * - 28
+     - The trim procedure scaled the part's departure from the design's dV as PTAT, but the
+       pair and the core mirror offset dV by a fixed amount: a part with dV 1.5 mV high was
+       trimmed to 42 ppm/°C where its own code gives 5.3. The mirror MP1 : MP2 sets most of it
+       (sigma about 0.8 mV, beside the 0.22 mV that the plan gave the pair alone)
+     - high
+     - The departure is split into a fixed offset and a PTAT part by their spreads, the
+       mismatch offset from the unit mismatch bench against the process spread of dV over the
+       three corners (0.70 fixed at typical). Part of a process departure is now read as
+       fixed, which costs a nominal ss or ff part a few ppm/°C
+     - ``model`` trim yield at every corner; the procedure's tests (a part 1.5 mV high and
+       low); ``make mismatch-tc`` (procedure against own code on the transistors)
+   * - 29
+     - The test-mode waits are stated to a 1 mV settling bound, where the procedure's readings
+       need about 0.2 mV: 1 mV on the b·IC-out reading moves the pick by 2 to 3 codes
+     - medium
+     - Not repaired: the datasheet asks for 10 ms after each select for a trim reading, an
+       estimate from the pad's 1 ms time constant, not a simulated figure
+     - Pending: ``trim_reading_wait``
+   * - 30
+     - Code 110 was characterised at TC code 64 only, but the procedure reads it at code 0,
+       where VREF at 110 is about 0.18 V at tt and lower at ss_cold
+     - medium
+     - The tc bench reads 110 at code 0 at every corner and its row holds the TEST reading
+       against the node to 1 mV. The waits and the follower's offset at code 0 are not run
+     - ``tc`` row ``tc_read_vref_b_out_0``. Pending: ``trim_reading_wait``
+   * - 31
+     - Simulator artefacts stated as device figures: the trim array's 63 pA out of VREF at
+       code 0 and the S4 pull-down's 1.4 pA are ngspice's gmin of 1e-12 S across the junctions,
+       which the procedure read as a 0.11 % loss on both copies
+     - low
+     - The model carries the array's load as a conductance measured by its block bench, the
+       procedure divides it out as the simulations' load on VREF, and the texts call it gmin
+     - ``model`` at every corner (like-for-like agreement)
+   * - 32
+     - Errors common to both copies, a ROUT ratio error and the trim array's gain, read as
+       copy errors or not at all: ROUT 1 % long picks code 69 against 65
+     - low
+     - The array's gain error now falls as 1/T like the copies'. A ROUT ratio error is left: the
+       Monte Carlo with every error drawn keeps its yield within 0.5 % without it
+     - ``model`` trim yield
+   * - 33
+     - Pending list, README and results table stale after the change
+     - low
+     - Updated from the CI run of the landing
+     - CI on a clean clone
+
+The same reading found no fault in the S4 path itself. The pull-down holds S4 under 1 mV at
+1.62 V and ss, MPBC is reverse-biased by 0.36 to 1.26 V at 110, S4 adds no capacitance to a
+gate line, MPB keeps 0.50 V of headroom at ss_cold, and the pull-down can only remove b·IC, so
+the VREF peak at power-up can only fall. The procedure's consistency checks stopped none of
+20,000 good model parts at tt.

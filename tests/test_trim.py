@@ -46,6 +46,19 @@ def test_part_with_b_one_percent_high(parameters, constants):
     assert model.box_tc(code) < model.box_tc(fixed)
 
 
+@pytest.mark.parametrize("offset", [1.5e-3, -1.5e-3])
+def test_part_with_a_fixed_dv_offset(parameters, constants, offset):
+    # a mismatch offset of the pair or the core mirror stays fixed over temperature; read as
+    # PTAT it cost 42 ppm/C at +1.5 mV, and the procedure still takes the process share of
+    # the departure (about 0.3) as PTAT
+    model = Reference(parameters, Part(dv_offset=offset))
+    own = model.least_tc_code()
+    code, _, _ = trim.tc_code(part_readings(model), constants)
+    print(f"dV offset {offset * 1e3:+.1f} mV: procedure {code}, own {own}")
+    assert abs(code - own) <= 3
+    assert model.box_tc(code) < 25
+
+
 def test_swapped_readings_fail(parameters, constants):
     readings = part_readings(Reference(parameters))
     readings["vref_0"], readings["vref_127"] = readings["vref_127"], readings["vref_0"]
