@@ -130,9 +130,10 @@ Code 110 reads VREF as 100 does, through the same tap, timer and follower, with 
 taken out of ROUT, so that TEST gives ROUT·a·IP apart from ROUT·b·IC. The multiplexer pulls the
 core's port S4, the drain of MPB, to VSS through a long NMOS. The b·IC copy then flows to
 ground, and the cascode MPBC is off because VREF, now its source, lies 0.36 V (ss_cold) to 1.26
-V (ff_hot) under its gate GPC. In the other codes the off NMOS takes about 1.4 pA of b·IC at tt
-and 2.1 pA at ff_hot, 13 and 19 µV of VREF. Both come from operating points of the schematic
-core. At 110 the two halves of the follower run with drains 0.24 V apart (0.48 and 0.24 V at
+V (ff_hot) under its gate GPC. In the other codes the off NMOS draws about 1.4 pA from S4 at tt
+and 2.1 pA at ff_hot, 13 and 19 µV of VREF (operating points of the schematic core). At tt that
+is ngspice's gmin of 1e-12 S across the junction at S4's 1.41 V, so in silicon the drain's real
+leakage sets it. At 110 the two halves of the follower run with drains 0.24 V apart (0.48 and 0.24 V at
 tt), so it leaves the pad about 10 mV above VREF where 100 leaves it 2 mV above (tt). When the
 tap closes, that error settles through the tap's 10 MOhm and ROUT into 50 pF with a time
 constant of about 1 ms, which is why the 110 waits are longer than those of 100. The testmode
