@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := startup supply psrr ripple mismatch loop tc_trim tc bias_trim testmode compliance model
 
-.PHONY: sim check test signoff netlists tc-target trim-constants noise crossings mismatch-tc layout layout-png schematic-run datasheet
+.PHONY: sim check test signoff netlists tc-target trim-constants noise crossings mismatch-tc trim-cases layout layout-png schematic-run datasheet
 
 # whole reference at typical, figures only
 sim:
@@ -69,12 +69,19 @@ crossings:
 	@cat build/crossings/spec/table.md
 
 # tc on fixed-seed mismatch samples at three corners, the TC-trim steps on ten of them, outside CI
+# the commit is taken before the runs, since the tree may move on while they run
 mismatch-tc:
-	signoff sim -j 6 --out build/mismatch_tc/tt benches/mismatch_tc.toml tc_mismatch --corner tt --samples 30
+	commit=$$(git describe --always --dirty); \
+	signoff sim -j 6 --out build/mismatch_tc/tt benches/mismatch_tc.toml tc_mismatch --corner tt --samples 30 && \
+	echo $$commit > build/mismatch_tc/commit
 	signoff sim -j 6 --out build/mismatch_tc/ss_cold benches/mismatch_tc.toml tc_mismatch --corner ss_cold --samples 10
 	signoff sim -j 6 --out build/mismatch_tc/ff_hot benches/mismatch_tc.toml tc_mismatch --corner ff_hot --samples 10
 	signoff sim -j 6 --out build/mismatch_tc/tt_steps benches/mismatch_tc.toml tc_trim --corner tt --samples 10
 	$(PYTHON) benches/mismatch_summary.py build/mismatch_tc/tt build/mismatch_tc/ss_cold build/mismatch_tc/ff_hot build/mismatch_tc/tt_steps
+
+# the procedure's known-code test cases from the tc samples of make mismatch-tc
+trim-cases:
+	$(PYTHON) benches/trim_cases.py $$(cat build/mismatch_tc/commit) build/mismatch_tc/tt build/mismatch_tc/ss_cold build/mismatch_tc/ff_hot
 
 # draw the beta-multiplier core into build/weyref_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -179,7 +179,9 @@ about 0.07 mV high through the tap's 10 MOhm (testmode operating points, schemat
 | `make crossings` | runs the startup, psrr, tc_trim, supply and bias_trim benches once at the crossings of the specification's ranges, outside CI |
 | `make schematic-run` | runs every bench at tt, ss_cold and ff_hot with the core's schematic in place of its extracted layout (`signoff sim --schematic`) into `build/schematic`, outside CI, and writes the commit it ran at beside the run |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the extracted-core run in `build/signoff/weyref` and the schematic run in `build/schematic` (`EXTRACTED_RUN`, `SCHEMATIC_RUN`, `EXTRACTED_COMMIT` set others); it fails on any missing part unless `DATASHEET_FLAGS=--draft` |
-| `make mismatch-tc` | runs tc on 30 fixed-seed mismatch samples at tt and 10 each at ss_cold and ff_hot, and tc_trim on 10 of the tt samples, outside CI, and prints every sample's TC after the fixed-target trim and at its own least-TC code, with the largest TC-trim step and the carry step; it fails if a tc_trim sample gave no figures |
+| `make mismatch-tc` | runs tc on 30 fixed-seed mismatch samples at tt and 10 each at ss_cold and ff_hot, and tc_trim on 10 of the tt samples, outside CI, and prints every sample's TC after the fixed-target trim, after the trim procedure and at its own least-TC code, with the largest TC-trim step and the carry step; it fails if a tc_trim sample gave no figures |
+| `make trim-cases` | types out the trim procedure's known-code test cases, `tests/cases/trim_known_codes.txt`, from the TEST readings and own least-TC codes of the last `make mismatch-tc` |
+| `make trim-constants` | runs the model bench at the three corners and writes the trim procedure's constants, `weyref/trim_constants.json`, from the model's parameters |
 
 CI runs `.ci/run`, which installs the packages and calls `make check`.
 
