@@ -255,6 +255,38 @@ These come from `make noise` at commit a6b5375 on the extracted core with the ot
 schematics. The flicker noise of the CTAT stage's PNP gives most of it (15.2 µV rms at tt, from
 the kit's kf and af), followed by MN1 (7.6 µV rms) and the two halves of MP2 (4.8 µV rms each).
 
+## Model and trim procedure
+
+`weyref/model.py` holds the equations of the reference,
+
+    ΔV = IP·(R1 + R3) + IC·R3,   X = VBE + offset = IC·(R2 + R3) + IP·R3,   VREF = ROUT·(a·IP + b·IC)/(1 + ROUT·G)
+
+with currents carried as volts across one unit segment, so that only the string's ratios
+enter. G is the load that the TC-trim array's off drains put on VREF in ngspice (the
+simulator's gmin across 127 junctions, 127 pS). Its parameters come from block benches that
+the model bench (`benches/model.py`) runs at the corner: the core alone with X held by a bench
+amplifier (ΔV against IP, a0 and b, the latter two with MPB's drain pulled down as TEST_SEL 110
+does), the CTAT stage with its PNP biased from a copy of the core's own diode (X and VBE
+against IP), the TC-trim and bias-trim arrays fed from the same copy, and unit mismatch from the
+kit's own draws on 40 copies of each device kind. The bench then solves the whole circuit at
+TC codes 0, 64 and 127 at 0, 27 and 70 °C with the resistor coefficient restored, as the tc
+bench does, and prints the largest difference as `agreement_mv`. It also prints the model's
+nominal trim steps and spans, the trim-yield Monte Carlo (200 parts a corner, seed 1, every
+copy, pair, amplifier, string and trim-unit error drawn, every part trimmed by the procedure
+from readings with 0.2 mV rms of error) and the output noise estimate described above.
+
+`weyref/trim.py` is the trim procedure. It takes the 27 °C TEST readings of a part (VREF at TC
+codes 0, 64 and 127, VREF with b·IC switched out at code 0, VBE, VSUB and VPTAT), corrects them
+for the meter's loading, splits VREF into ROUT·a·IP and ROUT·b·IC, estimates the gains of both
+copies and of the trim array against the design and lets their errors fall as 1/T, takes the
+part's departure from the design's ΔV as part fixed offset and part PTAT by their spreads,
+predicts VREF over 0 to 70 °C at every code and picks the code of least box TC. Its constants
+(`weyref/trim_constants.json`) are written by `make trim-constants` from the model's parameters
+at the three corners. It checks every reading for range and consistency and confirms its pick
+against VREF read at the two neighbouring codes, and it picks the bias code from IBIAS read at
+bias codes 0 and 15. The tc and bias_trim benches trim with it from simulated TEST readings,
+through the bench's 10 GOhm meter. The datasheet gives the procedure step by step.
+
 ## Layout
 
 The beta-multiplier core is drawn by `layout/weyref_core.tcl` from the kit's Magic device
