@@ -205,8 +205,9 @@ every failing item is listed in `signoff/pending`.
 | Path | Holds |
 |---|---|
 | `spice/` | one block a file and the top `weyref.spice`; the core, CTAT stage and start-up are hand-written, the TC trim, bias trim and test multiplexer are typed out by the `gen_*.py` scripts beside them |
-| `benches/` | ngspice decks, the fixture `dut.spi`, the command benches `tc.py` and `bias_trim.py`, the output noise estimate `noise.py`, and `post.py`, which turns the decks' records into figures |
+| `benches/` | ngspice decks, the fixture `dut.spi`, the command benches `tc.py`, `bias_trim.py` and `model.py`, the output noise estimate `noise.py`, and `post.py`, which turns the decks' records into figures |
 | `weyref/measure.py` | the measurements (box TC, trim steps and spans, settled values, loop margins) |
+| `weyref/model.py`, `weyref/trim.py` | the model of the reference with its trim-yield Monte Carlo, and the trim procedure with its constants `trim_constants.json` |
 | `layout/` | the Magic Tcl script of the core and the script of its picture |
 | `signoff/` | the configurations of the whole reference (`weyref.toml`) and of the drawn core (`weyref_core.toml`), the copies of the locked limits and the pending list |
 | `tests/` | pytest tests and the inputs in `tests/cases/` |
