@@ -168,9 +168,13 @@ class Simulator:
         result = subprocess.run(
             ["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True, timeout=900
         )
-        log.write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M):
+        output = result.stdout + result.stderr
+        log.write_text(output)
+        if result.returncode != 0 or re.search(r"^\s*error", output, re.I | re.M):
             raise MeasureError(f"ngspice failed on {deck.name}; see {log}")
+        # ngspice takes a control expression it can't parse as false and goes on
+        if re.search(r"^PPerror", output, re.M):
+            raise MeasureError(f"ngspice could not parse a control expression of {deck.name}; see {log}")
         return read_figures(result.stdout)
 
     @property

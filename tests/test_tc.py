@@ -115,3 +115,18 @@ def test_ramp_fails_when_no_ramp_settles():
     with pytest.raises(MeasureError, match="no supply ramp settled"):
         stub.ramp_solve("t5", tc.Point("t5", 5, 1.0, 58), with_ibias=False)
     assert [step for _, _, step in stub.supplies] == ["10u 0.04 0 1e-05", "10u 0.04 0 1e-05", "10u 0.04 0 2.5e-06"]
+
+
+def test_deck_with_an_unparsed_control_expression_fails(tmp_path, monkeypatch):
+    class Result:
+        returncode = 0
+        stdout = "PPerror: syntax error\nvref_t5 = 0.4973\n"
+        stderr = ""
+
+    monkeypatch.setattr(tc.subprocess, "run", lambda *args, **kwargs: Result())
+    simulator = tc.Simulator.__new__(tc.Simulator)
+    simulator.folder = tmp_path
+    deck = tmp_path / "t5.sp"
+    deck.write_text("* deck\n")
+    with pytest.raises(MeasureError, match="could not parse"):
+        simulator.run_deck(deck)
