@@ -41,6 +41,9 @@ MISMATCH_COPIES = 40
 YIELD_PARTS = 200
 YIELD_SEED = 1
 NUDGES = (0.3e-3, -0.7e-3, 1.5e-3)
+# a core deck that ngspice stops on ("out of range for ^" in a gmin step) runs again with every
+# X target moved, which takes the solver another way
+DECK_MOVES = (0.0, 0.37e-3, -0.61e-3)
 # VREF of the core alone over that with the TC trim at code 64, for its node hints
 CORE_VREF_SHARE = 0.9
 # VREF of the core with b IC out of ROUT
@@ -123,6 +126,38 @@ class Blocks:
         if not 5e-9 < self.ip27 < 60e-9 or not 5e-9 < self.ic27 < 60e-9:
             raise MeasureError(f"operating point currents out of range: IP {self.ip27}, IC {self.ic27}")
 
+    def core_deck(self, instance, temperature, moved):
+        """The core block's deck at one temperature, its X targets moved by the given amount."""
+        hints = self.hints
+        x_estimate = hints["xdut.x"] - 1.9e-3 * (temperature - TRIM_TEMPERATURE) + moved
+        body = (
+            f"{instance}\n"
+            "* bench amplifier: GC moves until X meets its target\n"
+            f"vgcbase gcbase 0 {hints['xdut.gc']:.6f}\n"
+            f"vxt xt 0 {x_estimate:.6f}\n"
+            "egc gc gcbase x xt 1e4\n"
+            "* MPB's drain pulled to VSS, as TEST_SEL 110 does, takes b IC out of ROUT\n"
+            "rs4 s4 0 1e15\n"
+            + self.core_nodeset(temperature, x_estimate)
+        )
+        control = [
+            "save vptat vsub x vref gc",
+            f"alterparam rfactor = {self.coefficients.body_factor(temperature):.9f}\nreset\noption temp = {temperature}",
+        ]
+        for k, shift in enumerate((-0.01, 0.0, 0.01)):
+            key = f"t{temperature}_{k}"
+            target = x_estimate + shift
+            control.append(
+                f"alter vxt dc = {target:.6f}\nop\n"
+                + self.nudges(target)
+                + "\n".join(f'echo "{node}_{key} = $&v({node})"' for node in ("vptat", "vsub", "x", "vref", "gc"))
+                + "\nalter rs4 = 1\nop\n"
+                + self.nudges(target, VREF_A_WINDOW)
+                + "\n".join(f'echo "{node}_a_{key} = $&v({node})"' for node in ("vptat", "vsub", "x", "vref"))
+                + "\nalter rs4 = 1e15"
+            )
+        return body, "\n".join(control)
+
     @staticmethod
     def nudges(target, window=(0.2, 0.8)):
         """Solve again with X moved slightly while VREF sits on a false state.
@@ -197,34 +232,17 @@ class Blocks:
         for temperature in BENCH_TEMPERATURES:
             # one deck a temperature, its node hints moved to that temperature, since hints
             # far from the solution sent the ROUT segments' behavioural resistor out of range
-            x_estimate = hints["xdut.x"] - 1.9e-3 * (temperature - TRIM_TEMPERATURE)
-            body = (
-                f"{instance}\n"
-                "* bench amplifier: GC moves until X meets its target\n"
-                f"vgcbase gcbase 0 {hints['xdut.gc']:.6f}\n"
-                f"vxt xt 0 {x_estimate:.6f}\n"
-                "egc gc gcbase x xt 1e4\n"
-                "* MPB's drain pulled to VSS, as TEST_SEL 110 does, takes b IC out of ROUT\n"
-                "rs4 s4 0 1e15\n"
-                + self.core_nodeset(temperature, x_estimate)
-            )
-            control = [
-                "save vptat vsub x vref gc",
-                f"alterparam rfactor = {self.coefficients.body_factor(temperature):.9f}\nreset\noption temp = {temperature}",
-            ]
-            for k, shift in enumerate((-0.01, 0.0, 0.01)):
-                key = f"t{temperature}_{k}"
-                target = x_estimate + shift
-                control.append(
-                    f"alter vxt dc = {target:.6f}\nop\n"
-                    + self.nudges(target)
-                    + "\n".join(f'echo "{node}_{key} = $&v({node})"' for node in ("vptat", "vsub", "x", "vref", "gc"))
-                    + "\nalter rs4 = 1\nop\n"
-                    + self.nudges(target, VREF_A_WINDOW)
-                    + "\n".join(f'echo "{node}_a_{key} = $&v({node})"' for node in ("vptat", "vsub", "x", "vref"))
-                    + "\nalter rs4 = 1e15"
-                )
-            figures.update(self.run(f"block_core_{temperature}c", body, "\n".join(control)))
+            errors = []
+            for attempt, moved in enumerate(DECK_MOVES, start=1):
+                name = f"block_core_{temperature}c" + (f"_try{attempt}" if attempt > 1 else "")
+                try:
+                    figures.update(self.run(name, *self.core_deck(instance, temperature, moved)))
+                    break
+                except MeasureError as error:
+                    errors.append(str(error))
+                    print(f"{name}: {error}")
+            else:
+                raise MeasureError(f"core block at {temperature} C: no deck ran clean ({'; '.join(errors)})")
 
         result = {"dv_at_ref": [], "dv_per_ln_ip": [], "a0": [], "b": []}
         ip_ref_v = self.ip27 * self.unit_ohm(TRIM_TEMPERATURE)
