@@ -65,6 +65,16 @@ def trim_failure(folder):
     return "no figures and no ngspice error in run.log"
 
 
+def tc_failure(log):
+    """The error line of a tc sample run that stopped, or None."""
+    if not log.is_file():
+        return None
+    for line in log.read_text(errors="replace").splitlines():
+        if line.startswith("error:"):
+            return line[len("error:"):].strip()
+    return None
+
+
 def bench_samples(runs, bench):
     """Sample run folders of one bench over every given run, keyed by (corner, sample)."""
     folders = {}
@@ -90,7 +100,13 @@ def collect(*runs):
         raise SummaryError(f"tc_trim ran samples that tc_mismatch did not: {stray}")
     samples = []
     for key in sorted(tc):
-        figures = read_figures(tc[key] / "command.log", TC_FIGURES)
+        log = tc[key] / "command.log"
+        stopped = tc_failure(log)
+        if stopped is not None:
+            # a sample whose tc run stopped stays in as a listed miss
+            samples.append({"corner": key[0], "sample": key[1], "tc_failed": stopped})
+            continue
+        figures = read_figures(log, TC_FIGURES)
         if key in trim:
             log = trim_log(trim[key])
             if log is None:
@@ -123,6 +139,9 @@ def report(samples):
     lines = ["| Corner | Sample | Fixed code | Fixed TC (ppm/C) | Procedure code | Procedure TC (ppm/C) | Own code | Own TC (ppm/C) | Distance | Procedure distance | Step max (mV) | Carry (mV) |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for s in samples:
+        if "tc_failed" in s:
+            lines.append(f"| {s['corner']} | {s['sample']} | failed | failed | failed | failed | failed | failed | – | – | – | – |")
+            continue
         lines.append(f"| {s['corner']} | {s['sample']} | {s['fixed_code']:.0f} | {s['fixed_tc_ppm']:.2f} | {s['procedure_code']:.0f} | "
                      f"{s['procedure_tc_ppm']:.2f} | {s['own_code']:.0f} | "
                      f"{s['own_tc_ppm']:.2f} | {s['code_distance']:.0f} | {s['procedure_distance']:.0f} | {step(s.get('step_max_mv'), 'trim_failed' in s)} | "
@@ -130,7 +149,7 @@ def report(samples):
     lines += ["", "| Corner | Samples | Fixed TC mean, sigma, worst | Over 75 | Procedure TC mean, sigma, worst | Over 75 | Own TC mean, sigma, worst | Distance mean, worst | Procedure distance mean, worst | Step max worst | Carry worst | Step runs failed |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in dict.fromkeys(s["corner"] for s in samples):
-        group = [s for s in samples if s["corner"] == corner]
+        group = [s for s in samples if s["corner"] == corner and "tc_failed" not in s]
         fixed = describe([s["fixed_tc_ppm"] for s in group])
         own = describe([s["own_tc_ppm"] for s in group])
         distance = describe([s["code_distance"] for s in group])
@@ -144,6 +163,10 @@ def report(samples):
                      f"{procedure_distance[0]:.1f}, {procedure_distance[2]:.0f} | "
                      f"{step(worst(group, 'step_max_mv'))} | {step(worst(group, 'carry_step_mv'))} | "
                      f"{sum('trim_failed' in s for s in group)} |")
+    stopped = [s for s in samples if "tc_failed" in s]
+    if stopped:
+        lines += ["", "tc runs that gave no figures (listed misses):"]
+        lines += [f"- {s['corner']} sample {s['sample']}: {s['tc_failed']}" for s in stopped]
     failed = [s for s in samples if "trim_failed" in s]
     if failed:
         lines += ["", "tc_trim runs that gave no figures (listed misses):"]
@@ -162,7 +185,7 @@ def main(runs):
         return 1
     print(report(samples))
     # a sample whose step run failed is printed above, and the summary does not pass
-    return 1 if any("trim_failed" in s for s in samples) else 0
+    return 1 if any("trim_failed" in s or "tc_failed" in s for s in samples) else 0
 
 
 if __name__ == "__main__":

@@ -26,16 +26,24 @@ def main(runs):
             "# written by python3 benches/trim_cases.py; do not edit by hand",
             "corner sample own_code own_tc_ppm " + " ".join(READINGS),
         ]
+        rows = []
         for (corner, sample), folder in sorted(samples.items()):
             names = ["own_code", "own_tc_ppm"] + [f"reading_{name}" for name in READINGS]
-            figures = read_figures(folder / "command.log", names)
+            log = folder / "command.log"
+            failed = [line for line in log.read_text().splitlines() if line.startswith("error:")] if log.is_file() else []
+            if failed:
+                # a sample whose search stopped has no own code; it is listed, not dropped
+                lines.insert(3, f"# {corner} sample {sample} gave no own code: {failed[0][len('error: '):][:160]}")
+                print(f"{corner} sample {sample}: no own code ({failed[0]})")
+                continue
+            figures = read_figures(log, names)
             values = " ".join(f"{figures[f'reading_{name}']:.7f}" for name in READINGS)
-            lines.append(f"{corner} {sample} {figures['own_code']:.0f} {figures['own_tc_ppm']:.3f} {values}")
+            rows.append(f"{corner} {sample} {figures['own_code']:.0f} {figures['own_tc_ppm']:.3f} {values}")
             print(f"{corner} sample {sample}: own code {figures['own_code']:.0f}")
     except SummaryError as error:
         print(f"error: {error}")
         return 1
-    CASES.write_text("\n".join(lines) + "\n")
+    CASES.write_text("\n".join(lines + rows) + "\n")
     print(f"wrote {CASES}")
     return 0
 

@@ -114,3 +114,18 @@ def test_summary_failed_trim_run_is_listed(tmp_path, capsys):
     assert "| 0.7600 | 0.7500 | 1 |" in text
     assert text.splitlines()[-1] == "- tt sample 2: Error: 5.8e+161, 2 out of range for ^"
     assert summary.main([str(tmp_path)]) == 1
+
+
+def test_summary_stopped_tc_run_is_listed(tmp_path):
+    print("a tc run that stopped on a re-solve that never settled")
+    write_sample(tmp_path, "tt", 1, 20.0, 6.0, 0.76, 0.75)
+    write_sample(tmp_path, "tt", 2, 21.0, 7.0, 0.77, 0.74)
+    log = tmp_path / "spec" / "tc_mismatch" / "tt_sample_2" / "command.log"
+    log.write_text("running restored_75.sp\nerror: restored_75_ramp_t60: no supply ramp settled\n")
+    samples = summary.collect(tmp_path)
+    text = summary.report(samples)
+    assert "| tt | 2 | failed |" in text
+    assert "- tt sample 2: restored_75_ramp_t60: no supply ramp settled" in text
+    # the corner's figures come from the sample that finished
+    assert text.splitlines()[-4].startswith("| tt | 1 |")
+    assert summary.main([str(tmp_path)]) == 1
