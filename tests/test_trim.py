@@ -156,8 +156,30 @@ def test_bias_readings_in_the_wrong_order_fail():
 KNOWN_CODES = CASES / "trim_known_codes.txt"
 
 # samples where the procedure lands more than one code from the own least-TC code; each stays
-# in as a listed miss, with its distance
-MISSES = {}
+# in as a listed miss. Most are 2 to 4 codes off, where a fixed dV offset or copy errors that
+# do not follow the 1/T law leave a slope that no 27 C reading sees
+MISSES = {
+    ("ff_hot", 4): "procedure 65, own code 67",
+    ("ff_hot", 10): "procedure 66, own code 68",
+    ("ss_cold", 3): "procedure 62, own code 60",
+    ("ss_cold", 5): "procedure 70, own code 68",
+    ("ss_cold", 9): "procedure 72, own code 70",
+    ("tt", 4): "procedure 65, own code 67",
+    ("tt", 10): "procedure 66, own code 68",
+    ("tt", 11): "procedure 69, own code 66",
+    ("tt", 13): "procedure 73, own code 69",
+    ("tt", 14): "procedure 70, own code 68",
+    ("tt", 16): "procedure 59, own code 63",
+    ("tt", 18): "procedure 54, own code 61",
+    ("tt", 19): "procedure 73, own code 69",
+    ("tt", 20): "procedure 60, own code 62",
+    ("tt", 22): "procedure 69, own code 73",
+    ("tt", 24): "procedure 39, own code 50",
+    ("tt", 26): "procedure 68, own code 72",
+    ("tt", 27): "procedure 60, own code 63",
+    ("tt", 28): "procedure 63, own code 61",
+    ("tt", 30): "procedure 52, own code 56",
+}
 
 
 def known_cases():
