@@ -312,14 +312,20 @@ PROBE_BOUND = 1e-6
 PHYSICAL_LIMIT = 2.2
 
 
-def settle_time(time, value, target, bound, start):
-    """Time from start until value stays within bound of target to the end of the record."""
+def checked_record(time, value, what):
+    """Time and value as arrays of equal length and finite values, or an error naming the measure."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasureError("settling needs time and value records of equal length")
+        raise MeasureError(f"{what} needs time and value records of equal length")
     if not (np.isfinite(time).all() and np.isfinite(value).all()):
-        raise MeasureError("settling record holds a value that is not finite")
+        raise MeasureError(f"{what} record holds a value that is not finite")
+    return time, value
+
+
+def settle_time(time, value, target, bound, start):
+    """Time from start until value stays within bound of target to the end of the record."""
+    time, value = checked_record(time, value, "settling")
     if (np.diff(time) < 0).any():
         raise MeasureError("settling record steps back in time")
     if not bound > 0:
@@ -344,12 +350,7 @@ def settle_time(time, value, target, bound, start):
 
 def excursion(time, value, target, start):
     """Largest distance of value from target from start to the end of the record."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasureError("excursion needs time and value records of equal length")
-    if not (np.isfinite(time).all() and np.isfinite(value).all()):
-        raise MeasureError("excursion record holds a value that is not finite")
+    time, value = checked_record(time, value, "excursion")
     if not time[0] <= start < time[-1]:
         raise MeasureError(f"start {start!r} lies outside the record [{time[0]!r}, {time[-1]!r}]")
     return float(np.abs(value[time >= start] - target).max())

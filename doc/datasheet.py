@@ -579,16 +579,20 @@ class Sheet:
                 raise Missing(f"the model log at {corner} prints no {', '.join(absent)}")
         return figures
 
-    def trim_yield(self, _):
-        figures = self.model_figures([name for name, _ in YIELD_FIGURES])
+    def model_table(self, rows, caption):
+        """A table of the model bench's figures at each corner, one row a figure."""
+        figures = self.model_figures([name for name, _ in rows])
         lines = ["| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-        for name, label in YIELD_FIGURES:
+        for name, label in rows:
             lines.append(f"| {label} | " + " | ".join(number(figures[corner][name]) for corner in CORNERS) + " |")
+        return "\n".join(lines) + "\n\n" + self.caption_table(caption)
+
+    def trim_yield(self, _):
         caption = (
             "Trim-yield Monte Carlo of the model, 200 parts a corner, every part trimmed by the trim procedure "
             f"from readings with 0.2 mV rms of error. Model, parameters from the {self.extracted.source}"
         )
-        return "\n".join(lines) + "\n\n" + self.caption_table(caption)
+        return self.model_table(YIELD_FIGURES, caption)
 
     def procedure_codes(self, _):
         figures = {corner: read_log_figures(self.extracted.bench("tc", corner) / "command.log") for corner in CORNERS}
@@ -604,15 +608,11 @@ class Sheet:
         return "\n".join(lines) + "\n\n" + self.caption_table(caption)
 
     def noise_estimate(self, _):
-        figures = self.model_figures([name for name, _ in NOISE_FIGURES])
-        lines = ["| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-        for name, label in NOISE_FIGURES:
-            lines.append(f"| {label} | " + " | ".join(number(figures[corner][name]) for corner in CORNERS) + " |")
         caption = (
             "Output noise of VREF, an estimate from .noise with the resistor string's thermal noise added, "
             f"default codes. Model bench on the {self.extracted.source}"
         )
-        return "\n".join(lines) + "\n\n" + self.caption_table(caption)
+        return self.model_table(NOISE_FIGURES, caption)
 
     # Plots
 

@@ -10,6 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import ac  # noqa: E402
+from rawfile import write_raw  # noqa: E402
 from weyref.measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,26 +19,6 @@ ROOT = Path(__file__).resolve().parent.parent
 FALSE_VREF, FALSE_IDD = 1.29313, -0.00224372
 
 NODES = ["vref", "xdut.vsub", "xdut.vptat", "xdut.x", "xdut.gp", "m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8#body"]
-
-
-def write_raw(path, names, rows):
-    """An ngspice ASCII raw file with one real plot."""
-    lines = [
-        "Title: * test",
-        "Date: today",
-        "Plotname: Transient Analysis",
-        "Flags: real",
-        f"No. Variables: {len(names)}",
-        f"No. Points: {len(rows)}",
-        "Variables:",
-    ]
-    lines += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
-    lines.append("Values:")
-    for point, row in enumerate(rows):
-        lines.append(f" {point}\t{row[0]:.15e}")
-        lines += [f"\t{value:.15e}" for value in row[1:]]
-        lines.append("")
-    path.write_text("\n".join(lines) + "\n")
 
 
 def ramp_rows(vref_start=0.4973, vref_end=0.4973, idd=191e-9, stop=40e-3, start=35.9e-3, points=206):

@@ -10,6 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import noise  # noqa: E402
+from rawfile import write_raw  # noqa: E402
 from weyref.measure import MeasureError  # noqa: E402
 from weyref.resistor import Coefficients, read_model  # noqa: E402
 
@@ -23,22 +24,7 @@ STRING_NAMES = ["onoise_r.xdut.xcore.rstring_x0_thermal", "onoise_r.xdut.xtestmu
 
 def write_noise_raw(path, names, rows):
     """An ngspice ASCII raw file of a noise1 plot."""
-    lines = [
-        "Title: * test",
-        "Date: today",
-        "Plotname: Noise Spectral Density Curves",
-        "Flags: real",
-        f"No. Variables: {len(names)}",
-        f"No. Points: {len(rows)}",
-        "Variables:",
-    ]
-    lines += [f"\t{k}\t{name}\t{'frequency' if k == 0 else 'voltage-density'}" for k, name in enumerate(names)]
-    lines.append("Values:")
-    for point, row in enumerate(rows):
-        lines.append(f" {point}\t{row[0]:.15e}")
-        lines += [f"\t{value:.15e}" for value in row[1:]]
-        lines.append("")
-    path.write_text("\n".join(lines) + "\n")
+    write_raw(path, names, rows, plot="Noise Spectral Density Curves", axis="frequency", kind="voltage-density")
 
 
 def record(path, first=3e-7, second=4e-7, mos=1.2e-6):
