@@ -32,7 +32,7 @@ netlists:
 	$(PYTHON) spice/gen_biastrim.py
 	$(PYTHON) spice/gen_testmux.py
 
-# find the typical zero-TC VREF that the tc and bias_trim benches trim to
+# find the typical zero-TC VREF of the fixed-target trim that make mismatch-tc compares with
 tc-target:
 	signoff sim signoff/weyref.toml tc --corner tt > /dev/null || true
 	SIGNOFF_HEADER=$(CURDIR)/build/signoff/weyref.sim.tc/spec/tc/tt/header.spice \

@@ -190,7 +190,7 @@ about 0.07 mV high through the tap's 10 MOhm (testmode operating points, schemat
 | `make sim` | runs every bench once at the typical corner and prints its figures |
 | `make check` | runs the pytest tests, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make netlists` | types out the TC trim, bias trim and test multiplexer netlists again from their scripts |
-| `make tc-target` | finds the typical zero-TC VREF that the tc and bias_trim benches trim to, and writes `benches/tc_target.txt` |
+| `make tc-target` | finds the typical zero-TC VREF that `make mismatch-tc` compares the trim procedure with (the fixed-target trim), and writes `benches/tc_target.txt` |
 | `make noise` | estimates the 0.1 to 10 Hz output noise at one corner (`NOISE_CORNER=tt` by default) outside CI, in `build/noise/CORNER` |
 | `make layout` | draws the beta-multiplier core with Magic into `build/weyref_core.gds` |
 | `make layout-png` | draws the layout picture `doc/weyref_core_layout.png` with KLayout |
