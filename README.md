@@ -117,7 +117,7 @@ unmet, and every part not built yet, are listed in `signoff/pending`.
 | IBIAS | output | 20 nA sourced into a grounded NMOS diode, from 0.2 V to VDD − 0.5 V, over which it moves at most 0.077 % (compliance bench in the CI run above, tt, ss_cold and ff_hot, extracted core) |
 | TC_TRIM6..TC_TRIM0 | input | static, default 1000000; each code adds IP/244 to the ROUT current |
 | BIAS_TRIM3..BIAS_TRIM0 | input | static, default 0111; IBIAS = (14 + code)/21 of the code-7 current |
-| TEST_SEL2..TEST_SEL0 | input | static: 000 off with TEST discharged, 001 VBE, 010 VSUB, 011 VPTAT, 100 VREF, 101 IBIAS steered to TEST, 110 VREF with the b·IC copy switched out of ROUT (the trim reading of ROUT·a·IP, 0.20 to 0.28 V), 111 off with TEST discharged |
+| TEST_SEL2..TEST_SEL0 | input | static: 000 off with TEST discharged, 001 VBE, 010 VSUB, 011 VPTAT, 100 VREF, 101 IBIAS steered to TEST, 110 VREF with the b·IC copy switched out of ROUT (ROUT·a·IP, 0.20 to 0.28 V at TC code 64 and 0.180 to 0.184 V at code 0, where the trim procedure reads it), 111 off with TEST discharged |
 | TEST | analog | voltages read with a meter of 10 GOhm or more; IBIAS read as a current with TEST held at the load's voltage |
 
 Digital inputs are 1.8 V CMOS levels from the same supply. Each voltage tap reaches TEST
