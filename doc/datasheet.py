@@ -45,7 +45,7 @@ NOISE_COLUMNS = ["frequency_hz", "total_nv_rthz", "mos_nv_rthz"]
 NOISE_BAND = (0.1, 10.0)
 NOISE_FIGURES = [
     ("noise_uv_rms", "Output noise, 0.1 to 10 Hz, total (µV rms)"),
-    ("noise_mos_uv_rms", "MOSFET part, from .noise (µV rms)"),
+    ("noise_mos_uv_rms", "Part that plain .noise gives: transistors, PNP and resistor heads (µV rms)"),
     ("noise_string_uv_rms", "Resistor string thermal part, added (µV rms)"),
     ("noise_density_1hz_nv", "Noise density at 1 Hz (nV/√Hz)"),
     ("noise_density_10hz_nv", "Noise density at 10 Hz (nV/√Hz)"),
@@ -740,7 +740,7 @@ class Sheet:
         def drawing(axes):
             for corner, (frequency, total, mos) in spectra.items():
                 axes.loglog(frequency, total, color=COLOURS[corner], label=f"{corner}, total")
-                axes.loglog(frequency, mos, color=COLOURS[corner], linestyle="--", label=f"{corner}, MOSFETs alone")
+                axes.loglog(frequency, mos, color=COLOURS[corner], linestyle="--", label=f"{corner}, plain .noise")
             axes.axvspan(*NOISE_BAND, color="grey", alpha=0.1, label="0.1 to 10 Hz")
             axes.set_xlabel("Frequency (Hz)")
             axes.set_ylabel("Noise density at VREF (nV/√Hz)")

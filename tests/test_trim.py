@@ -198,3 +198,19 @@ def test_procedure_lands_within_one_code_of_the_own_code(case, constants):
     if key in MISSES:
         pytest.xfail(f"listed miss: {MISSES[key]}")
     assert abs(code - own) <= 1
+
+
+def test_command_confirms_with_neighbour_readings(parameters, constants, tmp_path, capsys, monkeypatch):
+    model = Reference(parameters)
+    readings = part_readings(model)
+    code, _, _ = trim.tc_code(readings, constants)
+    load = constants.meter_ohm / (constants.meter_ohm + constants.tap_ohm + constants.vref_source_ohm)
+    for k in (code - 1, code, code + 1):
+        readings[f"vref_at_{k}"] = model.solve(k, 27)["vref"] * load
+    path = tmp_path / "readings.txt"
+    path.write_text("".join(f"{name} = {value:.7f}\n" for name, value in readings.items()))
+    monkeypatch.setattr("sys.argv", ["trim", str(path)])
+    assert trim.main() == 0
+    printed = capsys.readouterr().out
+    assert f"tc_code = {code}" in printed
+    assert "neighbours = confirmed" in printed

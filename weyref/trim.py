@@ -340,9 +340,17 @@ def main():
             raise TrimError("no readings given")
         constants = Constants.load(arguments.constants)
         readings = parse_readings(Path(arguments.readings).read_text())
-        code, tc, _ = tc_code(readings, constants)
+        code, tc, estimate = tc_code(readings, constants)
         print(f"tc_code = {code}")
         print(f"predicted_tc_ppm = {tc:.2f}")
+
+        # confirm against VREF read at the code and its neighbours, once they are in the file
+        neighbours = {int(name[len("vref_at_"):]): value for name, value in readings.items() if name.startswith("vref_at_")}
+        if neighbours:
+            confirm(code, neighbours, estimate)
+            print("neighbours = confirmed")
+        else:
+            print(f"read VREF at codes {code - 1} to {code + 1} and give them as vref_at_CODE lines to confirm")
         if "ibias_0" in readings and "ibias_15" in readings:
             print(f"bias_code = {bias_code(readings['ibias_0'], readings['ibias_15'])}")
     except (TrimError, OSError) as error:

@@ -143,14 +143,17 @@ lines in volts and amperes, and run `python3 -m weyref.trim readings.txt`.
    100 again after each code change, so that the follower copies VREF onto the pad.
 4. With TC_TRIM at 64, read `vbe`, `vsub` and `vptat` at TEST_SEL 001, 010 and 011.
 5. Run the procedure. It prints `tc_code`. Set it and read VREF at that code and its two
-   neighbours at TEST_SEL 100. The procedure checks these three readings against the others.
+   neighbours at TEST_SEL 100, add them to the file as `vref_at_CODE` lines (for example
+   `vref_at_65`) and run it again. It checks these three readings against the others.
 6. With the TC code set, select 101, hold TEST at the voltage of the IBIAS load, and read the
    current at BIAS_TRIM 0 and 15 as `ibias_0` and `ibias_15`. The procedure prints `bias_code`,
    the code whose IBIAS lies nearest 20 nA.
 
-Wait the times in the Test modes table after every select. The procedure assumes a reading error
-of 0.2 mV rms or better. VSUB is only about 12 mV, so it serves as a check and weighs nothing in
-the code.
+The procedure assumes a reading error of 0.2 mV rms or better, and 1 mV on the reading at 110
+moves its pick by two to three codes. The waits in the Test modes table are to a 1 mV settling
+bound, so wait at least 10 ms after every select before a trim reading. That wait is an estimate
+from the pad's time constant of about 1 ms, not a simulated figure. VSUB is only about 12 mV,
+so it serves as a check and weighs nothing in the code.
 
 The procedure corrects every reading for the meter's loading through the tap string and the
 node's own source resistance. It then takes b·IC as `vref_0` less `vref_a_0`, which is read at
@@ -167,14 +170,23 @@ the design's, or when a neighbour reading disagrees. A stop means a bad contact,
 or a faulty part.
 
 An error that no 27 °C reading can see remains. A ratio error of the core mirror adds a constant
-offset to the PTAT voltage of the pair, and the procedure then lands a few codes from the part's
-own least-TC code (see Model).
+offset to the PTAT voltage of the pair, which the procedure can only weigh against a process
+departure, and copy errors need not fall exactly as 1/T. On 49 fixed-seed mismatch samples of
+the transistors (30 at tt, 10 each at ss_cold and ff_hot), the procedure landed within one code
+of each part's own least-TC code in 29, and within 2 to 11 codes in the rest. It left one part
+over 75 ppm/°C (a tt sample at 78.0 ppm/°C, whose own code gives 5.3), where a trim to a fixed
+VREF left 7 of 29 tt samples over (make mismatch-tc at commit 0eaf975, extracted core; one more
+tt sample gave no figures). The model's Monte Carlo is under Model.
 
 <!-- datasheet: procedure_codes -->
 
 ## Temperature
 
 <!-- datasheet: vref_temperature -->
+
+The curves step by up to about 0.15 mV from one point to the next (at 5 and 60 °C), which is
+about half of their spread. This run does not tell how much of that comes from the DC solutions
+rather than the circuit, so the TC figures include it.
 
 ## Start-up
 
