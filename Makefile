@@ -99,10 +99,12 @@ layout-png: layout
 # every bench at the three corners with the core's schematic in place of its layout, outside CI
 SCHEMATIC_BENCHES ?= $(BENCHES)
 SCHEMATIC_CORNERS ?= tt,ss_cold,ff_hot
-# the commit is taken before the run, since the tree may move on while it runs
+# the commit is taken before the run, since the tree may move on while it runs; signoff sim
+# judges the rows meant for tt alone at every named corner, so its status is kept, not acted on
 schematic-run:
 	commit=$$(git describe --always --dirty); \
-	signoff sim -j 3 --out build/schematic --schematic signoff/weyref.toml $(SCHEMATIC_BENCHES) --corner $(SCHEMATIC_CORNERS) && \
+	signoff sim -j 3 --out build/schematic --schematic signoff/weyref.toml $(SCHEMATIC_BENCHES) --corner $(SCHEMATIC_CORNERS); \
+	echo "signoff sim exited with $$?"; \
 	echo $$commit > build/schematic/commit
 	@cat build/schematic/spec/table.md
 
