@@ -344,6 +344,9 @@ class Blocks:
             control.append(f"option temp = {temperature}\nalter iip dc = {self.ip_estimate(temperature):.6e}")
             control.append(f"{self.pins('tc', 7, 127)}\nop\necho \"trim_t{temperature} = $&i(vheld)\"")
         figures = self.run("block_tctrim", body, "\n".join(control))
+        currents = [figures[f"trim_c{code}"] for code in range(128)]
+        if any(b <= a for a, b in zip(currents, currents[1:])):
+            raise MeasureError("TC-trim block current does not rise with every code")
         held = self.hints["vref"]
         conductance = (figures["trim_low"] - figures["trim_c0"]) / (held - LOW_VREF)
         if not 0 <= conductance < 1e-9:
@@ -378,6 +381,10 @@ class Blocks:
                 control.append(f"{self.pins('bt', 4, code)}\nop\necho \"bias_{k}_{code} = $&i(vmeter)\"")
         figures = self.run("block_biastrim", body, "\n".join(control))
         bias_ip, bias_ic = [], []
+        for k in range(2):
+            currents = [figures[f"bias_{k}_{code}"] for code in range(16)]
+            if not all(3e-9 < current < 90e-9 for current in currents) or any(b <= a for a, b in zip(currents, currents[1:])):
+                raise MeasureError(f"bias-trim block currents off their working range: {currents}")
         for code in range(16):
             low, high = figures[f"bias_0_{code}"], figures[f"bias_1_{code}"]
             per_ic = (high - low) / (0.2 * self.ic27)
@@ -452,9 +459,13 @@ class Blocks:
         for kind in kinds:
             first = np.array([figures[f"v_0_{kind}{k}"] for k in range(MISMATCH_COPIES)])
             second = np.array([figures[f"v_1_{kind}{k}"] for k in range(MISMATCH_COPIES)])
+            if not (np.all((first > 0) & (first < self.sim.vdd)) and np.all((second > 0) & (second < self.sim.vdd))):
+                raise MeasureError(f"unit mismatch bench: a {kind} copy sits outside the supply")
             result[f"{kind}_v"] = float(np.std(first, ddof=1))
             result[f"{kind}_nvt_v"] = float(abs(np.mean(second - first)) / math.log(1.1))
         currents = np.array([figures[f"ir_{k}"] for k in range(MISMATCH_COPIES)])
+        if not np.all(np.abs(currents) > 0.01 / (10 * self.unit_ohm(TRIM_TEMPERATURE))):
+            raise MeasureError("unit mismatch bench: a string unit carries almost no current")
         result["string_unit"] = float(np.std(currents, ddof=1) / abs(np.mean(currents)))
         # the bias unit is two devices in series: its offset is taken as the pair's
         mismatch = {

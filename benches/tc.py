@@ -175,6 +175,9 @@ class Simulator:
         # ngspice takes a control expression it can't parse as false and goes on
         if re.search(r"^PPerror", output, re.M):
             raise MeasureError(f"ngspice could not parse a control expression of {deck.name}; see {log}")
+        # an operating point that fell back to a transient one may sit on a false state
+        if "Transient op started" in output:
+            raise MeasureError(f"an operating point of {deck.name} fell back to a transient one; see {log}")
         return read_figures(result.stdout)
 
     @property

@@ -130,3 +130,18 @@ def test_deck_with_an_unparsed_control_expression_fails(tmp_path, monkeypatch):
     deck.write_text("* deck\n")
     with pytest.raises(MeasureError, match="could not parse"):
         simulator.run_deck(deck)
+
+
+def test_deck_whose_operating_point_fell_back_fails(tmp_path, monkeypatch):
+    class Result:
+        returncode = 0
+        stdout = "Note: Transient op started\nvref_t5 = 0.4973\n"
+        stderr = ""
+
+    monkeypatch.setattr(tc.subprocess, "run", lambda *args, **kwargs: Result())
+    simulator = tc.Simulator.__new__(tc.Simulator)
+    simulator.folder = tmp_path
+    deck = tmp_path / "t5.sp"
+    deck.write_text("* deck\n")
+    with pytest.raises(MeasureError, match="fell back"):
+        simulator.run_deck(deck)
