@@ -474,3 +474,35 @@ is ngspice's gmin of 1e-12 S across the 127 off drains of the array (1.5e-13 A w
 1e-15 S), a load of 127 pS that lowers VREF by about 0.57 mV in every simulation of the
 reference. The model carries it as a conductance on VREF, measured by its TC-trim block bench,
 so that its like-for-like comparison holds. Silicon has only the drains' real leakage.
+
+Trim procedure's dV offset read as PTAT
+---------------------------------------
+
+The first procedure scaled the part's departure from the design's dV with temperature as if
+it were PTAT. A mismatch offset of the pair or of the core mirror MP1 : MP2 stays fixed over
+temperature, so a model part with dV 1.5 mV high was trimmed to 42 ppm/°C where its own code
+gives 5.3, and the model's trim yield at tt was 97.5 % at 75 ppm/°C with a worst part at 112
+(model bench at tt, commit 195a8df, extracted core). The procedure now splits the departure into
+a fixed offset and a PTAT part by their spreads, the offset's from the unit mismatch bench and
+the PTAT part's from dV over the three corners. The model bench in the CI run at commit c20fd55
+gives 100 % at 75 ppm/°C and a worst part of 57 to 61 ppm/°C at the three corners.
+
+Core block deck stopped by a gmin step
+--------------------------------------
+
+The schematic run at commit 4e2779f stopped the model bench at ff_hot: the core block's deck at
+15 C printed every figure, but one of its points had passed through gmin steps in which a ROUT
+segment's body raised a value of 2.9e163 ("out of range for ^"), and the bench takes any error
+line as a failed deck. A core deck that stops now runs again with every X target moved by
+0.37 mV and then by -0.61 mV, which takes the solver another way. The same corner then ran
+clean on its second deck (model bench with ``--schematic`` at ff_hot, commit 870ae73's tree).
+
+Mismatch sample whose re-solve never settles
+--------------------------------------------
+
+``make mismatch-tc`` at commit 0eaf975 gave no figures for tt sample 21. Its sweep of code 75
+stopped on an "out of range for ^" in a gmin step, and the supply ramps that solve each point
+again then ended at 60 C with VREF at 1.8 mV and the supply current at -2.6 mA, a false state of
+the behavioural resistor, in all three ramp attempts. Not repaired: the sample stays a listed
+miss of the mismatch summary and of the procedure's known-code cases, and it is on the pending
+list with the procedure's other mismatch results.
