@@ -50,6 +50,9 @@ ended SIGNOFF PASS, and `signoff run signoff/weyref_core.toml` ended SIGNOFF PAS
 KLayout and Magic, LVS match, core area 21,516 µm²). A dash marks a row judged at typical
 alone. signoff's own table labels the deck rows "met on the schematic" although the core is
 extracted in each run.
+A second clean-clone CI run at commit 6dd8d75, after the review's fixes to the benches' checks,
+took 22 min 18 s (spec check 1161 s), ended SIGNOFF PASS on both configurations and gave the
+same `spec/values.csv` to the last digit.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
