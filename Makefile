@@ -83,14 +83,19 @@ mismatch-tc:
 trim-cases:
 	$(PYTHON) benches/trim_cases.py $$(cat build/mismatch_tc/commit) build/mismatch_tc/tt build/mismatch_tc/ss_cold build/mismatch_tc/ff_hot
 
-# draw the beta-multiplier core into build/weyref_core.gds
+# draw every leaf block that has a script in layout/ into build/BLOCK.gds,
+# each in its own folder, since Magic writes generated cells beside its GDS
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_BLOCKS := $(patsubst layout/%.tcl,%,$(wildcard layout/weyref_*.tcl))
 
-layout:
-	mkdir -p build/layout
-	rm -f build/weyref_core.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/weyref_core.tcl < /dev/null
-	mv build/layout/weyref_core.gds build/weyref_core.gds
+layout: $(patsubst %,layout-%,$(LAYOUT_BLOCKS))
+
+layout-%: layout/%.tcl layout/draw.tcl
+	rm -rf build/layout/$* build/$*.gds
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl < /dev/null
+	test -s build/layout/$*/$*.gds
+	mv build/layout/$*/$*.gds build/$*.gds
 
 # picture of the drawn core for the docs
 layout-png: layout

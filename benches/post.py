@@ -139,7 +139,7 @@ def ramp_figures(label, table, t_ramp, t_end):
 
 def startup():
     folder = run_dir()
-    slow = read_wrdata(folder / "startup_10ms.txt", 4)
+    slow = read_wrdata(folder / "startup_10ms.txt", 5)
     fast = read_wrdata(folder / "startup_10us.txt", 3)
     slow_run = ramp_figures("10 ms ramp", slow, 10e-3, 40e-3)
     fast_run = ramp_figures("10 us ramp", fast, 10e-6, 30.01e-3)
@@ -149,6 +149,7 @@ def startup():
     vref = slow_run["vref"]
     ibias = settled_value(time, slow[:, 2], 40e-3, 1e-3)
     injector = settled_value(time, slow[:, 4], 40e-3, 1e-3)
+    release = settled_value(time, slow[:, 5], 40e-3, 1e-3)
     print(f"vref_v = {vref:.6f}")
     print(f"ibias_na = {ibias * 1e9:.4f}")
 
@@ -162,6 +163,7 @@ def startup():
     print(f"error_10ms_pct = {error_10ms:.5f}")
     print(f"error_10us_pct = {error_10us:.5f}")
     print(f"startup_off_pa = {abs(injector) * 1e12:.4f}")
+    print(f"release_na = {abs(release) * 1e9:.5f}")
     print(f"vref_peak_10us_v = {fast_run['peak']:.5f}")
     print(f"vref_peak_10ms_v = {slow_run['peak']:.5f}")
     print(f"settle_10us_ms = {fast_run['settle'] * 1e3:.4f}")

@@ -3,58 +3,9 @@
 # Magic writes weyref_core.gds and any generated cell into its working
 # folder, so make runs this script from build/layout.
 
-# Draw shapes in um
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
-        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-# Drop a kit via centred on a point
-proc via {kind x y} {
-    set size [dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32} $kind]
-    set half [expr {$size / 2.0}]
-    box values [expr {$x - $half}]um [expr {$y - $half}]um \
-        [expr {$x + $half}]um [expr {$y + $half}]um
-    sky130::${kind}_draw
-}
-
-proc place {cell x y} {
-    getcell $cell child 0 0 parent ${x}um ${y}um
-}
-
-proc pin {name layer x y} {
-    box values [expr {$x - 0.1}]um [expr {$y - 0.1}]um \
-        [expr {$x + 0.1}]um [expr {$y + 0.1}]um
-    label $name c $layer
-}
-
-# Tie a unit's diffusion strips to its gate strips (diode or dummy)
-proc bridge {x y strip gate {sides {-1 1}} {ends {1}}} {
-    foreach side $sides {
-        foreach end $ends {
-            set top [expr {$y + $end * ($gate + 0.115)}]
-            set inner [expr {$y + $end * ($gate - 0.4)}]
-            rect m1 [expr {$x + $side * ($strip - 0.35)}] $inner \
-                [expr {$x + $side * ($strip + 0.115)}] $top
-        }
-    }
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Make the unit cells
-proc make {device args} {
-    return [magic::gencell_makecell sky130::$device {*}$args guard 0]
-}
 set nunit  [make sky130_fd_pr__nfet_01v8 w 20 l 20 nf 1 topc 1 botc 0]
 set nside  [make sky130_fd_pr__nfet_01v8 w 20 l 2 nf 1 topc 1 botc 0]
 set nthin  [make sky130_fd_pr__nfet_01v8 w 1 l 20 nf 1 topc 1 botc 0]

@@ -44,7 +44,7 @@ def records(tmp_path, monkeypatch):
         flat = np.ones_like(slow_time)
         fast_flat = np.ones_like(fast_time)
         fast_supply = supply * fast_flat if fast_supply is None else fast_supply(fast_time)
-        write_record(tmp_path / "startup_10ms.txt", slow_time, [slow_vref, 20e-9 * flat, -supply * flat, 1e-13 * flat])
+        write_record(tmp_path / "startup_10ms.txt", slow_time, [slow_vref, 20e-9 * flat, -supply * flat, 1e-13 * flat, 0.3e-9 * flat])
         write_record(tmp_path / "startup_10us.txt", fast_time, [fast_vref, 20e-9 * fast_flat, -fast_supply])
 
     return make
@@ -77,6 +77,7 @@ def test_settled_start(records, capsys):
     assert result["ibias_na"] == pytest.approx(20.0)
     assert result["error_10ms_pct"] == pytest.approx(0.0, abs=1e-6)
     assert result["startup_off_pa"] == pytest.approx(0.1)
+    assert result["release_na"] == pytest.approx(0.3)
     assert result["vref_peak_10us_v"] == pytest.approx(0.5)
     assert result["vref_peak_10ms_v"] == pytest.approx(0.5)
 

@@ -1,0 +1,35 @@
+* weyref VREF and IBIAS after a supply ramp
+.include spice/weyref.spice
+.include spice/weyref_core.spice
+.include spice/weyref_ctat.spice
+.include spice/weyref_tctrim.spice
+.include spice/weyref_biastrim.spice
+.include spice/weyref_startup.spice
+.include spice/weyref_testmux.spice
+.include benches/dut.spi
+.options num_threads=1
+vsup vsup 0 pwl(0 0 10u {vdd})
+
+.control
+save vref i(vsup) i(vibias)
+
+* ramp from zero and settle
+tran 2u 12m 0 20u
+meas tran vref_end avg v(vref) from=11m to=12m
+meas tran vref_early avg v(vref) from=9m to=10m
+meas tran idd avg i(vsup) from=11m to=12m
+meas tran ibias avg i(vibias) from=11m to=12m
+
+* print the figures only when VREF has settled in the conducting window
+let drift = abs(vref_end - vref_early) / vref_end
+let supply = -idd
+let ibias_na = ibias * 1e9
+echo "block: VREF $&vref_end V, IBIAS $&ibias_na nA, supply $&supply A, drift $&drift over 2 ms"
+if drift < 1e-3 & vref_end > 0.3 & vref_end < 0.7 & supply > 50e-9 & supply < 600e-9
+  echo "vref_v = $&vref_end"
+  echo "ibias_na = $&ibias_na"
+else
+  echo "block: VREF has not settled in the conducting window"
+end
+.endc
+.end
