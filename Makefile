@@ -108,7 +108,7 @@ SCHEMATIC_CORNERS ?= tt,ss_cold,ff_hot
 # judges the rows meant for tt alone at every named corner, so its status is kept, not acted on
 schematic-run:
 	commit=$$(git describe --always --dirty); \
-	signoff sim -j 3 --out build/schematic --schematic signoff/weyref.toml $(SCHEMATIC_BENCHES) --corner $(SCHEMATIC_CORNERS); \
+	WEYREF_SCHEMATIC_RUN=1 signoff sim -j 3 --out build/schematic --schematic signoff/weyref.toml $(SCHEMATIC_BENCHES) --corner $(SCHEMATIC_CORNERS); \
 	echo "signoff sim exited with $$?"; \
 	echo $$commit > build/schematic/commit
 	@cat build/schematic/spec/table.md

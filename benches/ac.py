@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import post  # noqa: E402
-from tc import BLOCKS  # noqa: E402
+from tc import leaf_cells  # noqa: E402
 from weyref.measure import (  # noqa: E402
     IDD_WINDOW,
     RAMP_SETTLED,
@@ -390,11 +390,8 @@ def environment():
         raise MeasureError(f"not run by signoff: {', '.join(missing)} unset")
     folder = Path(os.environ["SIGNOFF_DIR"])
 
-    # take the core as signoff gives it and the schematic blocks from spice/
-    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    for block in BLOCKS:
-        if not re.search(rf"^\.subckt\s+{block}\b", text, re.M | re.I):
-            text += (ROOT / "spice" / f"{block}.spice").read_text()
+    # take every leaf block as signoff gives it
+    text = leaf_cells(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     netlist = folder / "cells_all.spice"
     netlist.write_text(text)
     return folder, os.environ["SIGNOFF_HEADER"], netlist

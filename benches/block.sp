@@ -7,7 +7,11 @@
 .include spice/weyref_startup.spice
 .include spice/weyref_testmux.spice
 .include benches/dut.spi
-.options num_threads=1
+* gear, because trapezoidal steps tipped the VBE tap string onto a false point of its
+* behavioural resistor during the ramp once a drawn block's wiring was extracted
+.options num_threads=1 method=gear
+
+* ramp from zero in 10 us
 vsup vsup 0 pwl(0 0 10u {vdd})
 
 .control

@@ -17,7 +17,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import ac  # noqa: E402
 import post  # noqa: E402
 from tc import (  # noqa: E402
-    BLOCKS,
     RAMP_ATTEMPTS,
     RAMP_SEGMENTS,
     RAMP_STOP,
@@ -26,6 +25,7 @@ from tc import (  # noqa: E402
     Point,
     Simulator,
     check_conducting,
+    leaf_cells,
     point_report,
     restore_coefficient,
 )
@@ -383,11 +383,8 @@ def estimate(folder, header, netlist, vdd):
     coefficients = kit_coefficients(os.environ.get("PDK_ROOT", "/opt/pdk"), header_text)
     print(f"kit res_xhigh_po at this corner: {coefficients.describe()}")
 
-    # take the core as given and the schematic blocks from spice/
-    text = Path(netlist).read_text()
-    for block in BLOCKS:
-        if not re.search(rf"^\.subckt\s+{block}\b", text, re.M | re.I):
-            text += (ROOT / "spice" / f"{block}.spice").read_text()
+    # take every leaf block as given
+    text = leaf_cells(Path(netlist).read_text())
 
     # add the body noise, then restore the coefficient as the tc bench does
     noisy, count = add_string_noise(text, coefficients, temperature)

@@ -612,7 +612,11 @@ def compliance():
     print(f"ibias_change_pct = {change[worst]:.4f}")
 
 
-BENCHES = {"testmode": testmode, "startup": startup, "supply": supply, "ripple": ripple, "tc_trim": tc_trim, "compliance": compliance}
+def mismatch():
+    print("mismatch deck: its log holds no parse error and no operating point that fell back")
+
+
+BENCHES = {"testmode": testmode, "mismatch": mismatch, "startup": startup, "supply": supply, "ripple": ripple, "tc_trim": tc_trim, "compliance": compliance}
 
 
 def check_deck_log(log):

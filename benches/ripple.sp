@@ -12,10 +12,17 @@
 vmean vsup ripple {vdd}
 vripple ripple 0 dc 0 pulse(-0.05 0.05 0 2n 2n 498n 1u)
 
+* replica of an IC copy, the core's unit pair on an ideal copy of GC and on the live VDD
+* Drawn blocks' devices are renumbered on extraction, so the copy can't be probed in place.
+egc_copy gc_copy 0 xdut.gc 0 1
+vcopy_supply vdd copy_source 0
+vcopy_drain copy_drain 0 {vdd - 0.5}
+xcopy_a copy_drain gc_copy copy_source copy_source sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcopy_b copy_drain gc_copy copy_source copy_source sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 .control
-* MPC's current is read across R2, because the drawn core's devices can't be probed;
-* the IC copy is the bias trim's first series unit on GC
-save vref i(vmean) xdut.x xdut.vsub @m.xdut.xbiastrim.xmpc1.msky130_fd_pr__pfet_01v8_lvt[id]
+* MPC's current is read across R2, because the drawn core's devices can't be probed
+save vref i(vmean) xdut.x xdut.vsub i(vcopy_supply)
 
 * settle at the mean supply and check it conducts
 op
@@ -25,11 +32,11 @@ if v(vref) < 0.3 or v(vref) > 0.7 or idd < 50e-9 or idd > 600e-9
   echo "error: operating point outside the conducting window"
   quit 1
 end
-wrdata ripple_dc.txt v(vref) v(xdut.x) v(xdut.vsub) @m.xdut.xbiastrim.xmpc1.msky130_fd_pr__pfet_01v8_lvt[id]
+wrdata ripple_dc.txt v(vref) v(xdut.x) v(xdut.vsub) i(vcopy_supply)
 destroy all
 
 * ripple for 500 us, 250 ns maximum step (two points a half period at the least)
 tran 1n 500u 0 250n
-wrdata ripple.txt v(vref) v(xdut.x) v(xdut.vsub) @m.xdut.xbiastrim.xmpc1.msky130_fd_pr__pfet_01v8_lvt[id]
+wrdata ripple.txt v(vref) v(xdut.x) v(xdut.vsub) i(vcopy_supply)
 .endc
 .end

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,6 +26,7 @@ from weyref.resistor import kit_coefficients  # noqa: E402
 
 TEMPERATURES = list(range(0, 71, 5))
 BLOCKS = ["weyref_core", "weyref_ctat", "weyref_tctrim", "weyref_biastrim", "weyref_startup", "weyref_testmux"]
+CONFIGURATION = ROOT / "signoff" / "weyref.toml"
 TARGET_FILE = ROOT / "benches" / "tc_target.txt"
 UNIT_WIDTH, UNIT_LENGTH = 0.35, 68.0
 
@@ -455,6 +457,30 @@ def read_target():
     return float(lines[0])
 
 
+def drawn_blocks(configuration=CONFIGURATION):
+    """Leaf blocks that have a layout key in the whole reference's configuration."""
+    with open(configuration, "rb") as file:
+        cells = tomllib.load(file).get("cell", [])
+    return {cell["name"] for cell in cells if cell.get("layout")}
+
+
+def leaf_cells(text, drawn=None):
+    """Check that signoff gave every leaf block, and every drawn one as extracted.
+
+    WEYREF_SCHEMATIC_RUN=1, set only by make schematic-run, accepts schematics in place of
+    the drawn blocks for the run that compares the two.
+    """
+    drawn = drawn_blocks() if drawn is None else drawn
+    schematic_run = os.environ.get("WEYREF_SCHEMATIC_RUN") == "1"
+    for block in BLOCKS:
+        if not re.search(rf"^\.subckt\s+{block}\b", text, re.M | re.I):
+            raise MeasureError(f"{block} is not among the cells signoff gave this bench: name it in the bench's cell")
+        extracted = re.search(rf"^\*\s*{block}, extracted by Magic", text, re.M)
+        if block in drawn and not extracted and not schematic_run:
+            raise MeasureError(f"{block} has a layout key in {CONFIGURATION.name} but reached this bench as a schematic")
+    return text
+
+
 def environment():
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
     if missing:
@@ -467,11 +493,8 @@ def environment():
     coefficients = kit_coefficients(pdk_root, Path(header).read_text())
     print(f"kit res_xhigh_po at this corner: {coefficients.describe()}")
 
-    # take the core as signoff gives it and the schematic blocks from spice/
-    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    for block in BLOCKS:
-        if not re.search(rf"^\.subckt\s+{block}\b", text, re.M | re.I):
-            text += (ROOT / "spice" / f"{block}.spice").read_text()
+    # take every leaf block as signoff gives it
+    text = leaf_cells(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     netlist, count = restore_coefficient(text, coefficients.length_offset)
     restored = folder / "cells_restored.spice"
     restored.write_text(netlist)

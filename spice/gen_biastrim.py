@@ -11,16 +11,16 @@ SWITCH = f"w=0.42 l=0.5 {geo(0.42)}"
 LOGIC = f"w=0.42 l=0.5 {geo(0.42)}"
 BIAS_DIODE = f"w=0.42 l=20 {geo(0.42)}"
 CASCODE = f"w=10 l=4 {geo(10)}"
+HALF = f"w=10 l=20 {geo(10)}"
 out = []
 o = out.append
-nets = []
 
 
 def quarter_copy(tag, gate):
     prev = "VDD"
     for k in range(1, 5):
-        o(f"xmp{tag}{k} p{tag}{k} {gate} {prev} VDD {PL} w=20 l=20 {geo(20)}")
-        nets.append(f"p{tag}{k}")
+        for half in "ab":
+            o(f"xmp{tag}{k}_{half} p{tag}{k} {gate} {prev} VDD {PL} {HALF}")
         prev = f"p{tag}{k}"
     o(f"xmp{tag}c NB GPC p{tag}4 VDD {PL} w=20 l=2 {geo(20)}")
     o("")
@@ -30,7 +30,6 @@ def output_unit(name, tag, gate):
     o(f"{name}s s{tag} {gate} VDD VDD {P} {SWITCH}")
     o(f"{name}a u{tag} GB s{tag} VDD {PL} {UNIT}")
     o(f"{name}b UD GB u{tag} VDD {PL} {UNIT}")
-    nets.extend([f"s{tag}", f"u{tag}"])
 
 
 o("* weyref bias trim")
@@ -40,6 +39,7 @@ o(".subckt weyref_biastrim VDD VSS GP GPC GC IBO BT3 BT2 BT1 BT0")
 o("")
 o("* IP copy")
 o("* four core units in series, for a fraction of IP")
+o("* each unit two parallel w=10 l=20 halves, as the core draws it")
 quarter_copy("p", "GP")
 o("* IC copy")
 quarter_copy("c", "GC")
@@ -47,7 +47,6 @@ o("* sum mirror, 2 : 1")
 o(f"xmnd1 NB NB VSS VSS {N} w=4 l=20 {geo(4)}")
 o(f"xmnd2 NB NB VSS VSS {N} w=4 l=20 {geo(4)}")
 o(f"xmno GB NB VSS VSS {N} w=4 l=20 {geo(4)}")
-nets += ["NB", "GB"]
 o("")
 o("* output gate line")
 o("* 9 diode units put code 0111, 21 output units, near 20 nA")
@@ -57,7 +56,6 @@ for k in range(1, 10):
     o(f"xmpd{k}s sd{k} VSS VDD VDD {P} {SWITCH}")
     o(f"xmpd{k}a ud{k} GB sd{k} VDD {PL} {UNIT}")
     o(f"xmpd{k}b GB GB ud{k} VDD {PL} {UNIT}")
-    nets.extend([f"sd{k}", f"ud{k}"])
 o("")
 o("* output units share one drain node UD, so the code steps stay count ratios")
 o("* Each switch sits in its unit's source with the gate at VSS when on, so it sees the whole")
@@ -72,7 +70,6 @@ for b in range(4):
     o(f"* bit {b}, {n} unit{'s' if n > 1 else ''}")
     o(f"xminvp{b} gsw{b} BT{b} VDD VDD {P} {LOGIC}")
     o(f"xminvn{b} gsw{b} BT{b} VSS VSS {N} {LOGIC}")
-    nets.append(f"gsw{b}")
     for k in range(1, n + 1):
         output_unit(f"xmpb{b}_{k}", f"b{b}_{k}", f"gsw{b}")
 o("")
@@ -84,16 +81,11 @@ o(f"xmnc GOC NB VSS VSS {N} w=4 l=20 {geo(4)}")
 o(f"xmpoa go1 GOC VDD VDD {PL} {BIAS_DIODE}")
 o(f"xmpob GOC GOC go1 VDD {PL} {BIAS_DIODE}")
 o(f"xmcas IBO GOC UD VDD {PL} {CASCODE}")
-nets += ["go1", "GOC", "UD"]
 o("")
 o("* gate line bypass")
 o("xcgb GB VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20")
 o("xcnb NB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20")
 o("xcgoc GOC VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20")
-o("")
-o("* wire loads")
-for net in nets:
-    o(f"cw_{net.lower()} {net} VSS 5f")
 o("")
 o(".ends weyref_biastrim")
 write("weyref_biastrim", out)

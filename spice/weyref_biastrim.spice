@@ -5,17 +5,26 @@
 
 * IP copy
 * four core units in series, for a fraction of IP
-xmpp1 pp1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmpp2 pp2 GP pp1 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmpp3 pp3 GP pp2 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmpp4 pp4 GP pp3 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* each unit two parallel w=10 l=20 halves, as the core draws it
+xmpp1_a pp1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpp1_b pp1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpp2_a pp2 GP pp1 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpp2_b pp2 GP pp1 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpp3_a pp3 GP pp2 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpp3_b pp3 GP pp2 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpp4_a pp4 GP pp3 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpp4_b pp4 GP pp3 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmppc NB GPC pp4 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * IC copy
-xmpc1 pc1 GC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmpc2 pc2 GC pc1 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmpc3 pc3 GC pc2 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmpc4 pc4 GC pc3 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmpc1_a pc1 GC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpc1_b pc1 GC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpc2_a pc2 GC pc1 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpc2_b pc2 GC pc1 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpc3_a pc3 GC pc2 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpc3_b pc3 GC pc2 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpc4_a pc4 GC pc3 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpc4_b pc4 GC pc3 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmpcc NB GPC pc4 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * sum mirror, 2 : 1
@@ -177,100 +186,5 @@ xmcas IBO GOC UD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58
 xcgb GB VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcnb NB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcgoc GOC VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-
-* wire loads
-cw_pp1 pp1 VSS 5f
-cw_pp2 pp2 VSS 5f
-cw_pp3 pp3 VSS 5f
-cw_pp4 pp4 VSS 5f
-cw_pc1 pc1 VSS 5f
-cw_pc2 pc2 VSS 5f
-cw_pc3 pc3 VSS 5f
-cw_pc4 pc4 VSS 5f
-cw_nb NB VSS 5f
-cw_gb GB VSS 5f
-cw_sd1 sd1 VSS 5f
-cw_ud1 ud1 VSS 5f
-cw_sd2 sd2 VSS 5f
-cw_ud2 ud2 VSS 5f
-cw_sd3 sd3 VSS 5f
-cw_ud3 ud3 VSS 5f
-cw_sd4 sd4 VSS 5f
-cw_ud4 ud4 VSS 5f
-cw_sd5 sd5 VSS 5f
-cw_ud5 ud5 VSS 5f
-cw_sd6 sd6 VSS 5f
-cw_ud6 ud6 VSS 5f
-cw_sd7 sd7 VSS 5f
-cw_ud7 ud7 VSS 5f
-cw_sd8 sd8 VSS 5f
-cw_ud8 ud8 VSS 5f
-cw_sd9 sd9 VSS 5f
-cw_ud9 ud9 VSS 5f
-cw_sf1 sf1 VSS 5f
-cw_uf1 uf1 VSS 5f
-cw_sf2 sf2 VSS 5f
-cw_uf2 uf2 VSS 5f
-cw_sf3 sf3 VSS 5f
-cw_uf3 uf3 VSS 5f
-cw_sf4 sf4 VSS 5f
-cw_uf4 uf4 VSS 5f
-cw_sf5 sf5 VSS 5f
-cw_uf5 uf5 VSS 5f
-cw_sf6 sf6 VSS 5f
-cw_uf6 uf6 VSS 5f
-cw_sf7 sf7 VSS 5f
-cw_uf7 uf7 VSS 5f
-cw_sf8 sf8 VSS 5f
-cw_uf8 uf8 VSS 5f
-cw_sf9 sf9 VSS 5f
-cw_uf9 uf9 VSS 5f
-cw_sf10 sf10 VSS 5f
-cw_uf10 uf10 VSS 5f
-cw_sf11 sf11 VSS 5f
-cw_uf11 uf11 VSS 5f
-cw_sf12 sf12 VSS 5f
-cw_uf12 uf12 VSS 5f
-cw_sf13 sf13 VSS 5f
-cw_uf13 uf13 VSS 5f
-cw_sf14 sf14 VSS 5f
-cw_uf14 uf14 VSS 5f
-cw_gsw0 gsw0 VSS 5f
-cw_sb0_1 sb0_1 VSS 5f
-cw_ub0_1 ub0_1 VSS 5f
-cw_gsw1 gsw1 VSS 5f
-cw_sb1_1 sb1_1 VSS 5f
-cw_ub1_1 ub1_1 VSS 5f
-cw_sb1_2 sb1_2 VSS 5f
-cw_ub1_2 ub1_2 VSS 5f
-cw_gsw2 gsw2 VSS 5f
-cw_sb2_1 sb2_1 VSS 5f
-cw_ub2_1 ub2_1 VSS 5f
-cw_sb2_2 sb2_2 VSS 5f
-cw_ub2_2 ub2_2 VSS 5f
-cw_sb2_3 sb2_3 VSS 5f
-cw_ub2_3 ub2_3 VSS 5f
-cw_sb2_4 sb2_4 VSS 5f
-cw_ub2_4 ub2_4 VSS 5f
-cw_gsw3 gsw3 VSS 5f
-cw_sb3_1 sb3_1 VSS 5f
-cw_ub3_1 ub3_1 VSS 5f
-cw_sb3_2 sb3_2 VSS 5f
-cw_ub3_2 ub3_2 VSS 5f
-cw_sb3_3 sb3_3 VSS 5f
-cw_ub3_3 ub3_3 VSS 5f
-cw_sb3_4 sb3_4 VSS 5f
-cw_ub3_4 ub3_4 VSS 5f
-cw_sb3_5 sb3_5 VSS 5f
-cw_ub3_5 ub3_5 VSS 5f
-cw_sb3_6 sb3_6 VSS 5f
-cw_ub3_6 ub3_6 VSS 5f
-cw_sb3_7 sb3_7 VSS 5f
-cw_ub3_7 ub3_7 VSS 5f
-cw_sb3_8 sb3_8 VSS 5f
-cw_ub3_8 ub3_8 VSS 5f
-cw_go1 go1 VSS 5f
-cw_goc GOC VSS 5f
-cw_ud UD VSS 5f
 
 .ends weyref_biastrim

@@ -10,6 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import ac  # noqa: E402
+import tc  # noqa: E402
 from rawfile import write_raw  # noqa: E402
 from weyref.measure import MeasureError  # noqa: E402
 
@@ -307,7 +308,9 @@ class FakeNgspice:
 @pytest.fixture
 def psrr_run(tmp_path, monkeypatch):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("* cells\n")
+    drawn = tc.drawn_blocks()
+    blocks = [f"* {block}{', extracted by Magic' if block in drawn else ''}\n.subckt {block} VDD VSS\n.ends\n" for block in tc.BLOCKS]
+    netlist.write_text("* cells\n" + "".join(blocks))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))

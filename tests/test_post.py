@@ -765,3 +765,18 @@ def test_charged_pad_excess_missing_level_fails():
     print("a code selected only from the pad at 0 V")
     with pytest.raises(post.MeasureError, match="lacks"):
         post.charged_pad_excess(select_runs({(4, 0): 4e-3, (1, 0): 1e-3, (1, 1): 1e-3}))
+
+
+def test_mismatch_deck_with_fallen_back_point_fails(tmp_path, monkeypatch, capsys):
+    print("the mismatch bench's post step on a log whose operating point fell back")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("Note: Transient op started\nvref_v = 0.4971\n")
+    assert post.main(["post.py", "mismatch"]) == 1
+    assert "fell back" in capsys.readouterr().out
+
+
+def test_mismatch_deck_with_clean_log_passes(tmp_path, monkeypatch):
+    print("the mismatch bench's post step on a clean log")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("op_idd_na = 223.1\nvref_v = 0.4971\n")
+    assert post.main(["post.py", "mismatch"]) == 0

@@ -145,3 +145,44 @@ def test_deck_whose_operating_point_fell_back_fails(tmp_path, monkeypatch):
     deck.write_text("* deck\n")
     with pytest.raises(MeasureError, match="fell back"):
         simulator.run_deck(deck)
+
+
+def leaf_netlist(extracted):
+    """A cells file as signoff writes it, with the given blocks marked as extracted by Magic."""
+    parts = ["* The cells of bench tc"]
+    for block in tc.BLOCKS:
+        note = ", extracted by Magic" if block in extracted else ""
+        parts += [f"* {block}{note}", f".subckt {block} VDD VSS", f".ends {block}"]
+    return "\n".join(parts) + "\n"
+
+
+def test_leaf_cells_accepts_drawn_blocks_as_extracted(monkeypatch):
+    monkeypatch.delenv("WEYREF_SCHEMATIC_RUN", raising=False)
+    text = leaf_netlist({"weyref_core", "weyref_startup"})
+    assert tc.leaf_cells(text, drawn={"weyref_core", "weyref_startup"}) == text
+
+
+def test_leaf_cells_fails_a_drawn_block_given_as_schematic(monkeypatch):
+    monkeypatch.delenv("WEYREF_SCHEMATIC_RUN", raising=False)
+    text = leaf_netlist({"weyref_core"})
+    with pytest.raises(MeasureError, match="weyref_startup has a layout key"):
+        tc.leaf_cells(text, drawn={"weyref_core", "weyref_startup"})
+
+
+def test_leaf_cells_fails_a_block_left_out_of_cell(monkeypatch):
+    monkeypatch.delenv("WEYREF_SCHEMATIC_RUN", raising=False)
+    text = leaf_netlist({"weyref_core"}).replace(".subckt weyref_testmux", ".subckt other_cell")
+    with pytest.raises(MeasureError, match="weyref_testmux is not among the cells"):
+        tc.leaf_cells(text, drawn={"weyref_core"})
+
+
+def test_leaf_cells_takes_schematics_in_the_schematic_run(monkeypatch):
+    monkeypatch.setenv("WEYREF_SCHEMATIC_RUN", "1")
+    text = leaf_netlist(set())
+    assert tc.leaf_cells(text, drawn={"weyref_core"}) == text
+
+
+def test_every_layout_key_of_the_configuration_is_a_leaf_block():
+    drawn = tc.drawn_blocks()
+    assert "weyref_core" in drawn
+    assert drawn <= set(tc.BLOCKS)
