@@ -21,8 +21,13 @@ set mim    [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 20 l 20
 load weyref_core
 
 # Lay the global tracks between the PMOS block and the bottom row
-set track {VSS 42 VPTAT 43 VSUB 44 VREF 45 X 46 NG 47 GPC 48 GC 49 GP 50 VDD 51}
-dict for {net y} $track {hwire m2 $y 0.5 174.5}
+# NG sits beside VSS and the PMOS gate lines beside VDD, with a rail wire
+# between every two lines of different reference.
+set track {VSS 42.0 NG 42.8 VSUB 44.4 VPTAT 45.2 X 46.0 VREF 47.6 GPC 49.2
+    GC 50.8 GP 52.4 VDD 53.2}
+set shield {VSS 43.6 VSS 46.8 VDD 48.4 VDD 50.0 VDD 51.6}
+dict for {net y} $track {hwire m2 $y 0.5 176.5}
+foreach {net y} $shield {hwire m2 $y 0.5 176.5}
 
 # Run a met3 trunk from one height to a global track
 proc trunk {net x y} {
@@ -107,8 +112,8 @@ foreach y [list [expr {0.62 - $thiny}] [expr {$thiny + 0.62}] \
 }
 
 # Run the NMOS trunks
-vwire m3 1.5 [expr {0.42 - $thiny}] 42.0
-via via2 1.5 42.0
+vwire m3 1.5 [expr {0.42 - $thiny}] 46.8
+foreach y {42.0 43.6 46.8} {via via2 1.5 $y}
 trunk VPTAT 2.5 [expr {-$npitch - 4.2}]
 vwire m3 3.5 [expr {-$npitch - 0.2}] [expr {$npitch + 0.2}]
 trunk GPC 4.5 3.8
@@ -152,14 +157,8 @@ for {set i 0} {$i < 65} {incr i} {
     }
 }
 
-# Bring the external nets up on trunks over the array: X, VREF, VPTAT
-# and VSUB land on their single bottom head, VSS on its bottom track
+# X, VREF, VPTAT and VSUB leave on their single bottom head
 set landing {X 1 VREF 2 VPTAT 7 VSUB 63}
-dict for {net i} $landing {
-    set x [unitx $i]
-    via via1 $x -35.0
-    via via2 $x -35.0
-}
 head top VSUB 63
 
 # Pack the head nets of each side into tracks beside the array
@@ -191,6 +190,7 @@ foreach side {top bottom} sign {1 -1} {
         if {[string is lower [string index $net 0]]} {pin $net m2 [unitx $first] $y}
         dict set tracky $side $net $y
     }
+    dict set depth $side [llength $ends]
 }
 
 # Tie the dummies' top heads and the ring to VSS
@@ -201,24 +201,40 @@ foreach i {0 64} {
     via mcon $x -36.645
 }
 
-# Run the string trunks
-trunk X [unitx 1] -35.0
-trunk VREF [unitx 2] -35.0
-trunk VPTAT [unitx 7] -35.0
-trunk VSUB [unitx 63] -35.0
+# Run the string's external nets out beyond its right end
+# No trunk crosses the array, because metal over a poly body shifts it by an
+# amount the kit does not model and would cover some units and not others.
+set t [dict get $depth bottom]
+set outx {X 143.2 VREF 144.0 VPTAT 144.8 VSUB 145.6}
+dict for {net i} $landing {
+    set x [unitx $i]
+    set y [expr {-37.6 - 0.8 * $t}]
+    vwire m1 $x -35.0 [expr {$y - 0.2}] 0.25
+    via via1 $x $y
+    set x2 [dict get $outx $net]
+    hwire m2 $y [expr {$x - 0.2}] [expr {$x2 + 0.2}]
+    via via2 $x2 $y
+    trunk $net $x2 $y
+    incr t
+}
 via via2 [unitx 63] [dict get $tracky top VSUB]
-trunk VSS [unitx 62] [dict get $tracky bottom VSS]
+trunk VSUB [unitx 63] [dict get $tracky top VSUB]
+
+# Run the bottom VSS track out to the capacitors' VSS plate trunk
+set yvss [dict get $tracky bottom VSS]
+hwire m2 $yvss [unitx 64] 176.2
+via via2 176.0 $yvss
 
 
 # ---- gate-line MIM capacitors ----
 # Place the capacitors: top plate net, bottom plate net, height, top trunk x
 set caps {
-    NG  VSS -22.0 147.0
-    GPC VDD   0.0 146.0
-    GP  VDD  22.0 145.0
+    NG  VSS -22.0 149.0
+    GPC VDD   0.0 148.0
+    GP  VDD  22.0 147.0
 }
-set cx 160.5
-set plate {VDD 173.0 VSS 174.0}
+set cx 162.5
+set plate {VDD 175.0 VSS 176.0}
 foreach {top bottom y x} $caps {
     place $mim $cx $y
     rect m4 [expr {$cx - 10.0}] [expr {$y - 1.0}] [expr {$x - 0.2}] [expr {$y + 1.0}]
@@ -228,9 +244,10 @@ foreach {top bottom y x} $caps {
     rect m4 [expr {$cx + 10.5}] [expr {$y - 1.0}] [expr {$xb + 0.2}] [expr {$y + 1.0}]
     via via3 $xb $y
 }
-vwire m3 173.0 0.0 22.0
-trunk VDD 173.0 0.0
-trunk VSS 174.0 -22.0
+vwire m3 175.0 0.0 22.0
+trunk VDD 175.0 0.0
+vwire m3 176.0 $yvss -22.0
+trunk VSS 176.0 -22.0
 
 
 # ---- PMOS mirror ----
@@ -276,6 +293,10 @@ foreach {y units} $rows {
     hwire m2 [expr {$y - 4}] [expr {[dict get $ptrunk VDD] - 0.3}] 146.3
     via via2 [dict get $ptrunk VDD] [expr {$y - 4}]
 }
+
+# Run a VDD wire between the two rows' gate lines
+hwire m2 [expr {($y0 + $y1) / 2.0}] [expr {[dict get $ptrunk VDD] - 0.3}] 142.0
+via via2 [dict get $ptrunk VDD] [expr {($y0 + $y1) / 2.0}]
 
 # Draw the source buses, the shared ones running on into the cascodes
 foreach {net y} [list s1 [expr {$y0 - 2}] s2 $y0 s3 [expr {$y1 + 2}] s4 [expr {$y1 + 4}]] {
@@ -344,6 +365,8 @@ trunk VREF 22.5 [expr {$y1 - 4}]
 trunk GPC 23.5 [expr {$y1 + 5.32}]
 trunk GP 24.5 [expr {$y1 + 5.32}]
 trunk VDD 29.5 [expr {$y1 + 6.895 + 0.64}]
+vwire m3 29.5 48.2 53.2
+foreach {net y} $shield {if {$net eq "VDD"} {via via2 29.5 $y}}
 trunk GC 30.5 [expr {$y1 - 5.32}]
 foreach {net y} [list s1 [expr {$y0 - 2}] s2 $y0 s3 [expr {$y0 + 2}] s4 [expr {$y0 + 4}]] {
     vwire m3 [dict get $ptrunk $net] [expr {$y - 0.2}] [expr {$y + 12.2}]
