@@ -97,9 +97,9 @@ layout-%: layout/%.tcl layout/draw.tcl
 	test -s build/layout/$*/$*.gds
 	mv build/layout/$*/$*.gds build/$*.gds
 
-# picture of the drawn core for the docs
+# picture of the drawn blocks for the docs, with their port names and a scale bar
 layout-png: layout
-	klayout -zz -rd gds=build/weyref_core.gds -rd png=doc/weyref_core_layout.png -r layout/weyref_core_png.py
+	klayout -zz -rd blocks="$(LAYOUT_BLOCKS)" -rd png=doc/weyref_layout.png -r layout/blocks_png.py
 
 # every bench at the three corners with the core's schematic in place of its layout, outside CI
 SCHEMATIC_BENCHES ?= $(BENCHES)

@@ -9,7 +9,9 @@ were read by a reviewer with no part in them before they landed (findings 20 to 
 crossing runs added finding 25, the logs of a CI run finding 26 and the complete mismatch run
 finding 27. The TEST_SEL 110 reading through the core's new port S4, the trim procedure and the
 model were read by a reviewer with no part in them, by reading and hand calculation with the
-model's own equations (findings 28 to 33). The table keeps each finding that held, in the terms
+model's own equations (findings 28 to 33). The plan for drawing every leaf block was read again
+(findings 34 to 46), and the start-up's new hold was read by a reviewer with no part in it
+before it was drawn (findings 47 on). The table keeps each finding that held, in the terms
 of this design, with the bench or row that covers it now or the step that brings it.
 
 .. list-table::
@@ -280,6 +282,112 @@ of this design, with the bench or row that covers it now or the step that brings
      - low
      - Updated from the CI run of the landing
      - CI on a clean clone
+   * - 34
+     - The drawn core split every W=20 PMOS into two w=10 halves, which LVS merges, while every
+       copy of GP and GC in the other blocks was one w=20 device. In weak inversion two halves
+       carry about 1 % less than one whole device (tt, VSG 0.4 V), so IBIAS moved from 19.23 nA
+       on the schematic to 19.42 nA extracted and the TC-trim step from 0.7546 to 0.7623 mV
+     - medium
+     - Every copy of GP or GC in every block is drawn from the core's w=10 l=20 cell, and every
+       schematic writes the two halves as two devices, the core's own included
+     - LVS of every drawn block in its analog configuration
+   * - 35
+     - The core's met2 bundle coupled the gate lines to each other and to nets of the other
+       rail: GP to GC 30 fF, GPC to NG 27 fF, X to VREF 19 fF, and the loop's phase margin fell
+       from 62.9° to 61.3° at tt
+     - low
+     - The global tracks run NG beside VSS and the PMOS gate lines beside VDD, with a rail wire
+       between every two lines of different reference and a VDD wire between the two PMOS rows'
+       gate lines. Extraction now gives GP to GC 15.9 fF, GPC to NG 16.9 fF and X to VREF
+       14.0 fF (``signoff extract`` of the core). NG to VPTAT stays at 28 fF, because it is
+       MN2's own gate-to-source overlap
+     - ``loop`` and ``ripple`` on the extracted core in the CI run
+   * - 36
+     - Met3 trunks covered the bodies of string units 1, 2, 7, 62 and 63 and not their matched
+       partners, and metal over a poly body shifts it by an amount the kit does not model
+     - medium
+     - X, VREF, VPTAT, VSUB and the bottom VSS track leave the string on met2 below its heads and
+       rise on met3 beyond its right end. A reading of the GDS with KLayout finds no met2, met3
+       or met4 over any body, and the same 0.014 um² of head metal on each of the 65 units
+     - LVS and DRC of the core; the reading of the GDS (``layout/weyref_core.tcl`` comments)
+   * - 37
+     - The IP is not yet a hard macro: no outline, pin map, LEF or Verilog stub, no supply
+       current at the crossings, power-up behaviour, AC ripple on VREF, decoupling advice or
+       absolute limits in the datasheet, a layout picture without pin names or scale, and two
+       sets of test-mode waits
+     - high for integration
+     - Every leaf block is drawn. The README gives each block's area and one picture of the
+       drawn blocks with port names and a scale bar, and keeps one set of waits. The macro, its
+       LEF, Verilog stub and pin table with absolute limits come with the macro
+     - The macro's step and its configuration
+   * - 38
+     - The trim procedure divides every copy gain by a VREF load that is ngspice's gmin across
+       the trim array's drains, and reads IBIAS with TEST held at the part's own simulated load
+       voltage, which a tester can't know
+     - low
+     - Not repaired in this step
+     - Pending: the trim procedure's step
+   * - 39
+     - The restored-segment row compares the length-scaled segment with a resistance computed
+       from the same parse of the kit's coefficient, so a wrong parse passes
+     - low
+     - Not repaired in this step. The fix is a plain resistor carrying the kit's tc1 and tc2,
+       which ngspice applies itself, as the reference
+     - Pending: the trim procedure's step
+   * - 40
+     - The mismatch deck had no post step, so the deck-log check never read its log for an
+       operating point that fell back to a transient one
+     - low
+     - ``benches/post.py mismatch`` checks the log of every sample
+     - ``mismatch`` (row ``vref_sigma``); ``tests/test_post.py`` fallen-back and clean logs
+   * - 41
+     - The TC row is met on nominal parts (6.8 to 8.1 ppm/°C), while the project's mismatch
+       run leaves tt sample 24 at 78.0 ppm/°C and an unseen draw of 16 samples one at 63.2
+     - medium
+     - Not repaired in this step: the eighth bit and the procedure that holds every part
+     - ``make mismatch-tc``; pending ``mismatch_tc_procedure``
+   * - 42
+     - loop, psrr, tc and bias_trim named only the core in ``cell`` and added the other blocks
+       from ``spice/``, so a drawn block would still be judged as its schematic
+     - high
+     - Every command bench names the six leaf blocks in ``cell``, and the scripts stop with an
+       error when a block is missing or when a block with a layout key in the configuration
+       arrives without Magic's extraction note
+     - ``tests/test_tc.py`` (a drawn block given as a schematic, a block left out, and the
+       schematic run); every command bench in the CI run
+   * - 43
+     - "Every part under 40 ppm/°C" contradicts the budget: the amplifier's offset drift and
+       the pair's ΔVT give about 21 ppm/°C at 1σ, invisible to 27 °C readings
+     - high
+     - Not repaired in this step: the aim of every part under 75 and 95 % under 40, and the
+       model's yield by error source, come with the eighth bit
+     - Pending: ``mismatch_tc_procedure``
+   * - 44
+     - A release current under 1 nA could not coexist with the fix of finding 25: the start-up
+       drew 0.87 nA at tt and 6.1 nA at ff_hot after release, because its hold came from a
+       diode chain that follows supply and temperature
+     - high
+     - The plan scaled the chain, detector and NG divider down about eight times. Under the
+       kit's combined models no MOSFET is longer than 20 um, and the forty-deep stacks that
+       this takes lose their current to ngspice's gmin at every junction (1 pA each), so the
+       chain fell twenty times at fs 27 °C but only eight at ff_hot, and the hold lost to the
+       detector's leak at fs 27 °C (core dead for 28 ms after a 10 ms ramp). The hold is now an
+       off copy of the detector (eight halves, gates at VDD) mirrored four times onto the sense
+       node, so it follows the detector's leak over process, temperature and supply. The
+       detector is IP/16 and the NG divider 1/320 of MN1. Release current 0.07 to 0.22 nA at
+       the five corners (schematic, ``signoff sim`` of the start-up's configuration)
+     - ``weyref_startup`` configuration at five corners: ``startup_slow_ramp``,
+       ``startup_fast_ramp``, ``startup_release``, ``startup_injector_off``
+   * - 45
+     - With eight bits the trim gate line GT would take twice as long to charge at power-up
+     - medium
+     - Keep GT's charging current to capacitance ratio when the array is widened
+     - The eighth bit's step; ``startup_10us`` at every corner
+   * - 46
+     - An eight-bit array with a switch on every unit would make CI too slow
+     - medium
+     - One switch a bit sized by its weight, with both long benches timed before landing
+     - The eighth bit's step; CI time on a clean clone
 
 The same reading found no fault in the S4 path itself. The pull-down holds S4 under 1 mV at
 1.62 V and ss, MPBC is reverse-biased by 0.36 to 1.26 V at 110, S4 adds no capacitance to a
