@@ -3,8 +3,9 @@
 
 .subckt weyref_tctrim VDD VSS GP GPC VREF TC6 TC5 TC4 TC3 TC2 TC1 TC0
 
-* unit copy of IP
-xmp s1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* unit copy of IP, drawn as the core's two halves
+xmp_a s1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmp_b s1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmpc NF GPC s1 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * NMOS fold 4 : 1 to IP/4
@@ -391,36 +392,5 @@ xnib0 E0 D0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.
 * gate line bypass
 xcgt GT VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcnf NF VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-
-* wire loads
-cw_s1 s1 VSS 5f
-cw_nf NF VSS 5f
-cw_gt GT VSS 5f
-cw_f1 f1 VSS 5f
-cw_f2 f2 VSS 5f
-cw_f3 f3 VSS 5f
-cw_f4 f4 VSS 5f
-cw_f5 f5 VSS 5f
-cw_b6 B6 VSS 5f
-cw_b5 B5 VSS 5f
-cw_b4 B4 VSS 5f
-cw_b3 B3 VSS 5f
-cw_b2 B2 VSS 5f
-cw_b1 B1 VSS 5f
-cw_b0 B0 VSS 5f
-cw_d6 D6 VSS 5f
-cw_d5 D5 VSS 5f
-cw_d4 D4 VSS 5f
-cw_d3 D3 VSS 5f
-cw_d2 D2 VSS 5f
-cw_d1 D1 VSS 5f
-cw_d0 D0 VSS 5f
-cw_e6 E6 VSS 5f
-cw_e5 E5 VSS 5f
-cw_e4 E4 VSS 5f
-cw_e3 E3 VSS 5f
-cw_e2 E2 VSS 5f
-cw_e1 E1 VSS 5f
-cw_e0 E0 VSS 5f
 
 .ends weyref_tctrim
