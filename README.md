@@ -137,19 +137,8 @@ the worst of the pad at 0 V and at VDD over tt, ss_cold, ff_hot, ss 0 °C 1.98 V
 ff_hot are taken again from the CI run above; the other two come from a testmode run made
 before the reset NMOS of the powered-down test buffer was added.
 
-| Code | VREF within 1 mV (ms) | TEST within its reading error (ms) |
-|---|---|---|
-| 000, 111 | 0 | – |
-| 001 VBE | 0 | 1.16 |
-| 010 VSUB | 1.23 | 2.37 |
-| 011 VPTAT | 3.52 | 3.16 |
-| 100 VREF | 1.53 | 1.93 |
-| 101 IBIAS | 0 | 0 |
-| 110 VREF, b·IC out | 2.79 | 3.51 |
-
-The 110 line is the worst of tt, ss_cold and ff_hot from `signoff sim signoff/weyref.toml
-testmode` at commit e0c9413 (schematic test multiplexer with the extracted core), and it was
-not run at the two crossings. Its VREF wait is counted against VREF's own level at 110.
+The waits after each TEST_SEL select, and the reading error of each code, are given once, in the
+datasheet's Test modes table.
 
 Code 110 reads VREF as 100 does, through the same tap, timer and follower, with the b·IC copy
 taken out of ROUT, so that TEST gives ROUT·a·IP apart from ROUT·b·IC. The multiplexer pulls the
@@ -199,8 +188,8 @@ about 0.07 mV high through the tap's 10 MOhm (testmode operating points, schemat
 | `make netlists` | types out the TC trim, bias trim and test multiplexer netlists again from their scripts |
 | `make tc-target` | finds the typical zero-TC VREF that `make mismatch-tc` compares the trim procedure with (the fixed-target trim), and writes `benches/tc_target.txt` |
 | `make noise` | estimates the 0.1 to 10 Hz output noise at one corner (`NOISE_CORNER=tt` by default) outside CI, in `build/noise/CORNER` |
-| `make layout` | draws the beta-multiplier core with Magic into `build/weyref_core.gds` |
-| `make layout-png` | draws the layout picture `doc/weyref_core_layout.png` with KLayout |
+| `make layout` | draws every leaf block that has a script in `layout/` with Magic into `build/BLOCK.gds` (`make layout-weyref_core` draws one) |
+| `make layout-png` | draws the picture of the drawn blocks, `doc/weyref_layout.png`, with KLayout |
 | `make crossings` | runs the startup, psrr, tc_trim, supply and bias_trim benches once at the crossings of the specification's ranges, outside CI |
 | `make schematic-run` | runs every bench at tt, ss_cold and ff_hot with the core's schematic in place of its extracted layout (`signoff sim --schematic`) into `build/schematic`, outside CI, and writes the commit it ran at beside the run |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the extracted-core run in `build/signoff/weyref` and the schematic run in `build/schematic` (`EXTRACTED_RUN`, `SCHEMATIC_RUN`, `EXTRACTED_COMMIT` set others); it fails on any missing part unless `DATASHEET_FLAGS=--draft` |
@@ -216,9 +205,9 @@ CI runs `.ci/run`, which installs the packages and calls `make check`.
 |---|---|
 | ngspice 45 | every simulation |
 | SKY130 (`$PDK_ROOT/sky130A`) | device models, Magic's device generators and rules, KLayout's DRC deck |
-| Magic 8.3 | draws the core from `layout/weyref_core.tcl`, and extracts it for LVS and simulation |
-| Netgen 1.5 | LVS of the drawn core |
-| KLayout 0.30 | DRC of the drawn core and the layout picture |
+| Magic 8.3 | draws every leaf block from its script in `layout/`, and extracts it for LVS and simulation |
+| Netgen 1.5 | LVS of the drawn blocks |
+| KLayout 0.30 | DRC of the drawn blocks and the layout picture |
 | signoff | the project's sign-off: it runs the benches at the locked corners and holds each figure to the specification |
 | Python 3.11 with numpy, pytest and matplotlib | measurements, bench scripts, tests and the datasheet plots; CI installs the three into a virtual environment in `build/venv` |
 
@@ -233,8 +222,8 @@ every failing item is listed in `signoff/pending`.
 | `benches/` | ngspice decks, the fixture `dut.spi`, the command benches `tc.py`, `bias_trim.py` and `model.py`, the output noise estimate `noise.py`, and `post.py`, which turns the decks' records into figures |
 | `weyref/measure.py` | the measurements (box TC, trim steps and spans, settled values, loop margins) |
 | `weyref/model.py`, `weyref/trim.py` | the model of the reference with its trim-yield Monte Carlo, and the trim procedure with its constants `trim_constants.json` |
-| `layout/` | the Magic Tcl script of the core and the script of its picture |
-| `signoff/` | the configurations of the whole reference (`weyref.toml`) and of the drawn core (`weyref_core.toml`), the copies of the locked limits and the pending list |
+| `layout/` | one Magic Tcl script a drawn block, the drawing procedures they share (`draw.tcl`), and the script of the picture |
+| `signoff/` | the configurations of the whole reference (`weyref.toml`) and of each drawn block (`weyref_BLOCK.toml`), the copies of the locked limits and the pending list |
 | `tests/` | pytest tests and the inputs in `tests/cases/` |
 | `doc/` | the design review table, the design failure notes, the crossing and mismatch records, the layout picture, and the datasheet `datasheet.md` with its plots, generated by `datasheet.py` from its template `datasheet_template.md` and the signoff runs (`make datasheet`) |
 
