@@ -62,7 +62,7 @@ noise:
 	SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(NOISE_DIR)/header.spice) $(PYTHON) benches/noise.py
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
-CROSSING_CORNERS := ff_70_1v62,ss_0_1v98,sf_27,fs_27,ff_70_1v62_passives_high,ss_0_1v98_passives_low
+CROSSING_CORNERS := ff_70_1v62,ss_0_1v98,sf_27,fs_27,ff_70_1v62_passives_high,ss_0_1v98_passives_low,tt_70_1v98,fs_70_1v98
 CROSSING_BENCHES := startup psrr tc_trim supply bias_trim
 crossings:
 	signoff sim -j 6 --out build/crossings benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0

@@ -12,7 +12,6 @@ UNIT = f"w=1 l=4 {geo(1)}"
 STRING = "sky130_fd_pr__res_xhigh_po w=0.35 l=271.82"
 out = []
 o = out.append
-nets = []
 
 
 def inv(name, y, a, size=LW):
@@ -27,8 +26,6 @@ def nand(name, y, *ins):
     for k, a in enumerate(ins, start=1):
         bottom = "VSS" if k == len(ins) else f"{name}_{k}"
         o(f"xm{name}n{'abcd'[k - 1]} {top} {a} {bottom} VSS {N} {LW}")
-        if bottom != "VSS":
-            nets.append(bottom)
         top = bottom
 
 
@@ -42,8 +39,6 @@ def string(name, top, bottom):
     for k in range(1, 6):
         nxt = f"{name}_{k}" if k < 5 else bottom
         o(f"xr{name}_{k} {prev} {nxt} VSS {STRING}")
-        if nxt != "VSS":
-            nets.append(nxt)
         prev = nxt
 
 
@@ -56,7 +51,6 @@ o("* buffer the select pins")
 for k in (2, 1, 0):
     inv(f"ibn{k}", f"ts{k}_n", f"TS{k}")
     inv(f"ibp{k}", f"ts{k}_p", f"ts{k}_n")
-    nets.extend([f"ts{k}_n", f"ts{k}_p"])
 
 taps = [("vbe", "VBE", ("ts2_n", "ts1_n", "ts0_p")),
         ("vsub", "VSUB", ("ts2_n", "ts1_p", "ts0_n")),
@@ -73,7 +67,6 @@ for name, label, ins in decodes:
     o(f"* {label}")
     nand(f"dec{name}", f"{name}_on_n", *ins)
     inv(f"dr{name}", f"{name}_on", f"{name}_on_n")
-    nets.extend([f"{name}_on_n", f"{name}_on"])
 
 o("")
 o("* enables of the pre-charge bias and buffer")
@@ -82,7 +75,6 @@ inv("entap", "tap_on_n", "tap_on")
 nand("enbuf", "buf_on", "vbe_on_n", "vref_on_n")
 inv("enbuf", "buf_on_n", "buf_on")
 nand("enoff", "off_n", "tap_on_n", "ibo_on_n")
-nets.extend(["tap_on", "tap_on_n", "buf_on", "buf_on_n", "off_n"])
 
 o("")
 o("* pre-charge bias, about 100 nA from 10 MOhm of string while a tap is selected")
@@ -95,7 +87,6 @@ o("* one long unit, clamped to VSS when off: a string of five units left between
 o("* devices sent the kit's behavioural resistor out of range in the DC solves")
 o(f"xrrb pb VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l={5 * 271.82:.2f}")
 o(f"xmbclamp pb tap_on_n VSS VSS {N} w=0.42 l=0.5 {geo(0.42)}")
-nets.extend(["pb_s", "pb"])
 
 o("")
 o("* timers, one for each voltage tap")
@@ -110,7 +101,6 @@ for name, _, _ in taps:
     for k in range(1, 11):
         nxt = t if k == 10 else f"{name}_tq{k}"
         o(f"xm{name}ts{k} {nxt} pb {prev} VDD {P} {UNIT}")
-        nets.append(nxt)
         prev = nxt
     o(f"xm{name}tca VSS {t} VSS VSS {N} w=20 l=20 {geo(20)}")
     o(f"xm{name}tcb VSS {t} VSS VSS {N} w=20 l=20 {geo(20)}")
@@ -121,7 +111,6 @@ for name, _, _ in taps:
     nand(f"{name}sw", f"{name}_sw_n", f"{name}_on", f"{name}_late")
     inv(f"{name}sw", f"{name}_sw", f"{name}_sw_n")
     nand(f"{name}pre", f"{name}_pre_n", f"{name}_on", f"{name}_late_n")
-    nets.extend([f"{name}_tq", f"{name}_late_n", f"{name}_late", f"{name}_sw_n", f"{name}_sw", f"{name}_pre_n"])
 
 o("")
 o("* pre-charge paths")
@@ -129,7 +118,6 @@ o("* VBE and VREF are pre-charged by the buffer, VSUB and VPTAT by the discharge
 nand("drive", "drive", "vbe_pre_n", "vref_pre_n")
 inv("drive", "drive_n", "drive")
 nand("dis", "dis", "off_n", "vsub_pre_n", "vptat_pre_n")
-nets.extend(["drive", "drive_n", "dis"])
 
 o("")
 o("* pre-charge buffer, PMOS-input follower on four times the bias while it drives TEST")
@@ -138,8 +126,10 @@ o(f"xmbten buf_tq buf_on_n VDD VDD {P} w=0.42 l=0.5 {geo(0.42)}")
 o(f"xmbtpre buf_tp drive_n VDD VDD {P} w=4 l=0.5 {geo(4)}")
 for k in range(1, 17):
     o(f"xmbt{k} buf_tail pb {'buf_tq' if k <= 2 else 'buf_tp'} VDD {P} {UNIT}")
-o(f"xmbi1 buf_d buf_in buf_tail VDD {PL} w=4 l=1 {geo(4)}")
-o(f"xmbi2 buf buf buf_tail VDD {PL} w=4 l=1 {geo(4)}")
+o("* input pair, each side two w=2 halves drawn common-centroid")
+for half in "ab":
+    o(f"xmbi1{half} buf_d buf_in buf_tail VDD {PL} w=2 l=1 {geo(2)}")
+    o(f"xmbi2{half} buf buf buf_tail VDD {PL} w=2 l=1 {geo(2)}")
 o(f"xmbl1 buf_d buf_d VSS VSS {N} w=2 l=4 {geo(2)}")
 o(f"xmbl2 buf buf_d VSS VSS {N} w=2 l=4 {geo(2)}")
 o("* keeps the output pole dominant while the pad is off the buffer")
@@ -148,7 +138,6 @@ o("* holds the output at VSS while the buffer is off, so that the powered-down b
 o("* not rest on leakage alone; left floating, it sent the tc_trim sweep at tt into gmin")
 o("* steps at 103 of 128 codes. Minimum size, since it carries no current")
 o(f"xmbrst buf buf_on_n VSS VSS {N} w=0.42 l=0.5 {geo(0.42)}")
-nets.extend(["buf_tq", "buf_tp", "buf_tail", "buf_d", "buf", "buf_in"])
 
 o("")
 o("* buffer input from the tap behind its string")
@@ -185,10 +174,6 @@ o("* b copy dump")
 o("* 110 pulls S4, the drain of MPB, to VSS. b*IC then flows to ground, and MPBC is off because")
 o("* VREF, now its source, sits under its gate GPC. Long, to take little of b*IC in the other codes")
 o(f"xmdump S4 dump_on VSS VSS {N} w=0.42 l=4 {geo(0.42)}")
-o("")
-o("* wire loads")
-for net in nets:
-    o(f"cw_{net} {net} VSS 5f")
 o("")
 o(".ends weyref_testmux")
 write("weyref_testmux", out)

@@ -276,8 +276,11 @@ xmbt13 buf_tail pb buf_tp VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd
 xmbt14 buf_tail pb buf_tp VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbt15 buf_tail pb buf_tp VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbt16 buf_tail pb buf_tp VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbi1 buf_d buf_in buf_tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbi2 buf buf buf_tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input pair, each side two w=2 halves drawn common-centroid
+xmbi1a buf_d buf_in buf_tail VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbi2a buf buf buf_tail VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbi1b buf_d buf_in buf_tail VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbi2b buf buf buf_tail VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbl1 buf_d buf_d VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbl2 buf buf_d VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * keeps the output pole dominant while the pad is off the buffer
@@ -352,152 +355,5 @@ xmswibop TEST ibo_on_n IBO VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as
 * 110 pulls S4, the drain of MPB, to VSS. b*IC then flows to ground, and MPBC is off because
 * VREF, now its source, sits under its gate GPC. Long, to take little of b*IC in the other codes
 xmdump S4 dump_on VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire loads
-cw_ts2_n ts2_n VSS 5f
-cw_ts2_p ts2_p VSS 5f
-cw_ts1_n ts1_n VSS 5f
-cw_ts1_p ts1_p VSS 5f
-cw_ts0_n ts0_n VSS 5f
-cw_ts0_p ts0_p VSS 5f
-cw_decvbe_1 decvbe_1 VSS 5f
-cw_decvbe_2 decvbe_2 VSS 5f
-cw_vbe_on_n vbe_on_n VSS 5f
-cw_vbe_on vbe_on VSS 5f
-cw_decvsub_1 decvsub_1 VSS 5f
-cw_decvsub_2 decvsub_2 VSS 5f
-cw_vsub_on_n vsub_on_n VSS 5f
-cw_vsub_on vsub_on VSS 5f
-cw_decvptat_1 decvptat_1 VSS 5f
-cw_decvptat_2 decvptat_2 VSS 5f
-cw_vptat_on_n vptat_on_n VSS 5f
-cw_vptat_on vptat_on VSS 5f
-cw_decvref_1 decvref_1 VSS 5f
-cw_vref_on_n vref_on_n VSS 5f
-cw_vref_on vref_on VSS 5f
-cw_decibo_1 decibo_1 VSS 5f
-cw_decibo_2 decibo_2 VSS 5f
-cw_ibo_on_n ibo_on_n VSS 5f
-cw_ibo_on ibo_on VSS 5f
-cw_decdump_1 decdump_1 VSS 5f
-cw_decdump_2 decdump_2 VSS 5f
-cw_dump_on_n dump_on_n VSS 5f
-cw_dump_on dump_on VSS 5f
-cw_entap_1 entap_1 VSS 5f
-cw_entap_2 entap_2 VSS 5f
-cw_entap_3 entap_3 VSS 5f
-cw_enbuf_1 enbuf_1 VSS 5f
-cw_enoff_1 enoff_1 VSS 5f
-cw_tap_on tap_on VSS 5f
-cw_tap_on_n tap_on_n VSS 5f
-cw_buf_on buf_on VSS 5f
-cw_buf_on_n buf_on_n VSS 5f
-cw_off_n off_n VSS 5f
-cw_pb_s pb_s VSS 5f
-cw_pb pb VSS 5f
-cw_vbe_tq1 vbe_tq1 VSS 5f
-cw_vbe_tq2 vbe_tq2 VSS 5f
-cw_vbe_tq3 vbe_tq3 VSS 5f
-cw_vbe_tq4 vbe_tq4 VSS 5f
-cw_vbe_tq5 vbe_tq5 VSS 5f
-cw_vbe_tq6 vbe_tq6 VSS 5f
-cw_vbe_tq7 vbe_tq7 VSS 5f
-cw_vbe_tq8 vbe_tq8 VSS 5f
-cw_vbe_tq9 vbe_tq9 VSS 5f
-cw_vbe_t vbe_t VSS 5f
-cw_vbesw_1 vbesw_1 VSS 5f
-cw_vbepre_1 vbepre_1 VSS 5f
-cw_vbe_tq vbe_tq VSS 5f
-cw_vbe_late_n vbe_late_n VSS 5f
-cw_vbe_late vbe_late VSS 5f
-cw_vbe_sw_n vbe_sw_n VSS 5f
-cw_vbe_sw vbe_sw VSS 5f
-cw_vbe_pre_n vbe_pre_n VSS 5f
-cw_vsub_tq1 vsub_tq1 VSS 5f
-cw_vsub_tq2 vsub_tq2 VSS 5f
-cw_vsub_tq3 vsub_tq3 VSS 5f
-cw_vsub_tq4 vsub_tq4 VSS 5f
-cw_vsub_tq5 vsub_tq5 VSS 5f
-cw_vsub_tq6 vsub_tq6 VSS 5f
-cw_vsub_tq7 vsub_tq7 VSS 5f
-cw_vsub_tq8 vsub_tq8 VSS 5f
-cw_vsub_tq9 vsub_tq9 VSS 5f
-cw_vsub_t vsub_t VSS 5f
-cw_vsubsw_1 vsubsw_1 VSS 5f
-cw_vsubpre_1 vsubpre_1 VSS 5f
-cw_vsub_tq vsub_tq VSS 5f
-cw_vsub_late_n vsub_late_n VSS 5f
-cw_vsub_late vsub_late VSS 5f
-cw_vsub_sw_n vsub_sw_n VSS 5f
-cw_vsub_sw vsub_sw VSS 5f
-cw_vsub_pre_n vsub_pre_n VSS 5f
-cw_vptat_tq1 vptat_tq1 VSS 5f
-cw_vptat_tq2 vptat_tq2 VSS 5f
-cw_vptat_tq3 vptat_tq3 VSS 5f
-cw_vptat_tq4 vptat_tq4 VSS 5f
-cw_vptat_tq5 vptat_tq5 VSS 5f
-cw_vptat_tq6 vptat_tq6 VSS 5f
-cw_vptat_tq7 vptat_tq7 VSS 5f
-cw_vptat_tq8 vptat_tq8 VSS 5f
-cw_vptat_tq9 vptat_tq9 VSS 5f
-cw_vptat_t vptat_t VSS 5f
-cw_vptatsw_1 vptatsw_1 VSS 5f
-cw_vptatpre_1 vptatpre_1 VSS 5f
-cw_vptat_tq vptat_tq VSS 5f
-cw_vptat_late_n vptat_late_n VSS 5f
-cw_vptat_late vptat_late VSS 5f
-cw_vptat_sw_n vptat_sw_n VSS 5f
-cw_vptat_sw vptat_sw VSS 5f
-cw_vptat_pre_n vptat_pre_n VSS 5f
-cw_vref_tq1 vref_tq1 VSS 5f
-cw_vref_tq2 vref_tq2 VSS 5f
-cw_vref_tq3 vref_tq3 VSS 5f
-cw_vref_tq4 vref_tq4 VSS 5f
-cw_vref_tq5 vref_tq5 VSS 5f
-cw_vref_tq6 vref_tq6 VSS 5f
-cw_vref_tq7 vref_tq7 VSS 5f
-cw_vref_tq8 vref_tq8 VSS 5f
-cw_vref_tq9 vref_tq9 VSS 5f
-cw_vref_t vref_t VSS 5f
-cw_vrefsw_1 vrefsw_1 VSS 5f
-cw_vrefpre_1 vrefpre_1 VSS 5f
-cw_vref_tq vref_tq VSS 5f
-cw_vref_late_n vref_late_n VSS 5f
-cw_vref_late vref_late VSS 5f
-cw_vref_sw_n vref_sw_n VSS 5f
-cw_vref_sw vref_sw VSS 5f
-cw_vref_pre_n vref_pre_n VSS 5f
-cw_drive_1 drive_1 VSS 5f
-cw_dis_1 dis_1 VSS 5f
-cw_dis_2 dis_2 VSS 5f
-cw_drive drive VSS 5f
-cw_drive_n drive_n VSS 5f
-cw_dis dis VSS 5f
-cw_buf_tq buf_tq VSS 5f
-cw_buf_tp buf_tp VSS 5f
-cw_buf_tail buf_tail VSS 5f
-cw_buf_d buf_d VSS 5f
-cw_buf buf VSS 5f
-cw_buf_in buf_in VSS 5f
-cw_vbe_1 vbe_1 VSS 5f
-cw_vbe_2 vbe_2 VSS 5f
-cw_vbe_3 vbe_3 VSS 5f
-cw_vbe_4 vbe_4 VSS 5f
-cw_vbe_s vbe_s VSS 5f
-cw_vsub_1 vsub_1 VSS 5f
-cw_vsub_2 vsub_2 VSS 5f
-cw_vsub_3 vsub_3 VSS 5f
-cw_vsub_4 vsub_4 VSS 5f
-cw_vsub_s vsub_s VSS 5f
-cw_vptat_1 vptat_1 VSS 5f
-cw_vptat_2 vptat_2 VSS 5f
-cw_vptat_3 vptat_3 VSS 5f
-cw_vptat_4 vptat_4 VSS 5f
-cw_vptat_s vptat_s VSS 5f
-cw_vref_1 vref_1 VSS 5f
-cw_vref_2 vref_2 VSS 5f
-cw_vref_3 vref_3 VSS 5f
-cw_vref_4 vref_4 VSS 5f
-cw_vref_s vref_s VSS 5f
 
 .ends weyref_testmux
