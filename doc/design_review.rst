@@ -388,6 +388,37 @@ of this design, with the bench or row that covers it now or the step that brings
      - medium
      - One switch a bit sized by its weight, with both long benches timed before landing
      - The eighth bit's step; CI time on a clean clone
+   * - 47
+     - In a dead core that creeps (tt, 70 °C, 1.98 V, GP 88 mV under VDD, NG 0.13 V, injector
+       held off), the detector carries its mirrored share of the core's leak as well as its own
+       off current, while its off copy carries only the latter: hold against detector 1.30 at
+       SEN = VDD/2 and 0.98 at 0.1 V with four sinks. Not a failure in a ramp, because the
+       injector is on before GP leaves VDD, but a core left alone starts only after about 19 ms
+     - medium
+     - Six sinks in place of four; the comment beside the hold says why
+     - ``make crossings`` for the startup bench, with tt and fs at 70 °C and 1.98 V added to
+       the crossings
+   * - 48
+     - The hold at the cool corners is mostly ngspice's gmin across the off copy's last drain:
+       with ``gmin=1e-15`` the copy falls from 1.82 to 0.117 pA at tt, and hold against detector
+       from 8.8 to 3.25 (tt), 4.0 to 3.39 (fs 27 °C) and 6.5 to 2.72 (sf, 70 °C, 1.98 V). It
+       stays above one at every dead corner run
+     - low
+     - Stated here and in the design failure notes. The hold's margin at the corners where
+       the detector leaks most (fs and ff at 70 °C) is the off copy's own current
+     - The reviewer's dead-core decks; ``startup`` at five corners
+   * - 49
+     - The release current is highest at fs, 70 °C, 1.98 V, outside the start-up's corners:
+       0.398 nA with four sinks, most of it the sinks
+     - low
+     - Under the limit. The crossing is added to ``benches/crossings.toml``
+     - ``make crossings`` for the startup bench
+   * - 50
+     - Dead-core decks at ss and ff, 0 °C, 1.98 V landed on the behavioural string's false
+       points (VREF 1.98 V, mA from the supply)
+     - low (bench)
+     - None for the start-up; the startup bench itself settled there
+     - ``make crossings`` (ss at 0 °C and 1.98 V)
 
 The same reading found no fault in the S4 path itself. The pull-down holds S4 under 1 mV at
 1.62 V and ss, MPBC is reverse-biased by 0.36 to 1.26 V at 110, S4 adds no capacitance to a

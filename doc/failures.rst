@@ -506,3 +506,39 @@ again then ended at 60 C with VREF at 1.8 mV and the supply current at -2.6 mA, 
 the behavioural resistor, in all three ramp attempts. Not repaired: the sample stays a listed
 miss of the mismatch summary and of the procedure's known-code cases, and it is on the pending
 list with the procedure's other mismatch results.
+
+Start-up hold chain scaled by stacking
+--------------------------------------
+
+``signoff sim -j 5 signoff/weyref_startup.toml startup`` (schematic start-up) with the
+detector scaled to IP/8 and each diode of the hold chain stacked forty deep: the core stayed
+dead for 28 ms after the 10 ms ramp at fs 27 °C. The kit's combined models have no MOSFET
+longer than 20 µm, so an eight times weaker chain takes forty w=0.5 l=20 devices a diode, and
+ngspice's gmin of 1e-12 S across every junction drains about 1 pA from each of the stack's
+nodes. The chain fell twenty times at fs 27 °C but only eight at ff_hot, and the hold lost to
+the detector's off current at fs 27 °C (1.6 against 1.1 in a dead-core operating point of the
+schematic). A four-diode chain gave a margin of 1.1 there. The hold is now an off copy of the
+detector, with its gates at VDD, mirrored six times onto the sense node, and the detector is
+IP/16. Both ramps then start at the five corners of the start-up's configuration and the
+start-up draws 0.07 to 0.22 nA once the core runs (schematic).
+
+False points from the extracted blocks' small nodes
+---------------------------------------------------
+
+``signoff run signoff/weyref_testmux.toml`` with the drawn test multiplexer failed at ss_cold:
+TEST read 2.36 V and the supply drew 3.3 mA after the 10 µs ramp. At about 5 µs into the ramp
+one 13 ns step put string nodes of the kit's behavioural resistor at -2.5 kV. The extracted
+string and timer nodes carry a few fF, too little for the step control under the default
+charge tolerance of 10 fC, and the run passed with ground capacitors alone. The same class of
+point stopped the bias trim's block bench at tt under trapezoidal integration (VREF 1.48 V,
+0.96 mA) and the TC trim's at ss_cold in one of five runs (VREF -0.80 V). Every configuration
+now runs with ``chgtol=1e-16``, and the block bench integrates with gear.
+
+A planted fault that no longer reached the simulation
+-----------------------------------------------------
+
+Once the TC trim had its layout key, the planted fault that added a fifth diode unit to the
+fold mirror patched only the schematic, and ``signoff sim`` kept simulating the unpatched
+extracted trim (supply current 224.3 nA at tt, no row moved). The fault now adds fifteen GT
+diode units, which the TC trim's layout script counts in the netlist and draws as well, so
+the patched copy passes LVS and its extracted trim spans a fifth less.

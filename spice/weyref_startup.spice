@@ -25,8 +25,8 @@ xmref8 ref7 NG VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1
 
 * hold reference, an off copy of the detector into an nfet diode
 * The hold follows the detector's own off current over process, temperature and supply,
-* so it beats it by the sink's ratio of four at every corner and draws almost nothing
-* once the core runs.
+* and draws almost nothing once the core runs. Six sinks, because a dead core that creeps
+* (GP 90 mV under VDD at tt, 70 C, 1.98 V) makes the detector carry more than its off copy.
 xmhl1 hl1 VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmhl2 hl2 VDD hl1 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmhl3 hl3 VDD hl2 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -37,11 +37,13 @@ xmhl7 hl7 VDD hl6 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.
 xmhl8 HB VDD hl7 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmhb HB HB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* hold sink on SEN, four copies of the diode
+* hold sink on SEN, six copies of the diode
 xmhs1 SEN HB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmhs2 SEN HB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmhs3 SEN HB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmhs4 SEN HB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmhs5 SEN HB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmhs6 SEN HB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * hold SEN low while the supply ramps
 xcsen SEN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
