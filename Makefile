@@ -18,13 +18,26 @@ check: test layout signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Each configuration runs in its own folder, so the block configurations run beside the
+# whole reference's, whose ripple corners hold the machine for most of the time.
 signoff:
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@mkdir -p build/logs; \
+	pids=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config, log in build/logs/$$name.log"; \
+		signoff run $$config > build/logs/$$name.log 2>&1 & \
+		pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+		echo; echo "signoff run $$config"; \
+		cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	echo "signoff/pending:"; \
+	cat signoff/pending; \
+	exit $$status
 
 # type out the regular netlists again
 netlists:

@@ -163,3 +163,93 @@ Bias trim
 
 The unit source nodes of the output array extract at 0.63 to 0.64 fF each, alike over the
 array.
+
+Start-up
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 50
+
+   * - Net
+     - Guessed (fF)
+     - Extracted (fF)
+     - Largest parts (fF)
+   * - SEN
+     - 5
+     - 30.1
+     - VSS 15.9, VDD 8.2, HB 2.2, GP 1.4
+   * - HB
+     - 5
+     - 46.6
+     - VSS 40.0, VDD 3.3, SEN 2.2
+   * - D
+     - 5
+     - 22.5
+     - VDD 19.1, SEN 1.0
+   * - EN
+     - 5
+     - 9.9
+     - VSS 7.1
+   * - NG
+     - 20
+     - 48.0
+     - VSS 45.3, VDD 1.0
+   * - GP
+     - 20
+     - 64.6
+     - VDD 45.6, VSS 4.2, sd4 2.3
+
+The first drawing coupled D and SEN onto ``ref4``, the middle of the NG divider, by 0.01 to
+0.15 fF. That node sits between two off devices at a very high impedance, and the coupling made
+ngspice take about 26 Newton iterations a step during the 10 ms ramp (19.5 minutes for the tt
+run against 76 s for the schematic). The divider now folds toward the left edge and SEN crosses
+it on met3, so ``ref4`` couples only to NG (0.33 fF).
+
+Test multiplexer
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 50
+
+   * - Net
+     - Guessed (fF)
+     - Extracted (fF)
+     - Largest parts (fF)
+   * - TEST
+     - 20
+     - 86.8
+     - IBO 27.8, buf_tp 8.0, VSS 6.3, S4 6.1
+   * - vref_sw
+     - 5
+     - 113.1
+     - vref_sw_n 57.2, VSS 16.9, vbe_t 5.6
+   * - vref_s
+     - 5
+     - 41.9
+     - vptat_s 11.1, pb 8.5, VSS 6.4
+   * - vref_t, vbe_t (timers)
+     - 5
+     - 38.6, 40.7
+     - VSS 25.6, 23.9
+   * - pb (pre-charge bias)
+     - 5
+     - 331.8
+     - VDD 76.0, VSS 56.2, vref_on_n 54.9, vref_on 54.3
+   * - buf
+     - 5
+     - 57.8
+     - VSS 18.3, buf_tail 14.1, vbe_on 8.7
+   * - S4
+     - 20
+     - 55.8
+     - vbe_on_n 23.0, buf_tp 8.6, TEST 6.1
+   * - IBIAS, IBO
+     - 20
+     - 62.4, 69.7
+     - IBO to IBIAS 27.4, IBO to TEST 27.8
+
+The tap string nodes extract at about 1 fF each, alike over the strings. S4 couples 23 fF to
+the decode line ``vbe_on_n``, which moves only at a TEST_SEL select, where the testmode bench
+measures VREF's recovery.

@@ -184,7 +184,7 @@ about 0.07 mV high through the tap's 10 MOhm (testmode operating points, schemat
 | Command | What it does |
 |---|---|
 | `make sim` | runs every bench once at the typical corner and prints its figures |
-| `make check` | runs the pytest tests, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make check` | runs the pytest tests, draws every block, then runs `signoff run` whole on each configuration in `signoff/` side by side, prints each run's output and `signoff/pending` |
 | `make netlists` | types out the TC trim, bias trim and test multiplexer netlists again from their scripts |
 | `make tc-target` | finds the typical zero-TC VREF that `make mismatch-tc` compares the trim procedure with (the fixed-target trim), and writes `benches/tc_target.txt` |
 | `make noise` | estimates the 0.1 to 10 Hz output noise at one corner (`NOISE_CORNER=tt` by default) outside CI, in `build/noise/CORNER` |
@@ -304,14 +304,25 @@ through the bench's 10 GOhm meter. The datasheet gives the procedure step by ste
 
 ## Layout
 
-The beta-multiplier core is drawn by `layout/weyref_core.tcl` from the kit's Magic device
-generators: MN1 and the eight MN2 units in a 3 × 3 common centroid with dummies, the PMOS mirror
-units in one array in which MP1 with MP2 and MPB with MPC share a centroid, the whole string as
-one row of equal units with a dummy at each end and R1, R3, R2 and ROUT spread through it, and
-the gate-line MIM capacitors, inside guard rings. MPB's drain S4 runs to a port at the left
-edge for TEST_SEL 110. `make layout` writes `build/weyref_core.gds`,
-which `signoff/weyref_core.toml` checks (DRC, LVS) and `signoff/weyref.toml` extracts, so that
-every row of the whole reference simulates the extracted core with the other blocks as
-schematics.
+Every leaf block is drawn by its own short Magic Tcl script in `layout/` from the kit's device
+generators, inside guard rings with well and substrate taps, and with every port labelled on
+metal. The scripts share a few drawing procedures in `layout/draw.tcl`. Every copy of GP or GC is
+drawn from the core's unit, two w=10 l=20 halves, and every schematic writes the halves as two
+devices. `make layout` writes `build/BLOCK.gds` for each block, which its own configuration
+`signoff/BLOCK.toml` checks (DRC in KLayout and Magic, LVS by Magic and Netgen) and
+`signoff/weyref.toml` extracts, so that every row of the whole reference simulates the six
+extracted blocks.
 
-![weyref_core layout](doc/weyref_core_layout.png)
+| Block | Matching and placement | Size (µm) | Area (µm²) |
+|---|---|---|---|
+| `weyref_core` | MN1 among the eight MN2 units in a 3 × 3 common centroid with dummies; MP1 with MP2 and MPB with MPC sharing centroids in one PMOS array; the string as one row of equal units with a dummy at each end, R1, R3, R2 and ROUT spread through it, and no metal over any body | 176.3 × 126.7 | 22,327 |
+| `weyref_ctat` | the input pair and the load mirror each as a common-centroid quad with dummies; the PNP in its own ring, away from the pair; the compensation MIM, four w=20 l=20 units, beside GC | 112.0 × 60.4 | 6,765 |
+| `weyref_tctrim` | the GT diode units and every bit's units in one array of equal units, each bit centred on the array's middle cell, in a ring of dummies; switches and inverters below the array | 195.6 × 145.1 | 28,384 |
+| `weyref_biastrim` | the output units of GB in two mirrored columns, common-centroid by bit, with dummy rows; the quarter copies folded into rows of halves | 143.1 × 175.5 | 25,118 |
+| `weyref_startup` | no matching; the detector and its off copy as two stacks of eight halves each folded into two rows, side by side and alike; the divider and sinks in their own substrate ring | 180.4 × 45.0 | 8,112 |
+| `weyref_testmux` | the tap strings and the bias resistor as one row of equal units with no metal over any body; the follower pair common-centroid; decode and timers in compact rows | 426.4 × 83.4 | 35,567 |
+
+The areas are those that `signoff run` reports for each block's configuration. The blocks are
+not yet placed together; the macro that places them with its pins comes next.
+
+![weyref drawn blocks](doc/weyref_layout.png)
