@@ -112,7 +112,7 @@ layout-%: layout/%.tcl layout/draw.tcl
 
 # picture of the drawn blocks for the docs, with their port names and a scale bar
 layout-png: layout
-	klayout -zz -rd blocks="$(LAYOUT_BLOCKS)" -rd png=doc/weyref_layout.png -r layout/blocks_png.py
+	klayout -zz -rd blocks="weyref_core weyref_ctat weyref_startup weyref_biastrim weyref_tctrim weyref_testmux" -rd png=doc/weyref_layout.png -r layout/blocks_png.py
 
 # every bench at the three corners with the core's schematic in place of its layout, outside CI
 SCHEMATIC_BENCHES ?= $(BENCHES)

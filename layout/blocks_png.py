@@ -9,21 +9,28 @@ def ports(name):
     text = open(f"spice/{name}.spice").read()
     return re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I).group(1).split()
 
-# Read each drawn block into one layout, side by side on a common baseline
+# Read each drawn block into one layout, in top-aligned rows about 650 um wide
 names = blocks.split()
 layout = pya.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("weyref_blocks")
 label = layout.layer(255, 0)
-gap = 20.0
+gap = 45.0
 x = 0.0
+y = 0.0
+row_height = 0.0
 for name in names:
     source = pya.Layout()
     source.read(f"build/{name}.gds")
     cell = layout.create_cell(name)
     cell.copy_tree(source.top_cell())
     box = cell.dbbox()
-    shift = pya.DTrans(x - box.left, -box.bottom)
+    if x > 0 and x + box.width() > 650.0:
+        x = 0.0
+        y -= row_height + 2 * gap
+        row_height = 0.0
+    row_height = max(row_height, box.height())
+    shift = pya.DTrans(x - box.left, y - box.top)
     top.insert(pya.DCellInstArray(cell.cell_index(), shift))
 
     # Copy the port labels of the block's top cell onto the picture's own layer
@@ -34,13 +41,14 @@ for name in names:
                 named.discard(shape.text_string)
                 top.shapes(label).insert(pya.DText(shape.text_string, shift * shape.dtext.trans))
     area = box.width() * box.height()
-    top.shapes(label).insert(pya.DText(f"{name} {box.width():.0f} x {box.height():.0f} um", x, -12.0))
+    top.shapes(label).insert(pya.DText(f"{name} {box.width():.0f} x {box.height():.0f} um", x, y + 12.0))
     print(f"{name}: {box.width():.1f} x {box.height():.1f} um, {area:.0f} um2")
     x += box.width() + gap
 
-# Draw a 50 um scale bar under the first block
-top.shapes(label).insert(pya.DBox(0.0, -30.0, 50.0, -27.0))
-top.shapes(label).insert(pya.DText("50 um", 0.0, -40.0))
+# Draw a 50 um scale bar under the last row
+y -= row_height + gap
+top.shapes(label).insert(pya.DBox(0.0, y, 50.0, y + 3.0))
+top.shapes(label).insert(pya.DText("50 um", 0.0, y - 10.0))
 
 # Show the drawn layers and the port labels, on white
 view = pya.LayoutView()
@@ -69,4 +77,4 @@ while not layer.at_end():
 # Write the picture
 print(f"writing {png}")
 view.zoom_fit()
-view.save_image(png, 1600, 700)
+view.save_image(png, 1400, 900)
