@@ -6,7 +6,9 @@
 * to 1.4 mV that follows the step; reltol 1e-4 still read 0.11 mV.  At 1e-5 the figure
 * stays within 0.01 mV for gear or trap and for trtol 7 or 50; trtol 50 lets the step
 * grow between edges and saves about a third of the time.
-.options num_threads=1 reltol=1e-5 method=gear trtol=50
+* chgtol back at ngspice's default, because this deck starts from an operating point and
+* takes no supply ramp, and the configuration's 0.1 fC more than doubled its run time
+.options num_threads=1 reltol=1e-5 method=gear trtol=50 chgtol=1e-14
 
 * 100 mVpp square about vdd, 1 MHz, 2 ns edges
 vmean vsup ripple {vdd}

@@ -372,10 +372,10 @@ of this design, with the bench or row that covers it now or the step that brings
        this takes lose their current to ngspice's gmin at every junction (1 pA each), so the
        chain fell twenty times at fs 27 °C but only eight at ff_hot, and the hold lost to the
        detector's leak at fs 27 °C (core dead for 28 ms after a 10 ms ramp). The hold is now an
-       off copy of the detector (eight halves, gates at VDD) mirrored four times onto the sense
-       node, so it follows the detector's leak over process, temperature and supply. The
-       detector is IP/16 and the NG divider 1/320 of MN1. Release current 0.07 to 0.22 nA at
-       the five corners (schematic, ``signoff sim`` of the start-up's configuration)
+       off copy of a quarter of the detector (two halves in series, gates at VDD) mirrored
+       twice onto the sense node, so it follows the detector's leak over process, temperature
+       and supply. The detector is IP/16, eight halves in series, and the NG divider stays at
+       1/80 of MN1
      - ``weyref_startup`` configuration at five corners: ``startup_slow_ramp``,
        ``startup_fast_ramp``, ``startup_release``, ``startup_injector_off``
    * - 45
@@ -395,7 +395,9 @@ of this design, with the bench or row that covers it now or the step that brings
        SEN = VDD/2 and 0.98 at 0.1 V with four sinks. Not a failure in a ramp, because the
        injector is on before GP leaves VDD, but a core left alone starts only after about 19 ms
      - medium
-     - Six sinks in place of four; the comment beside the hold says why
+     - The hold now carries about 7 times the detector's own off current (two halves in
+       series leak 3.1 to 3.8 times what eight do, and two sinks double it), against 4 before;
+       the comment beside the hold says why
      - ``make crossings`` for the startup bench, with tt and fs at 70 °C and 1.98 V added to
        the crossings
    * - 48
@@ -411,7 +413,8 @@ of this design, with the bench or row that covers it now or the step that brings
      - The release current is highest at fs, 70 °C, 1.98 V, outside the start-up's corners:
        0.398 nA with four sinks, most of it the sinks
      - low
-     - Under the limit. The crossing is added to ``benches/crossings.toml``
+     - Under the limit. The crossing is added to ``benches/crossings.toml``, and the sinks
+       now draw twice the hold copy's current, not four times the eight-deep copy's
      - ``make crossings`` for the startup bench
    * - 50
      - Dead-core decks at ss and ff, 0 °C, 1.98 V landed on the behavioural string's false

@@ -517,10 +517,21 @@ longer than 20 µm, so an eight times weaker chain takes forty w=0.5 l=20 device
 ngspice's gmin of 1e-12 S across every junction drains about 1 pA from each of the stack's
 nodes. The chain fell twenty times at fs 27 °C but only eight at ff_hot, and the hold lost to
 the detector's off current at fs 27 °C (1.6 against 1.1 in a dead-core operating point of the
-schematic). A four-diode chain gave a margin of 1.1 there. The hold is now an off copy of the
-detector, with its gates at VDD, mirrored six times onto the sense node, and the detector is
-IP/16. Both ramps then start at the five corners of the start-up's configuration and the
-start-up draws 0.07 to 0.22 nA once the core runs (schematic).
+schematic). A four-diode chain gave a margin of 1.1 there. The hold is now an off copy of a
+quarter of the detector, two halves with their gates at VDD, mirrored twice onto the sense
+node, and the detector is IP/16.
+
+Start-up's deep stacks in the DC sweeps
+---------------------------------------
+
+``signoff run signoff/weyref.toml`` with the first leak-copy start-up (an eight-deep off copy,
+six sinks and an eight-deep NG divider of 1/320): the tc_trim sweep ran over 30 minutes at each
+corner where it had taken 4 to 8, and ripple over 45. A sweep of 16 codes at tt took 2 min 59 s
+against 1 min 9 s with the earlier start-up, with 20 gmin-stepping notes against 2. With the
+off copy cut to two halves and the divider to two devices it took 1 min 11 s with 2 notes:
+the divider's seven inner nodes, each carrying tens of pA from NG, were what sent each point
+into gmin stepping. The ripple deck took 21 minutes at tt once it set ngspice's default chgtol
+again, against over 45 under the configuration's 0.1 fC.
 
 False points from the extracted blocks' small nodes
 ---------------------------------------------------

@@ -164,7 +164,8 @@ vwire m1 0.0 $ynwell [expr {$yc - 0.2}] 0.23
 place $plong $xi2 $yc
 hwire m1 [expr {$yc + 0.39}] 0.18 $xdio 0.23
 via via1 $xng [expr {$yc - 0.18}]
-set xdrop [expr {$xng + 3.5}]
+set dspan [expr {(($divider + 1) / 2) * $pitch}]
+set xdrop [expr {min($xng + 3.5, $dspan - 5.0)}]
 hwire m2 [expr {$yc - 0.18}] $xng $xdrop 0.3
 vwire m2 $xdrop [expr {$yn1 + $nline}] [expr {$yc - 0.18}] 0.3
 via via1 $xdrop [expr {$yn1 + $nline}]
@@ -271,9 +272,20 @@ bridge [expr {$hend + 0.5 * $pitch}] $yn1 10.145 $nline {-1} {1}
 if {$lower > 1} {
     hwire m1 $yg2 [expr {$hend + $pitch + 0.18}] [expr {$hend + $lower * $pitch - 0.18}] 0.23
     set xt [expr {$hend + 1.5 * $pitch}]
-    stack $xt $yg1
-    stack $xt $yg2
-    vwire m3 $xt $yg2 $yg1
+    if {$upper > 0} {
+        stack $xt $yg1
+        stack $xt $yg2
+        vwire m3 $xt $yg2 $yg1
+    } else {
+        # The HB diode is alone in its row: step across to the sinks below
+        set xa [expr {$hend + 0.75 * $pitch}]
+        set ymid [expr {($yg1 + $yg2) / 2.0}]
+        stack $xa $yg1
+        vwire m3 $xa [expr {$ymid - 0.2}] $yg1
+        hwire m3 $ymid [expr {$xa - 0.2}] [expr {$xt + 0.2}]
+        vwire m3 $xt $yg2 [expr {$ymid + 0.2}]
+        stack $xt $yg2
+    }
 }
 
 # Run EN from the enable pair to the setting device's gate

@@ -3,7 +3,7 @@
 .subckt weyref_startup VDD VSS GP NG
 
 * release detector, IP/16 from eight of the core's w=10 l=20 halves in series
-* It releases once IP/16 beats the hold current and (IP + injection)/320.
+* It releases once IP/16 beats the hold current and (IP + injection)/80.
 xmdet1 sd1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmdet2 sd2 GP sd1 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmdet3 sd3 GP sd2 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -13,37 +13,25 @@ xmdet6 sd6 GP sd5 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.
 xmdet7 sd7 GP sd6 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmdet8 SEN GP sd7 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* NG divider, eight in series for 1/320 of MN1
+* NG divider, 1/80 of MN1
+* Two devices only: a deeper stack of nodes carrying tens of pA sent the DC sweeps
+* into gmin stepping.
 xmref1 SEN NG ref1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmref2 ref1 NG ref2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmref3 ref2 NG ref3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmref4 ref3 NG ref4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmref5 ref4 NG ref5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmref6 ref5 NG ref6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmref7 ref6 NG ref7 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmref8 ref7 NG VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmref2 ref1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* hold reference, an off copy of the detector into an nfet diode
+* hold reference, an off copy of a quarter of the detector into an nfet diode
 * The hold follows the detector's own off current over process, temperature and supply,
-* and draws almost nothing once the core runs. Six sinks, because a dead core that creeps
-* (GP 90 mV under VDD at tt, 70 C, 1.98 V) makes the detector carry more than its off copy.
+* and draws almost nothing once the core runs. Two halves in series leak about 3.6 times
+* what the detector's eight do (3.1 at tt, 70 C, 1.98 V), and two sinks double it: the
+* margin is needed because a dead core that creeps (GP 90 mV under VDD at tt, 70 C,
+* 1.98 V) makes the detector carry more than its own off current.
 xmhl1 hl1 VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmhl2 hl2 VDD hl1 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmhl3 hl3 VDD hl2 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmhl4 hl4 VDD hl3 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmhl5 hl5 VDD hl4 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmhl6 hl6 VDD hl5 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmhl7 hl7 VDD hl6 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmhl8 HB VDD hl7 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmhl2 HB VDD hl1 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmhb HB HB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* hold sink on SEN, six copies of the diode
+* hold sink on SEN, two copies of the diode
 xmhs1 SEN HB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmhs2 SEN HB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmhs3 SEN HB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmhs4 SEN HB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmhs5 SEN HB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmhs6 SEN HB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * hold SEN low while the supply ramps
 xcsen SEN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
