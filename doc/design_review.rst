@@ -375,7 +375,8 @@ of this design, with the bench or row that covers it now or the step that brings
        off copy of a quarter of the detector (two halves in series, gates at VDD) mirrored
        twice onto the sense node, so it follows the detector's leak over process, temperature
        and supply. The detector is IP/16, eight halves in series, and the NG divider stays at
-       1/80 of MN1
+       1/80 of MN1. The drawn start-up draws 0.18 to 0.60 nA once the core runs at the five
+       corners (``signoff run signoff/weyref_startup.toml``, extracted start-up)
      - ``weyref_startup`` configuration at five corners: ``startup_slow_ramp``,
        ``startup_fast_ramp``, ``startup_release``, ``startup_injector_off``
    * - 45

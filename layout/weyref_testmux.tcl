@@ -201,6 +201,13 @@ dict for {net xs} [dict get $columns 1] {
     }
 }
 set trunks [lmap pair [lsort -real -index 1 $extents] {lindex $pair 0}]
+
+# Put S4 outermost, between the VDD trunk and VSS's. S4 is the drain of the
+# core's MPB, so any charge coupled onto it from TEST or the decode lines
+# flows through MPBC into VREF.
+set outer [lmap net {S4 VSS} {expr {$net in $trunks ? $net : [continue]}}]
+set trunks [concat $outer [lsearch -all -inline -not -regexp $trunks {^(S4|VSS)$}]]
+puts "trunks from the outside in: $trunks"
 set pitch 0.6
 set left [expr {-[llength $trunks] * $pitch - 1.5}]
 set vddtrunk [expr {$left - $pitch}]
