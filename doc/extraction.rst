@@ -243,13 +243,17 @@ Test multiplexer
      - VSS 18.3, buf_tail 14.1, vbe_on 8.7
    * - S4
      - 20
-     - 55.8
-     - vbe_on_n 23.0, buf_tp 8.6, TEST 6.1
+     - 50.4
+     - dump_on 16.9, VSS 10.0, ts2_p 7.0, TS2 2.0
    * - IBIAS, IBO
      - 20
      - 62.4, 69.7
      - IBO to IBIAS 27.4, IBO to TEST 27.8
 
-The tap string nodes extract at about 1 fF each, alike over the strings. S4 couples 23 fF to
-the decode line ``vbe_on_n``, which moves only at a TEST_SEL select, where the testmode bench
-measures VREF's recovery.
+The tap string nodes extract at about 1 fF each, alike over the strings. S4, the drain of the
+core's MPB, first ran on a trunk between TEST's and the decode lines', with 6.1 fF to TEST and
+23 fF to ``vbe_on_n``. Charge put on S4 flows through MPBC into VREF, so a pad charged to VDD
+moved VREF by 7.0 to 7.4 mV more than a discharged one (row ``testmode_charged_pad``, limit
+1 mV). S4 now runs on the outermost trunk beside the VDD trunk, and its coupling to TEST is under
+1 fF. What is left is to the pull-down's own gate ``dump_on`` and to the TS2 select line, which
+move only at a select.

@@ -553,3 +553,15 @@ fold mirror patched only the schematic, and ``signoff sim`` kept simulating the 
 extracted trim (supply current 224.3 nA at tt, no row moved). The fault now adds fifteen GT
 diode units, which the TC trim's layout script counts in the netlist and draws as well, so
 the patched copy passes LVS and its extracted trim spans a fifth less.
+
+Charged pad coupled into VREF through S4
+----------------------------------------
+
+``signoff run signoff/weyref.toml`` with every block but the start-up extracted: row
+``testmode_charged_pad`` read 7.0 to 7.4 mV at the three corners against 1 mV, and even codes
+000, 101 and 111, which connect no tap, moved VREF by 4.8 mV at a select from a pad at VDD.
+The test multiplexer's layout ran S4, the drain of the core's MPB, on a met2 trunk 0.6 µm from
+TEST's, with 6.1 fF between them, and 23 fF to the decode line ``vbe_on_n``. S4 sits between
+MPB and its cascode MPBC, so the charge that a pad step puts on it flows into VREF's 2 pF
+(11 fC for 1.8 V, about 5.5 mV). S4 now takes the outermost trunk, beside the VDD trunk, and its
+extracted coupling to TEST is under 1 fF.

@@ -56,3 +56,19 @@ proc bridge {x y strip gate {sides {-1 1}} {ends {1}}} {
 proc make {device args} {
     return [magic::gencell_makecell sky130::$device {*}$args guard 0]
 }
+
+# Stack a via2 on a via1
+proc stack {x y} {
+    via via1 $x $y
+    via via2 $x $y
+}
+
+# Draw an n-tap strip across the well. Its contacts stop short of the
+# ring's own, which they would otherwise crowd.
+proc ntap {x1 x2 y} {
+    box values ${x1}um [expr {$y - 0.085}]um ${x2}um [expr {$y + 0.085}]um
+    paint nsd
+    paint li
+    box values [expr {$x1 + 0.6}]um [expr {$y - 0.085}]um [expr {$x2 - 0.6}]um [expr {$y + 0.085}]um
+    paint nsc
+}

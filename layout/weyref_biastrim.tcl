@@ -21,22 +21,6 @@ proc tie {x y1 y2 dir} {
     rect m1 [expr {$x - 0.115 * $dir}] $y1 [expr {$x + 0.5 * $dir}] $y2
 }
 
-# Draw an n-tap strip across the well. Its contacts stop short of the
-# ring's own, which they would otherwise crowd.
-proc ntap {x1 x2 y} {
-    box values ${x1}um [expr {$y - 0.085}]um ${x2}um [expr {$y + 0.085}]um
-    paint nsd
-    paint li
-    box values [expr {$x1 + 0.6}]um [expr {$y - 0.085}]um [expr {$x2 - 0.6}]um [expr {$y + 0.085}]um
-    paint nsc
-}
-
-# Stack a via2 on a via1
-proc stack {x y} {
-    via via1 $x $y
-    via via2 $x $y
-}
-
 
 # ---- output unit array on GB ----
 # Two mirrored columns of 19 units plus a dummy row at each end. A unit is

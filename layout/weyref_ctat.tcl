@@ -27,12 +27,6 @@ proc feed {net y x2 {width 0.3}} {
     via via2 $x $y
 }
 
-# Stack a via2 on a via1
-proc stack {x y} {
-    via via1 $x $y
-    via via2 $x $y
-}
-
 # Centre the quads and the tail on one axis
 set xq 37.0
 

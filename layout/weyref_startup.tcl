@@ -22,12 +22,6 @@ set mim    [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 5 l 5]
 
 load weyref_startup
 
-# Stack a via2 on a via1
-proc stack {x y} {
-    via via1 $x $y
-    via via2 $x $y
-}
-
 # Place a series stack of abutted l=20 units in two rows. The first row
 # runs from x0 toward dir and the second comes back, so both rows end on
 # the fold strip. Returns the fold strip and the far end strip.
@@ -60,16 +54,6 @@ proc strap {x1 y1 x2 y2} {
         via mcon [expr {$x1 + ($x2 - $x1) * $k / $count}] \
             [expr {$y1 + ($y2 - $y1) * $k / $count}]
     }
-}
-
-# Run an n-tap line across the well. Its contacts stop short of the
-# ring's own, which they would otherwise crowd.
-proc ntap {x1 x2 y} {
-    box values ${x1}um [expr {$y - 0.085}]um ${x2}um [expr {$y + 0.085}]um
-    paint nsd
-    paint li
-    box values [expr {$x1 + 0.6}]um [expr {$y - 0.085}]um [expr {$x2 - 0.6}]um [expr {$y + 0.085}]um
-    paint nsc
 }
 
 
