@@ -565,3 +565,16 @@ TEST's, with 6.1 fF between them, and 23 fF to the decode line ``vbe_on_n``. S4 
 MPB and its cascode MPBC, so the charge that a pad step puts on it flows into VREF's 2 pF
 (11 fC for 1.8 V, about 5.5 mV). S4 now takes the outermost trunk, beside the VDD trunk, and its
 extracted coupling to TEST is under 1 fF.
+
+Mismatch samples voided by the string's power law
+-------------------------------------------------
+
+``signoff run signoff/weyref.toml`` with every block extracted: 5 of the 30 tt samples of the
+mismatch deck gave no figure (samples 6, 7, 13, 24 and 27). Their operating point took gmin
+steps, and an intermediate point overflowed the power law in the kit's behavioural string
+resistor ("2.35555e+162, 2 out of range for ^"), which the sign-off takes as a failed run,
+although the deck went on to print VREF. The drawn test multiplexer splits each tap segment
+into four equal units, whose inner nodes carry no operating-point hint. The deck now solves
+every sample from the supply ramp that it used only for a false point before; samples 1 to 7
+then all gave figures (``signoff sim signoff/weyref.toml mismatch --corner tt --samples 7``,
+6 min 51 s on three jobs).

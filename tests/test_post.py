@@ -778,5 +778,5 @@ def test_mismatch_deck_with_fallen_back_point_fails(tmp_path, monkeypatch, capsy
 def test_mismatch_deck_with_clean_log_passes(tmp_path, monkeypatch):
     print("the mismatch bench's post step on a clean log")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "run.log").write_text("op_idd_na = 223.1\nvref_v = 0.4971\n")
+    (tmp_path / "run.log").write_text("ramp_idd_na = 223.1\nvref_v = 0.4971\n")
     assert post.main(["post.py", "mismatch"]) == 0
