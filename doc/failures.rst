@@ -564,7 +564,11 @@ The test multiplexer's layout ran S4, the drain of the core's MPB, on a met2 tru
 TEST's, with 6.1 fF between them, and 23 fF to the decode line ``vbe_on_n``. S4 sits between
 MPB and its cascode MPBC, so the charge that a pad step puts on it flows into VREF's 2 pF
 (11 fC for 1.8 V, about 5.5 mV). S4 now takes the outermost trunk, beside the VDD trunk, and its
-extracted coupling to TEST is under 1 fF.
+extracted coupling to TEST is under 1 fF, but the row still read 4.6 to 5.1 mV at commit 9c551af:
+TEST's met3 track also couples 2.9 fF onto ``vref_s``, the tap end of the VREF string, and S4
+now lies beside the TS2 trunk (9 fF to the select lines). Not repaired yet: the whole reference
+keeps the test multiplexer's schematic (0.18 mV at tt), and ``testmux_layout_key`` on the
+pending list holds the drawn block's key until TEST and S4 are shielded.
 
 Mismatch samples voided by the string's power law
 -------------------------------------------------

@@ -310,8 +310,10 @@ metal. The scripts share a few drawing procedures in `layout/draw.tcl`. Every co
 drawn from the core's unit, two w=10 l=20 halves, and every schematic writes the halves as two
 devices. `make layout` writes `build/BLOCK.gds` for each block, which its own configuration
 `signoff/BLOCK.toml` checks (DRC in KLayout and Magic, LVS by Magic and Netgen) and
-`signoff/weyref.toml` extracts, so that every row of the whole reference simulates the six
-extracted blocks.
+`signoff/weyref.toml` extracts, so that every row of the whole reference simulates the extracted
+blocks. The test multiplexer is drawn and signs off alone, but the whole reference still
+simulates its schematic: its drawn TEST track and S4 trunk couple a few fF of a pad or select
+step into VREF (see `signoff/pending`, `testmux_layout_key`).
 
 | Block | Matching and placement | Size (µm) | Area (µm²) |
 |---|---|---|---|
