@@ -257,3 +257,62 @@ moved VREF by 7.0 to 7.4 mV more than a discharged one (row ``testmode_charged_p
 1 mV). S4 now runs on the outermost trunk beside the VDD trunk, and its coupling to TEST is under
 1 fF. What is left is to the pull-down's own gate ``dump_on`` and to the TS2 select line, which
 move only at a select.
+
+Rows that moved
+---------------
+
+The clean-clone CI run at commit 293f686 simulates the core, CTAT stage, start-up and both trims
+as extracted and the test multiplexer as its schematic. Against the CI run at commit c20fd55,
+where only the core was extracted, these rows moved by more than a tenth of their margin to the
+nearest limit of the specification:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 16 38
+
+   * - Row (corners)
+     - Before
+     - Now
+     - Reason
+   * - Mean VREF shift under 1 MHz ripple, mV (tt, ss_cold, ff_hot)
+     - 0.063, 0.051, 0.006
+     - 0.449, 0.512, 0.266
+     - Not isolated by a run. The extracted gate lines now carry coupling to nodes other than
+       their rail (GT 440 fF to the B nets, GP 15 fF to S4, GP and GC 5 fF to each series node
+       of the bias trim), which rectify a supply edge as a VGS ripple would. Still under the
+       stretch limit of 2 mV
+   * - Largest TC-trim step, mV (tt, ss_cold, ff_hot)
+     - 0.762, 0.757, 0.769
+     - 0.754, 0.743, 0.764
+     - The TC trim's copy of IP is now drawn as the core's two halves, as the core's own
+       devices are, so the copy no longer carries 1 % more than the core's unit
+   * - TC-trim step 63 to 64, mV (tt, ss_cold)
+     - 0.760, 0.753
+     - 0.751, 0.740
+     - As the largest step
+   * - TC-trim span down, mV (tt, ss_cold)
+     - 48.7, 48.3
+     - 48.2, 47.5
+     - As the largest step; the margin to 45 mV falls by a fifth at ss_cold
+   * - TC-trim span up, mV (tt, ss_cold)
+     - 47.8, 47.4
+     - 47.3, 46.6
+     - As the largest step; 1.6 mV is left to 45 mV at ss_cold
+   * - Model's TC-trim span down / up, mV (tt, ss_cold)
+     - 48.8 / 48.0, 48.4 / 47.6
+     - 48.3 / 47.5, 47.6 / 46.8
+     - The model takes its trim ratios from the TC-trim block bench, so it follows the circuit
+   * - IBIAS error after trim, % (tt, ss_cold)
+     - 2.02, 0.69
+     - 1.01, 1.54
+     - The bias trim's copies of IP and IC are drawn as halves, which moves the untrimmed
+       IBIAS and so the code that the procedure picks
+   * - Untrimmed VREF sigma over mean (tt)
+     - 0.0119
+     - 0.0097
+     - Each half of a split copy draws its own mismatch, and every sample is now solved from
+       the supply ramp. The same 30 seeds
+
+No other row of the whole reference moved by a tenth of its margin. The loop's phase margin
+moved from 61.3° to 60.3° at tt and the TC after trim from 8.1 to 11.1 ppm/°C at ff_hot, both
+under a tenth of their margins.

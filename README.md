@@ -34,79 +34,82 @@ TC_TRIM ───┤ weyref_    ├────────┤              ├�
 
 The datasheet, `doc/datasheet.md`, is the user guide for an integrator: pins, operating
 conditions, results at each corner with the core as schematic and as extracted, the test modes
-and the trim procedure step by step.
+and the trim procedure step by step. Its figures still come from the runs at commit c20fd55,
+where only the core was extracted. Writing it again needs a schematic run beside the CI run
+(`make schematic-run`, then `make datasheet`), which has not been run since the other blocks
+were drawn; the Results below are from the CI run with five blocks extracted.
 
 ## Results
 
 Every figure below comes from ngspice with the kit's models at each corner (tt: 1.8 V, 27 °C;
-ss_cold: ss, 1.62 V, 0 °C, high R and C; ff_hot: ff, 1.98 V, 70 °C, low R and C) and simulates
-the extracted layout of the core (`build/weyref_core.gds`, extracted by Magic) with the other
-blocks as schematics. TC trim and bias trim figures are at 27 °C at each corner.
+ss_cold: ss, 1.62 V, 0 °C, high R and C; ff_hot: ff, 1.98 V, 70 °C, low R and C). It simulates
+the extracted layouts of the core, the CTAT stage, the start-up and both trims (each
+`build/BLOCK.gds`, extracted by Magic), with the test multiplexer as its schematic (see
+`signoff/pending`, `testmux_layout_key`). TC trim and bias trim figures are at 27 °C at each
+corner.
 
-Run: `signoff run signoff/weyref.toml` called by `.ci/run` on a clean clone of commit c20fd55
-with an empty HOME, 2026-12-25 (extracted core). The whole CI run took 19 min 59 s on 8 cores
-with nothing else on the machine, the spec check 1018 s and the two planted faults 118 s. It
-ended SIGNOFF PASS, and `signoff run signoff/weyref_core.toml` ended SIGNOFF PASS (DRC clean in
-KLayout and Magic, LVS match, core area 21,516 µm²). A dash marks a row judged at typical
-alone. signoff's own table labels the deck rows "met on the schematic" although the core is
-extracted in each run.
-A second clean-clone CI run at commit 6dd8d75, after the review's fixes to the benches' checks,
-took 22 min 18 s (spec check 1161 s), ended SIGNOFF PASS on both configurations and gave the
-same `spec/values.csv` to the last digit.
+Run: `signoff run signoff/weyref.toml` called by `.ci/run` on a clean clone of commit 293f686
+with an empty HOME, 2026-12-26. The whole CI run took 24 min 25 s on 8 cores with nothing else
+on the machine, the whole reference's spec check 1300 s and its two planted faults 114 s, with
+the six block configurations running beside it. It ended SIGNOFF PASS, and each block's own
+configuration ended SIGNOFF PASS (DRC clean in KLayout and Magic, LVS match, its locked row met
+on its extracted netlist at every corner). A dash marks a row judged at typical alone. signoff's
+own table labels the rows "met on the schematic" although five of the six blocks are extracted
+in each run.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| VREF, default codes (V) | 0.4976 | 0.4964 | 0.4985 | 0.475 to 0.525 at tt, 0.45 to 0.55 |
-| IBIAS, default codes (nA) | 19.42 | 16.91 | 22.51 | 17 to 23 at tt, 14 to 29 |
-| TC after one 27 °C trim by the trim procedure, box 0 to 70 °C (ppm/°C) | 8.0 | 6.8 | 8.1 | at most 75 (stretch 40) |
-| TC code picked by the procedure / least-TC code among it and its neighbours | 65 / 65 | 65 / 65 | 64 / 65 | – |
-| IBIAS at 0 / 70 °C with the resistor coefficient restored (nA) | 19.04 / 20.11 | 16.24 / 17.39 | 22.70 / 23.75 | 14 to 29 |
-| Supply current, test mode off (nA) | 225.9 | – | – | at most 300 at tt |
-| VREF error 10 ms after a 10 µs ramp (%) | 1e-05 | 2e-05 | 1e-05 | at most 1 |
-| VREF error 10 ms after a 10 ms ramp (%) | 0.0 | 1e-05 | 3e-05 | at most 1 |
-| VREF peak during a 10 µs / 10 ms ramp (V) | 0.4976 / 0.4984 | 0.5040 / 0.5057 | 0.4985 / 0.4992 | at most 0.6 |
-| Time to within 1 % after a 10 µs / 10 ms ramp (ms) | 2.93 / 0.00 | 3.99 / 0.93 | 1.94 / 0.00 | at most 10 |
-| Start-up injector current after release (pA) | 0.308 | 0.277 | 0.390 | at most 20 |
-| Supply rejection at 10 Hz (dB) | 53.1 | 51.6 | 53.7 | at least 35 |
-| Mean VREF shift, 100 mVpp 1 MHz ripple (mV) | 0.063 | 0.051 | 0.006 | at most 5 (stretch 2) |
-| IC copy ratio shift under ripple (%) | 0.00138 | 0.00040 | 0.00012 | at most 0.4 |
-| Untrimmed VREF sigma over mean, 30 samples | 0.0119 | – | – | at most 0.02 |
-| IBIAS error after trim by the procedure (%) | 2.02 | 0.69 | 0.75 | at most 5 |
+| VREF, default codes (V) | 0.4969 | 0.4954 | 0.4980 | 0.475 to 0.525 at tt, 0.45 to 0.55 |
+| IBIAS, default codes (nA) | 19.23 | 16.62 | 22.43 | 17 to 23 at tt, 14 to 29 |
+| TC after one 27 °C trim by the trim procedure, box 0 to 70 °C (ppm/°C) | 6.8 | 8.4 | 11.1 | at most 75 (stretch 40) |
+| TC code picked by the procedure / least-TC code among it and its neighbours | 65 / 65 | 65 / 66 | 64 / 65 | – |
+| IBIAS at 0 / 70 °C with the resistor coefficient restored (nA) | 18.84 / 19.92 | 15.96 / 17.11 | 22.62 / 23.67 | 14 to 29 |
+| Supply current, test mode off (nA) | 224.2 | – | – | at most 300 at tt |
+| VREF error 10 ms after a 10 µs ramp (%) | 2e-05 | 6e-05 | 1e-05 | at most 1 |
+| VREF error 10 ms after a 10 ms ramp (%) | 1e-05 | 3e-05 | 0 | at most 1 |
+| VREF peak during a 10 µs / 10 ms ramp (V) | 0.4969 / 0.4986 | 0.4954 / 0.4957 | 0.4980 / 0.4996 | at most 0.6 |
+| Time to within 1 % after a 10 µs / 10 ms ramp (ms) | 3.15 / 0.00 | 4.35 / 1.31 | 2.05 / 0.00 | at most 10 |
+| Start-up injector current after release (pA) | 1.684 | 1.439 | 2.061 | at most 20 |
+| Supply rejection at 10 Hz (dB) | 52.8 | 51.3 | 53.5 | at least 35 |
+| Mean VREF shift, 100 mVpp 1 MHz ripple (mV) | 0.449 | 0.512 | 0.266 | at most 5 (stretch 2) |
+| IC copy ratio shift under ripple (%) | 0.01334 | 0.01223 | 0.00036 | at most 0.4 |
+| Untrimmed VREF sigma over mean, 30 samples | 0.0097 | – | – | at most 0.02 |
+| IBIAS error after trim by the procedure (%) | 1.01 | 1.54 | 1.07 | at most 5 |
 | Largest bias-trim step (% of untrimmed) | 4.81 | 4.75 | 4.77 | at most 6 |
-| Bias-trim range (of untrimmed) | 0.6681 / 1.3795 | 0.6682 / 1.3788 | 0.6681 / 1.3791 | 0.70 or less to 1.35 or more |
-| IBIAS change from 0.2 V to VDD − 0.5 V (%) | 0.066 | 0.055 | 0.077 | at most 1 |
-| Largest TC-trim step (mV) | 0.762 | 0.757 | 0.769 | at most 0.8 |
-| TC-trim step 63 to 64 (mV) | 0.760 | 0.753 | 0.765 | at most 0.8 |
-| TC-trim span down / up from code 64 (mV) | 48.7 / 47.8 | 48.3 / 47.4 | 49.0 / 48.1 | at least 45 each |
-| VBE loop phase / gain margin (°, dB) | 61.3 / 29.2 | 60.7 / 28.8 | 63.3 / 30.1 | at least 45 / 10 |
-| Worst VREF error 5 ms after any TEST_SEL change, 110 included (mV) | 0.060 | 0.133 | 0.020 | at most 1 |
-| Charged pad against a discharged one, VREF excursion (mV) | 0.176 | 0.129 | 0.267 | at most 1 |
-| TEST at 110 against the VREF node, TC code 64 / 0 (mV) | 0.096 / 0.035 | 0.095 / 0.063 | 0.125 / 0.007 | at most 1 |
-| b·IC left in ROUT at 110 (% of b·IC) | 2e-6 | 1e-6 | 6e-6 | at most 0.1 |
-| Model against transistors, TC codes 0, 64, 127 at 0, 27, 70 °C (mV) | 0.37 | 0.38 | 0.37 | at most 2 |
-| Model's TC-trim span down / up (mV) | 48.8 / 48.0 | 48.4 / 47.6 | 49.1 / 48.4 | at least 45 each |
+| Bias-trim range (of untrimmed) | 0.6682 / 1.3795 | 0.6682 / 1.3788 | 0.6681 / 1.3791 | 0.70 or less to 1.35 or more |
+| IBIAS change from 0.2 V to VDD − 0.5 V (%) | 0.064 | 0.053 | 0.074 | at most 1 |
+| Largest TC-trim step (mV) | 0.754 | 0.743 | 0.764 | at most 0.8 |
+| TC-trim step 63 to 64 (mV) | 0.751 | 0.740 | 0.762 | at most 0.8 |
+| TC-trim span down / up from code 64 (mV) | 48.2 / 47.3 | 47.5 / 46.6 | 48.9 / 47.9 | at least 45 each |
+| VBE loop phase / gain margin (°, dB) | 60.3 / 29.6 | 59.7 / 29.0 | 62.6 / 30.5 | at least 45 / 10 |
+| Worst VREF error 5 ms after any TEST_SEL change, 110 included (mV) | 0.059 | 0.131 | 0.021 | at most 1 |
+| Charged pad against a discharged one, VREF excursion (mV) | 0.179 | 0.126 | 0.294 | at most 1 |
+| TEST at 110 against the VREF node, TC code 64 / 0 (mV) | 0.096 / 0.035 | 0.094 / 0.063 | 0.125 / 0.007 | at most 1 |
+| b·IC left in ROUT at 110 (% of b·IC) | 3e-07 | 8e-07 | 2e-07 | at most 0.1 |
+| Model against transistors, TC codes 0, 64, 127 at 0, 27, 70 °C (mV) | 0.36 | 0.39 | 0.41 | at most 2 |
+| Model's TC-trim span down / up (mV) | 48.3 / 47.5 | 47.6 / 46.8 | 48.9 / 48.2 | at least 45 each |
 
-The model bench at the same corners (parameters from the block benches, extracted core) gives
+The model bench at the same corners (parameters from the block benches, the same extracted blocks) gives
 the trim-yield Monte Carlo and the output noise estimate:
 
 | Figure (model) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Parts at 75 / 40 ppm/°C or better after the procedure's trim (%) | 100 / 96.0 | 100 / 97.5 | 100 / 97.0 |
-| TC after trim, median / 95th percentile / worst (ppm/°C) | 13.1 / 36.9 / 57.1 | 13.3 / 37.6 / 60.5 | 13.2 / 34.5 / 56.6 |
-| TC at each part's own least-TC code, worst (ppm/°C) | 11.6 | 11.8 | 10.5 |
-| Procedure's code against the own code, mean / largest distance | 2.1 / 9 | 2.1 / 9 | 2.0 / 9 |
-| IBIAS error after trim, worst part (%) | 2.6 | 2.4 | 3.0 |
-| Largest TC-trim step of a part, median / 95th percentile (mV) | 0.858 / 0.997 | 0.853 / 0.992 | 0.862 / 0.998 |
-| Parts with a TC-trim step over 0.8 mV (%) | 86.5 | 84.5 | 88.0 |
-| Output noise 0.1 to 10 Hz, estimate from .noise with the string added (µV rms) | 20.95 | 21.86 | 19.87 |
+| Parts at 75 / 40 ppm/°C or better after the procedure's trim (%) | 100 / 96.5 | 100 / 96.5 | 100 / 97.0 |
+| TC after trim, median / 95th percentile / worst (ppm/°C) | 13.3 / 33.4 / 60.9 | 13.8 / 35.6 / 58.6 | 12.8 / 33.8 / 68.8 |
+| TC at each part's own least-TC code, worst (ppm/°C) | 10.7 | 11.6 | 10.8 |
+| Procedure's code against the own code, mean / largest distance | 2.1 / 9 | 2.1 / 9 | 2.2 / 11 |
+| IBIAS error after trim, worst part (%) | 2.4 | 2.3 | 3.3 |
+| Largest TC-trim step of a part, median / 95th percentile (mV) | 0.849 / 0.986 | 0.839 / 0.974 | 0.859 / 0.995 |
+| Parts with a TC-trim step over 0.8 mV (%) | 83.0 | 73.0 | 87.0 |
+| Output noise 0.1 to 10 Hz, estimate from .noise with the string added (µV rms) | 20.99 | 21.94 | 19.89 |
 
-The ripple deck runs at reltol 1e-5 (gear, trtol 50). The shift is tens of µV and uncertain by
-about 0.01 mV; at ngspice's default tolerance the same circuit read about 1 mV, which was solver
+The ripple deck runs at reltol 1e-5 (gear, trtol 50). The shift is 0.27 to 0.51 mV with the blocks
+extracted, against 6 to 63 µV with their schematics, and uncertain by about 0.01 mV; at ngspice's default tolerance the same circuit read about 1 mV, which was solver
 error (see the design failure notes).
 
 The tc bench trims with the trim procedure from simulated TEST readings and restores the kit's
-resistor coefficient, which ngspice drops; without it the same circuit reads 53.7, 62.4 and
-54.9 ppm/°C at tt, ss_cold and ff_hot (`tc_plain_ppm`). Under mismatch the procedure leaves 1 of
+resistor coefficient, which ngspice drops; without it the same circuit reads 57.7, 68.7 and
+59.7 ppm/°C at tt, ss_cold and ff_hot (`tc_plain_ppm`). Under mismatch the procedure leaves 1 of
 49 samples over 75 ppm/°C (tt sample 24, 78.0 ppm/°C), where a trim to the typical zero-TC VREF
 left 7 of 30 tt samples over, and the TC trim steps by up to 1.11 mV at the carries of its
 binary array, over the 0.8 mV limit (`make mismatch-tc` at commits 0eaf975 and 487898d,
@@ -121,7 +124,7 @@ unmet, and every part not built yet, are listed in `signoff/pending`.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VREF | output | about 0.5 V, source resistance 9 MOhm, for a gate load of up to 2 pF and no DC load |
-| IBIAS | output | 20 nA sourced into a grounded NMOS diode, from 0.2 V to VDD − 0.5 V, over which it moves at most 0.077 % (compliance bench in the CI run above, tt, ss_cold and ff_hot, extracted core) |
+| IBIAS | output | 20 nA sourced into a grounded NMOS diode, from 0.2 V to VDD − 0.5 V, over which it moves at most 0.074 % (compliance bench in the CI run above, tt, ss_cold and ff_hot, extracted blocks) |
 | TC_TRIM6..TC_TRIM0 | input | static, default 1000000; each code adds IP/244 to the ROUT current |
 | BIAS_TRIM3..BIAS_TRIM0 | input | static, default 0111; IBIAS = (14 + code)/21 of the code-7 current |
 | TEST_SEL2..TEST_SEL0 | input | static: 000 off with TEST discharged, 001 VBE, 010 VSUB, 011 VPTAT, 100 VREF, 101 IBIAS steered to TEST, 110 VREF with the b·IC copy switched out of ROUT (ROUT·a·IP, 0.20 to 0.28 V at TC code 64 and 0.180 to 0.184 V at code 0, where the trim procedure reads it), 111 off with TEST discharged |
