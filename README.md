@@ -324,7 +324,7 @@ step into VREF (see `signoff/pending`, `testmux_layout_key`).
 | `weyref_ctat` | the input pair and the load mirror each as a common-centroid quad with dummies; the PNP in its own ring, away from the pair; the compensation MIM, four w=20 l=20 units, beside GC | 112.0 × 60.4 | 6,765 |
 | `weyref_tctrim` | the GT diode units and every bit's units in one array of equal units, each bit centred on the array's middle cell, in a ring of dummies; switches and inverters below the array | 195.6 × 145.1 | 28,384 |
 | `weyref_biastrim` | the output units of GB in two mirrored columns, common-centroid by bit, with dummy rows; the quarter copies folded into rows of halves | 143.1 × 175.5 | 25,118 |
-| `weyref_startup` | no matching; the detector and its off copy as two stacks of eight halves each folded into two rows, side by side and alike; the divider and sinks in their own substrate ring | 180.4 × 45.0 | 8,112 |
+| `weyref_startup` | no matching; the detector, eight halves folded into two rows, and its off copy of two halves beside it in the same orientation; the divider and sinks in their own substrate ring | 160.1 × 45.0 | 7,199 |
 | `weyref_testmux` | the tap strings and the bias resistor as one row of equal units with no metal over any body; the follower pair common-centroid; decode and timers in compact rows | 426.4 × 83.4 | 35,567 |
 
 The areas are those that `signoff run` reports for each block's configuration. The blocks are
