@@ -177,34 +177,34 @@ Start-up
      - Largest parts (fF)
    * - SEN
      - 5
-     - 30.1
-     - VSS 15.9, VDD 8.2, HB 2.2, GP 1.4
+     - 28.0
+     - VSS 14.7, VDD 8.2, HB 1.5, GP 1.4
    * - HB
      - 5
-     - 46.6
-     - VSS 40.0, VDD 3.3, SEN 2.2
+     - 25.8
+     - VSS 19.9, VDD 3.1, SEN 1.5
    * - D
      - 5
-     - 22.5
-     - VDD 19.1, SEN 1.0
+     - 23.4
+     - VDD 19.1, NG 1.1
    * - EN
      - 5
-     - 9.9
+     - 10.0
      - VSS 7.1
    * - NG
      - 20
-     - 48.0
-     - VSS 45.3, VDD 1.0
+     - 16.4
+     - VSS 12.9, VDD 1.6, D 1.1
    * - GP
      - 20
-     - 64.6
-     - VDD 45.6, VSS 4.2, sd4 2.3
+     - 64.8
+     - VDD 45.6, VSS 4.2, each inner node of the detector about 1.8
 
-The first drawing coupled D and SEN onto ``ref4``, the middle of the NG divider, by 0.01 to
-0.15 fF. That node sits between two off devices at a very high impedance, and the coupling made
-ngspice take about 26 Newton iterations a step during the 10 ms ramp (19.5 minutes for the tt
-run against 76 s for the schematic). The divider now folds toward the left edge and SEN crosses
-it on met3, so ``ref4`` couples only to NG (0.33 fF).
+The first drawing, with an eight-deep NG divider, coupled D and SEN onto the divider's middle
+node by 0.01 to 0.15 fF. That node sat between two devices carrying tens of pA, and the coupling
+made ngspice take about 26 Newton iterations a step during the 10 ms ramp (19.5 minutes for the
+tt run against 76 s for the schematic). The divider is now two devices and SEN's bus starts
+right of it.
 
 Test multiplexer
 ----------------
