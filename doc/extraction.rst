@@ -3,7 +3,7 @@ What extraction changed
 
 Before the blocks were drawn, each schematic carried a guessed wire load on every net, 5 fF to
 VSS inside a block and 20 fF on a port. The tables below give the capacitance that Magic
-extracts from each drawn block (``signoff extract`` of the block's configuration, capacitance
+extracts from each drawn block as drawn at commit 293f686 (``signoff extract`` of the block's configuration, capacitance
 only, MIM and device capacitance left out) on the nets where a load changes a figure. The
 extraction puts most of a gate line's wiring on its own rail, which the design rules allow, and
 the coupling to any other net is listed where it is 1 fF or more.

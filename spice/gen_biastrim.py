@@ -22,7 +22,8 @@ def quarter_copy(tag, gate):
         for half in "ab":
             o(f"xmp{tag}{k}_{half} p{tag}{k} {gate} {prev} VDD {PL} {HALF}")
         prev = f"p{tag}{k}"
-    o(f"xmp{tag}c NB GPC p{tag}4 VDD {PL} w=20 l=2 {geo(20)}")
+    for half in "ab":
+        o(f"xmp{tag}c_{half} NB GPC p{tag}4 VDD {PL} w=10 l=2 {geo(10)}")
     o("")
 
 

@@ -7,11 +7,14 @@
 * unit W=20 L=20 drawn as two w=10 halves: 400 um2 keeps one copy near 1 % sigma in weak inversion
 xmp1_a s1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmp1_b s1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmp1c NG GPC s1 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* cascodes are the two-finger w=10 l=2 cell, written as its two fingers
+xmp1c_a NG GPC s1 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmp1c_b NG GPC s1 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmp2_a GP GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmp2_b GP GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * diode cascode sets GPC, so every mirror device sees the VDS of MP2
-xmp2c GPC GPC GP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmp2c_a GPC GPC GP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmp2c_b GPC GPC GP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * pair MN1 : MN2 = 1 : 8
 * 400 um2 a unit keeps the pair's dVT sigma near 0.18 mV
@@ -27,23 +30,27 @@ xmn2h n2 NG VPTAT VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 p
 
 * cascode on MN2 so that its drain stays still when VDD moves
 * lvt with its gate on NG, leaving MN2 about 0.1 V of VDS
-xmn2cas GPC NG n2 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmn2cas_a GPC NG n2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmn2cas_b GPC NG n2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * CTAT source MPC, driven by the forcing amplifier
 xmpc_a s2 GC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmpc_b s2 GC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpcc X GPC s2 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmpcc_a X GPC s2 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpcc_b X GPC s2 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * fixed summing copies into ROUT, a0 = 1 and b = 1
 xmpa_a s3 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmpa_b s3 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpac VREF GPC s3 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmpac_a VREF GPC s3 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpac_b VREF GPC s3 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * S4 is a port for TEST_SEL 110, which pulls it to VSS to take the b copy out of ROUT
 * MPBC's gate stays on GPC: an lvt cascode held off at VSG = 0 still passes 9 % of b*IC
 * at ff and 70 C
 xmpb_a S4 GC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmpb_b S4 GC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpbc VREF GPC S4 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmpbc_a VREF GPC S4 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpbc_b VREF GPC S4 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * gate line bypass
 xcgp GP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20

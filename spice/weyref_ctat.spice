@@ -5,7 +5,9 @@
 * PTAT bias of the PNP, a unit copy of IP drawn as two w=10 halves
 xmpe_a s1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmpe_b s1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpec VBE GPC s1 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* cascode as the core's two-finger cell
+xmpec_a VBE GPC s1 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpec_b VBE GPC s1 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xq1 VSS VSS VBE sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * tail, 1/8 of MN1 on NG for about 2.6 nA
