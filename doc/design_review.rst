@@ -299,7 +299,7 @@ of this design, with the bench or row that covers it now or the step that brings
      - The global tracks run NG beside VSS and the PMOS gate lines beside VDD, with a rail wire
        between every two lines of different reference and a VDD wire between the two PMOS rows'
        gate lines. Extraction now gives GP to GC 15.9 fF, GPC to NG 16.9 fF and X to VREF
-       14.0 fF (``signoff extract`` of the core). NG to VPTAT stays at 28 fF, because it is
+       14.0 fF (``signoff extract`` of the core at commit 293f686). NG to VPTAT stays at 28 fF, because it is
        MN2's own gate-to-source overlap
      - ``loop`` and ``ripple`` on the extracted core in the CI run
    * - 36
@@ -376,7 +376,8 @@ of this design, with the bench or row that covers it now or the step that brings
        twice onto the sense node, so it follows the detector's leak over process, temperature
        and supply. The detector is IP/16, eight halves in series, and the NG divider stays at
        1/80 of MN1. The drawn start-up draws 0.18 to 0.60 nA once the core runs at the five
-       corners (``signoff run signoff/weyref_startup.toml``, extracted start-up)
+       corners (``signoff run signoff/weyref_startup.toml`` in the clean-clone CI run at
+       commit 293f686, extracted start-up)
      - ``weyref_startup`` configuration at five corners: ``startup_slow_ramp``,
        ``startup_fast_ramp``, ``startup_release``, ``startup_injector_off``
    * - 45

@@ -327,7 +327,8 @@ step into VREF (see `signoff/pending`, `testmux_layout_key`).
 | `weyref_startup` | no matching; the detector, eight halves folded into two rows, and its off copy of two halves beside it in the same orientation; the divider and sinks in their own substrate ring | 160.1 × 45.0 | 7,199 |
 | `weyref_testmux` | the tap strings and the bias resistor as one row of equal units with no metal over any body; the follower pair common-centroid; decode and timers in compact rows | 426.4 × 83.4 | 35,567 |
 
-The areas are those that `signoff run` reports for each block's configuration. The blocks are
+The areas are those that `signoff run` reports for each block's configuration in the
+clean-clone CI run at commit 293f686. The blocks are
 not yet placed together; the macro that places them with its pins comes next.
 
 ![weyref drawn blocks](doc/weyref_layout.png)
