@@ -6,7 +6,11 @@
 .include spice/weyref_startup.spice
 .include spice/weyref_testmux.spice
 .include benches/dut.spi
-.options num_threads=1
+* gear, because trapezoidal steps tipped the string onto a false point of its behavioural
+* resistor during the ramp (VREF 1.48 V, 0.96 mA at tt) once the cascodes were written as fingers
+.options num_threads=1 method=gear
+
+* ramp from zero in 10 us
 vsup vsup 0 pwl(0 0 10u {vdd})
 
 .control
