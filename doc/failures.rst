@@ -582,3 +582,14 @@ into four equal units, whose inner nodes carry no operating-point hint. The deck
 every sample from the supply ramp that it used only for a false point before; samples 1 to 7
 then all gave figures (``signoff sim signoff/weyref.toml mismatch --corner tt --samples 7``,
 6 min 51 s on three jobs).
+
+Core block deck on the string's false point
+-------------------------------------------
+
+The clean-clone CI run at commit 9bda761, after the cascodes of the core, CTAT stage and bias
+trim were written as their two drawn fingers: ``signoff run signoff/weyref_core.toml`` failed at
+tt with VREF at 1.48 V and 0.96 mA from the supply after the 10 µs ramp, the behavioural
+string's false point. The core's deck was the only block deck still on trapezoidal
+integration, which had tipped the bias trim's deck onto the same point before. It now uses
+gear, and the configuration ends SIGNOFF PASS (tt 0.496908 V, ss_cold 0.495412 V, ff_hot
+0.498011 V, ``signoff run`` in a fresh clone of the fix, 30 s).
