@@ -78,8 +78,8 @@ RESULT_ROWS = [
     ("IBIAS, default codes", ["ibias_corners", "ibias_typical"]),
     ("Supply current, test mode off", ["supply_current"]),
     ("TC after one 27 °C trim, box 0 to 70 °C", ["tc", "tc_stretch"]),
-    ("IBIAS at 0 °C, trimmed, resistor coefficient restored", ["ibias_restored_0c"]),
-    ("IBIAS at 70 °C, trimmed, resistor coefficient restored", ["ibias_restored_70c"]),
+    ("IBIAS at 0 °C, trimmed, original resistor model's coefficient restored", ["ibias_restored_0c"]),
+    ("IBIAS at 70 °C, trimmed, original resistor model's coefficient restored", ["ibias_restored_70c"]),
     ("VREF error 10 ms after a 10 µs supply ramp", ["startup_10us"]),
     ("VREF error 10 ms after a 10 ms supply ramp", ["startup_10ms"]),
     ("VREF peak during a 10 µs supply ramp", ["startup_vref_peak_10us"]),
@@ -652,7 +652,7 @@ class Sheet:
         return self.captioned(
             "vref_temperature",
             "VREF against temperature after the 27 °C trim",
-            "VREF against temperature at the TC code picked at 27 °C, with the kit's resistor temperature "
+            "VREF against temperature at the TC code picked at 27 °C, with the original resistor model's "
             "coefficient restored (tc bench), each corner against its own value at 25 °C",
             drawing,
         )

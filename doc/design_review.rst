@@ -104,12 +104,14 @@ of this design, with the bench or row that covers it now or the step that brings
        ROUT through a spare TEST_SEL code, and the residual mirror error enters the TC budget
      - Pending: trim procedure (with the spare test code in the test multiplexer)
    * - 12
-     - The tc bench restores 1.68 times the kit's resistor coefficient (tc1 = -2.47e-3 at every
-       corner), and the lone-segment check passes by construction
+     - The tc bench restores 1.68 times the original model file's resistor coefficient
+       (tc1 = -2.47e-3 at every corner), and the lone-segment check passes by construction
      - high
      - ``tc`` parses tc1, tc2 and var_mult from the kit's model files for the corner, checks
        the lone segment against the head and body resistance computed apart from the parsed
-       values, and trims to the zero-TC VREF found again at tt (0.497327 V)
+       values, and trims to the zero-TC VREF found again at tt (0.497327 V); rs in the
+       continuous card is the sheet resistance (2000, 2300 and 1700), so that card gives
+       tc1 = -2.47e-3 at typical; the benches use the original file's -1.47e-3
      - ``tc`` at every corner (rows ``restored_segment``, ``ibias_restored_0c`` and
        ``ibias_restored_70c``), ``tests/test_resistor.py``
    * - 13

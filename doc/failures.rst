@@ -144,21 +144,29 @@ Attempts to bring one corner under 3 minutes:
 A converged figure costs 13 to 22 minutes at one corner here, and the bench's
 time-out is set to 60 minutes.
 
-Resistor coefficient restored at 1.68 times the kit's
------------------------------------------------------
+Resistor coefficient restored at 1.68 times the original model file's
+---------------------------------------------------------------------
 
-The tc bench restored tc1 = -2.47e-3 at every corner. That value is what the kit's
-combined ``res_xhigh_po`` model writes, -1.47e-3 - 5e-7 x rs, with rs read as 2000. In the
-body model rs is var_mult x 2000, and var_mult is 0 at typical resistors and +-0.15 at res
-high and low, so tc1 is -1.47e-3, -1.62e-3 and -1.32e-3. The lone-segment check used the
-same constant as the restoring code, so it could not fail. The bench now parses the body and
-head coefficients and var_mult from the kit's model files for the corner
+The tc bench restored tc1 = -2.47e-3 at every corner. That value is what the continuous
+library's ``res_xhigh_po`` body card writes, -1.47e-3 - 5e-7 x rs, at typical resistors: rs in
+the continuous card is the sheet resistance (2000, 2300 and 1700), so that card gives -2.47e-3
+at typical; the benches use the original file's -1.47e-3. The original model file of the device
+writes -1.47e-3 - 5e-7 x var_mult x rsheet, and var_mult is 0 at typical resistors and +-0.15
+at res high and low, so its tc1 is -1.47e-3, -1.62e-3 and -1.32e-3. The lone-segment check used
+the same constant as the restoring code, so it could not fail. The bench now parses the body
+and head coefficients from the original model file and var_mult from the kit's corner file
 (``weyref/resistor.py``), and the segment check computes the head and body resistance from the
-parsed values by a separate path. The zero-TC target found again at tt is 0.497327 V. With
-the kit's coefficient, ``signoff sim signoff/weyref.toml tc`` on the schematic reads 9.17,
-20.79 and 22.24 ppm/C at tt, ss_cold and ff_hot (codes 64, 68 and 61), where the wrong
-coefficient gave 8.3, 13.3 and 14.6. With the old target and the kit's coefficient tt read
-42.45 ppm/C.
+parsed values by a separate path. The zero-TC target found again at tt is 0.497327 V. With the
+original file's coefficient, ``signoff sim signoff/weyref.toml tc`` on the schematic reads
+9.17, 20.79 and 22.24 ppm/C at tt, ss_cold and ff_hot (codes 64, 68 and 61), where the constant
+-2.47e-3 gave 8.3, 13.3 and 14.6. With the old target and the original file's coefficient tt
+read 42.45 ppm/C.
+
+An earlier version of this note read rs in the continuous card as var_mult x 2000, and the
+README and the datasheet then called the original file's value the coefficient that ngspice
+drops from the library the sign-off loads. Both values are the kit's, and the specification
+names neither; the documents now name the original file's value behind every TC figure and give
+the continuous library's value beside it.
 
 False DC points in the trim sweeps
 ----------------------------------

@@ -2,8 +2,10 @@
 
 weyref is a nanowatt voltage and current reference, delivered as hard IP for the always-on
 domain of a SKY130 power-management chip. It gives a trimmed VREF of about 0.5 V into a 2 pF
-gate load and a 20 nA bias current IBIAS, on about 225 nA from a 1.62 to 1.98 V supply, over
-0 to 70 °C.
+gate load and a 20 nA bias current IBIAS. It draws about 225 nA at tt, 1.8 V and 27 °C, from a
+1.62 to 1.98 V supply over 0 to 70 °C. The supply current rises at fast process and 70 °C
+(277.4 nA at ff, 70 °C and 1.62 V in the crossing runs, without the resistor coefficient), and
+exceeds 300 nA at ff_hot with the continuous library's coefficient.
 
 One segmented `res_xhigh_po` string of 0.5 MOhm units does three jobs. Segments R1 and R3 set
 the PTAT current IP of a beta multiplier (MN1 : MN2 = 1 : 8). A forcing amplifier holds node X
@@ -61,9 +63,9 @@ in each run.
 |---|---|---|---|---|
 | VREF, default codes (V) | 0.4969 | 0.4954 | 0.4980 | 0.475 to 0.525 at tt, 0.45 to 0.55 |
 | IBIAS, default codes (nA) | 19.23 | 16.62 | 22.43 | 17 to 23 at tt, 14 to 29 |
-| TC after one 27 °C trim by the trim procedure, box 0 to 70 °C (ppm/°C) | 6.8 | 8.4 | 11.1 | at most 75 (stretch 40) |
+| TC after one 27 °C trim by the trim procedure, box 0 to 70 °C, original resistor model's coefficient (ppm/°C) | 6.8 | 8.4 | 11.1 | at most 75 (stretch 40) |
 | TC code picked by the procedure / least-TC code among it and its neighbours | 65 / 65 | 65 / 66 | 64 / 65 | – |
-| IBIAS at 0 / 70 °C with the resistor coefficient restored (nA) | 18.84 / 19.92 | 15.96 / 17.11 | 22.62 / 23.67 | 14 to 29 |
+| IBIAS at 0 / 70 °C with the original resistor model's coefficient restored (nA) | 18.84 / 19.92 | 15.96 / 17.11 | 22.62 / 23.67 | 14 to 29 |
 | Supply current, test mode off (nA) | 224.2 | – | – | at most 300 at tt |
 | VREF error 10 ms after a 10 µs ramp (%) | 2e-05 | 6e-05 | 1e-05 | at most 1 |
 | VREF error 10 ms after a 10 ms ramp (%) | 1e-05 | 3e-05 | 0 | at most 1 |
@@ -107,9 +109,9 @@ The ripple deck runs at reltol 1e-5 (gear, trtol 50). The shift is 0.27 to 0.51 
 extracted, against 6 to 63 µV with their schematics, and uncertain by about 0.01 mV; at ngspice's default tolerance the same circuit read about 1 mV, which was solver
 error (see the design failure notes).
 
-The tc bench trims with the trim procedure from simulated TEST readings and restores the kit's
-resistor coefficient, which ngspice drops; without it the same circuit reads 57.7, 68.7 and
-59.7 ppm/°C at tt, ss_cold and ff_hot (`tc_plain_ppm`). Under mismatch the procedure leaves 1 of
+The tc bench trims with the trim procedure from simulated TEST readings and restores the original
+model file's resistor coefficient (see Resistor temperature coefficient); without it the same
+circuit reads 57.7, 68.7 and 59.7 ppm/°C at tt, ss_cold and ff_hot (`tc_plain_ppm`). Under mismatch the procedure leaves 1 of
 49 samples over 75 ppm/°C (tt sample 24, 78.0 ppm/°C), where a trim to the typical zero-TC VREF
 left 7 of 30 tt samples over, and the TC trim steps by up to 1.11 mV at the carries of its
 binary array, over the 0.8 mV limit (`make mismatch-tc` at commits 0eaf975 and 487898d,
@@ -232,11 +234,20 @@ every failing item is listed in `signoff/pending`.
 
 ## Resistor temperature coefficient
 
-ngspice drops the temperature coefficient of the kit's `res_xhigh_po` body. Ratios cancel it
-everywhere except in the PNP bias. The tc bench restores it by scaling each segment's body
-length by 1 + tc1·(T − 25) + tc2·(T − 25)² and re-parsing the circuit at every temperature.
-It reads the body's tc1 and tc2 and the corner's var_mult from the kit's model files at run time
-(tc1 is −1.47e-3 at typical resistors, −1.62e-3 at res high and −1.32e-3 at res low), checks
+ngspice drops the temperature coefficient of the kit's `res_xhigh_po` body, and the kit gives two
+values for it. Its original model file gives tc1 = −1.47e-3 at typical resistors (−1.62e-3 at
+res high, −1.32e-3 at res low). The continuous library, which the sign-off loads, gives
+tc1 = −1.47e-3 − 5e-7·rs with rs the sheet resistance, that is −2.47e-3 at typical (−2.62e-3 at
+res high, −2.32e-3 at res low). The tc bench, the model and the trim procedure use the original
+file's value, and every TC figure in this README and the datasheet, nominal, under mismatch and
+from the model, holds for that value alone. With the continuous library's value, the
+procedure's trim still meets 75 ppm/°C at tt, ss_cold and ff_hot, but misses the 40 ppm/°C
+stretch at tt and ss_cold.
+
+Ratios cancel the coefficient everywhere except in the PNP bias. The tc bench restores the
+original file's value by scaling each segment's body length by 1 + tc1·(T − 25) + tc2·(T − 25)²
+and re-parsing the circuit at every temperature. It reads the body's tc1 and tc2 from the
+original model file and the corner's var_mult from the kit's corner file at run time, checks
 that a lone segment then follows the head and body resistance computed apart from those values
 within 1 %, and prints the plain figure `tc_plain_ppm` beside `tc_ppm`. It also prints VREF and
 IBIAS at 0 and 70 °C with the coefficient restored, because the other benches run there without

@@ -3,9 +3,12 @@
 
 weyref is a voltage and current reference for the always-on domain of a SKY130 power-management
 chip, delivered as hard IP. It gives a trimmed reference voltage VREF of about 0.5 V into a gate
-load of up to 2 pF and a bias current IBIAS of 20 nA, and draws about 225.9 nA from a
-1.62 to 1.98 V supply over 0 to 70 °C. After one trim at 27 °C its temperature coefficient is at
-most 8.119 ppm/°C at the three corners simulated.
+load of up to 2 pF and a bias current IBIAS of 20 nA, and draws about 225.9 nA
+at tt, 1.8 V and 27 °C, from a 1.62 to 1.98 V supply over 0 to 70 °C. The supply current rises at
+fast process and 70 °C (277.4 nA at ff, 70 °C and 1.62 V in the crossing runs, without the
+resistor coefficient), and exceeds 300 nA at ff_hot with the continuous library's coefficient.
+After one trim at 27 °C its temperature coefficient is at most 8.119 ppm/°C at the three corners
+simulated, with the original resistor model's coefficient (see Results).
 
 The core is a beta multiplier that shares one segmented `res_xhigh_po` resistor string of 0.5 MΩ
 units. The string sets the PTAT current IP of the beta multiplier and the CTAT current IC, which a
@@ -54,9 +57,16 @@ with a grounded NMOS diode, feed VDD through 1 Ω and ramp it from zero.
 ## Results
 
 Each figure is given twice, with the beta-multiplier core as its schematic and as extracted from
-its layout. The other blocks are schematics in both. Trim figures are read at 27 °C at each
-corner. The temperature coefficient is measured by the box method over 0 to 70 °C, with the
-kit's resistor temperature coefficient restored because ngspice drops it.
+its layout. The other blocks are schematics in both. Trim figures are read at 27 °C at each corner.
+The temperature coefficient is measured by the box method over 0 to 70 °C. ngspice drops the
+temperature coefficient of the `res_xhigh_po` body. The tc testbench restores it, and the model and
+the trim procedure use it, with the value of the kit's original model file of the device:
+tc1 = −1.47e-3 at typical resistors (−1.62e-3 at res high, −1.32e-3 at res low) and tc2 = 2.7e-6.
+The continuous library, which the sign-off loads, gives tc1 = −1.47e-3 − 5e-7·rs with rs the sheet
+resistance, that is −2.47e-3 at typical (−2.62e-3 at res high, −2.32e-3 at res low). Every
+temperature coefficient in this datasheet holds for the original file's value alone. With the
+continuous library's value, the procedure's trim still meets 75 ppm/°C at tt, ss_cold and ff_hot,
+but misses the 40 ppm/°C stretch at tt and ss_cold.
 
 | Figure | Unit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted | Limit |
 |---|---|---|---|---|---|---|---|---|
@@ -64,8 +74,8 @@ kit's resistor temperature coefficient restored because ngspice drops it.
 | IBIAS, default codes | nA | 19.23 | 19.42 | 16.62 | 16.91 | 22.44 | 22.51 | 14 to 29; 17 to 23 at tt |
 | Supply current, test mode off | nA | 224.8 | 225.9 | – | – | – | – | at most 300 at tt |
 | TC after one 27 °C trim, box 0 to 70 °C | ppm/°C | 8.552 | 8.025 | 7.759 | 6.764 | 8.123 | 8.119 | at most 75; stretch at most 40 |
-| IBIAS at 0 °C, trimmed, resistor coefficient restored | nA | 18.84 | 19.04 | 15.96 | 16.24 | 22.62 | 22.7 | 14 to 29 |
-| IBIAS at 70 °C, trimmed, resistor coefficient restored | nA | 19.92 | 20.11 | 17.11 | 17.39 | 23.67 | 23.75 | 14 to 29 |
+| IBIAS at 0 °C, trimmed, original resistor model's coefficient restored | nA | 18.84 | 19.04 | 15.96 | 16.24 | 22.62 | 22.7 | 14 to 29 |
+| IBIAS at 70 °C, trimmed, original resistor model's coefficient restored | nA | 19.92 | 20.11 | 17.11 | 17.39 | 23.67 | 23.75 | 14 to 29 |
 | VREF error 10 ms after a 10 µs supply ramp | % | 1e-05 | 1e-05 | 2e-05 | 2e-05 | 0 | 1e-05 | at most 1 |
 | VREF error 10 ms after a 10 ms supply ramp | % | 0 | 0 | 1e-05 | 1e-05 | 3e-05 | 3e-05 | at most 1 |
 | VREF peak during a 10 µs supply ramp | V | 0.497 | 0.4976 | 0.4989 | 0.504 | 0.4982 | 0.4985 | at most 0.6 |
@@ -205,8 +215,8 @@ node's own source resistance. It then takes b·IC as `vref_0` less `vref_a_0`, w
 code 0 because the trim units have no cascode and their current would move with VREF. It
 estimates the gains of the a·IP and b·IC copies against the design, lets their errors fall as
 1/T as threshold offsets do in weak inversion, predicts VREF from 0 to 70 °C at every code from
-the equations of the reference with the kit's resistor coefficient, and picks the code with the
-least box TC.
+the equations of the reference with the original resistor model's coefficient, and picks the
+code with the least box TC.
 
 It stops with an error when a reading lies outside what a working part can give, when VREF does
 not rise with the code, when the reading at 110 contradicts VREF, when VSUB lies more than 3 mV
@@ -235,7 +245,7 @@ tt sample gave no figures). The model's Monte Carlo is under Model.
 
 ![VREF against temperature after the 27 °C trim](datasheet_vref_temperature.png)
 
-*Figure 3. VREF against temperature at the TC code picked at 27 °C, with the kit's resistor temperature coefficient restored (tc bench), each corner against its own value at 25 °C. Extracted core (weyref_core extracted by Magic, the other blocks schematic), run at commit c20fd55.*
+*Figure 3. VREF against temperature at the TC code picked at 27 °C, with the original resistor model's coefficient restored (tc bench), each corner against its own value at 25 °C. Extracted core (weyref_core extracted by Magic, the other blocks schematic), run at commit c20fd55.*
 
 The curves step by up to about 0.15 mV from one point to the next (at 5 and 60 °C), which is
 about half of their spread. This run does not tell how much of that comes from the DC solutions
@@ -286,10 +296,10 @@ A Python model of the reference (`weyref/model.py`) holds its equations with par
 block testbenches at each corner: the core with X held by a bench amplifier, the CTAT stage with
 its PNP biased from a copy of the core's own mirror diode, the TC-trim and bias-trim arrays, and
 the unit mismatch of every device kind from the kit's own draws. It is compared with the whole
-circuit at TC codes 0, 64 and 127 at 0, 27 and 70 °C, both with the kit's resistor coefficient
-restored. Its Monte Carlo draws the copy, pair, amplifier, string and trim-unit errors of each
-part, trims it with the trim procedure from readings with tester error, and records its TC, its
-trim steps and its IBIAS error.
+circuit at TC codes 0, 64 and 127 at 0, 27 and 70 °C, both with the original resistor model's
+coefficient restored. Its Monte Carlo draws the copy, pair, amplifier, string and trim-unit
+errors of each part, trims it with the trim procedure from readings with tester error, and
+records its TC, its trim steps and its IBIAS error.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
