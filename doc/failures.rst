@@ -166,7 +166,12 @@ An earlier version of this note read rs in the continuous card as var_mult x 200
 README and the datasheet then called the original file's value the coefficient that ngspice
 drops from the library the sign-off loads. Both values are the kit's, and the specification
 names neither; the documents now name the original file's value behind every TC figure and give
-the continuous library's value beside it.
+the continuous library's value beside it. Their statements on that value (75 ppm/°C still met at
+the three corners, the 40 ppm/°C stretch missed at tt and ss_cold, over 300 nA from the supply
+at ff_hot) come from one run of the whole reference with all six blocks extracted and the
+continuous value restored in the same way, made outside the project's benches; no bench or
+configuration of the project restores that value, and none of its recorded runs gives those
+figures.
 
 False DC points in the trim sweeps
 ----------------------------------

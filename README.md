@@ -4,8 +4,8 @@ weyref is a nanowatt voltage and current reference, delivered as hard IP for the
 domain of a SKY130 power-management chip. It gives a trimmed VREF of about 0.5 V into a 2 pF
 gate load and a 20 nA bias current IBIAS. It draws about 225 nA at tt, 1.8 V and 27 °C, from a
 1.62 to 1.98 V supply over 0 to 70 °C. The supply current rises at fast process and 70 °C
-(277.4 nA at ff, 70 °C and 1.62 V in the crossing runs, without the resistor coefficient), and
-exceeds 300 nA at ff_hot with the continuous library's coefficient.
+(277.4 nA at ff, 70 °C and 1.62 V in the crossing runs, extracted core, without the resistor
+coefficient), and exceeds 300 nA at ff_hot with the continuous library's coefficient.
 
 One segmented `res_xhigh_po` string of 0.5 MOhm units does three jobs. Segments R1 and R3 set
 the PTAT current IP of a beta multiplier (MN1 : MN2 = 1 : 8). A forcing amplifier holds node X
@@ -111,8 +111,8 @@ error (see the design failure notes).
 
 The tc bench trims with the trim procedure from simulated TEST readings and restores the original
 model file's resistor coefficient (see Resistor temperature coefficient); without it the same
-circuit reads 57.7, 68.7 and 59.7 ppm/°C at tt, ss_cold and ff_hot (`tc_plain_ppm`). Under mismatch the procedure leaves 1 of
-49 samples over 75 ppm/°C (tt sample 24, 78.0 ppm/°C), where a trim to the typical zero-TC VREF
+circuit reads 57.7, 68.7 and 59.7 ppm/°C at tt, ss_cold and ff_hot (`tc_plain_ppm`). Under
+mismatch the procedure leaves 1 of 49 samples over 75 ppm/°C (tt sample 24, 78.0 ppm/°C), where a trim to the typical zero-TC VREF
 left 7 of 30 tt samples over, and the TC trim steps by up to 1.11 mV at the carries of its
 binary array, over the 0.8 mV limit (`make mismatch-tc` at commits 0eaf975 and 487898d,
 extracted core). The design notes Mismatch runs and Crossing runs give the runs.

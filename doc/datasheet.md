@@ -5,10 +5,10 @@ weyref is a voltage and current reference for the always-on domain of a SKY130 p
 chip, delivered as hard IP. It gives a trimmed reference voltage VREF of about 0.5 V into a gate
 load of up to 2 pF and a bias current IBIAS of 20 nA, and draws about 225.9 nA
 at tt, 1.8 V and 27 °C, from a 1.62 to 1.98 V supply over 0 to 70 °C. The supply current rises at
-fast process and 70 °C (277.4 nA at ff, 70 °C and 1.62 V in the crossing runs, without the
-resistor coefficient), and exceeds 300 nA at ff_hot with the continuous library's coefficient.
-After one trim at 27 °C its temperature coefficient is at most 8.119 ppm/°C at the three corners
-simulated, with the original resistor model's coefficient (see Results).
+fast process and 70 °C (277.4 nA at ff, 70 °C and 1.62 V in the crossing runs, extracted core,
+without the resistor coefficient), and exceeds 300 nA at ff_hot with the continuous library's
+coefficient. After one trim at 27 °C its temperature coefficient is at most 8.119 ppm/°C at the
+three corners simulated, with the original resistor model's coefficient (see Results).
 
 The core is a beta multiplier that shares one segmented `res_xhigh_po` resistor string of 0.5 MΩ
 units. The string sets the PTAT current IP of the beta multiplier and the CTAT current IC, which a
